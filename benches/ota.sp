@@ -1,0 +1,139 @@
+* lecsa_ota open-loop gain, unity-gain frequency, phase margin, noise and slew
+
+* SUPPLIES AND BIAS MIRRORS
+vdd vdd 0 {vdd}
+vcm cm 0 {vcm}
+iref15 pg15 0 15u
+xpd15 pg15 pg15 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa ib_a pg15 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc ib_c pg15 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+iref5 pg5 0 5u
+xpd5 pg5 pg5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb ib_b pg5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* OTA 2 AND 3 CASE, 8 PF, LOOP BROKEN FOR AC
+* The inductor closes the loop at DC only, and vshift moves the output to vcm + shift.
+vsig sig cm dc 0 ac 1
+rsig sig inp_a 50 noisy=0
+xa inp_a inn_a out_a ib_a vdd 0 lecsa_ota
+vshift out_a fb_a dc 0
+lfb fb_a inn_a 1g
+cfb inn_a cm 1
+xla1 out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xla2 out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xla3 out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xla4 out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* OTA 1 CASE, 3 PF
+vsigb sigb cm dc 0 ac 1
+rsigb sigb inp_b 50 noisy=0
+xb inp_b inn_b out_b ib_b vdd 0 lecsa_ota
+lfbb out_b inn_b 1g
+cfbb inn_b cm 1
+xlb1 out_b 0 sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+xlb2 out_b 0 sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+
+* SLEW IN UNITY FEEDBACK, 8 PF
+vstep step 0 pulse({vcm} {vcm + 0.35} 200n 2n 2n 1u 4u)
+rstep step inp_c 50
+xc inp_c out_c out_c ib_c vdd 0 lecsa_ota
+xlc1 out_c 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xlc2 out_c 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xlc3 out_c 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xlc4 out_c 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+.csparam vmid = {vcm}
+
+.control
+set num_threads=1
+
+* GAIN OVER THE OUTPUT RANGE
+* Each figure is echoed only when its own measures and operating point are good. A failed measure keeps its -1e30.
+* Vectors that outlive one analysis must be made here, in the constant plot.
+let gain_min = 1e30
+let good_points = 0
+let out_b_error = 1
+foreach shift -0.35 0.35 0
+  alter vshift dc = $shift
+  op
+  let out_error = abs(v(out_a) - vmid - $shift)
+  if out_error < 0.01
+    let good_points = good_points + 1
+  else
+    echo "output not at vcm + $shift V"
+  end
+  let out_b_error = abs(v(out_b) - vmid)
+  ac dec 20 1 1g
+  let gain_here = -1e30
+  meas ac gain_here find vdb(out_a) at=1
+  if gain_here > -1e29
+    let gain_min = min(gain_min, gain_here)
+  else
+    let good_points = good_points - 10
+  end
+end
+if good_points = 3
+  echo "gain_db = $&gain_min"
+end
+
+* CROSSOVER AND PHASE MARGIN, FROM THE LAST RUN AT VCM
+let phase_a = 180 / pi * cph(v(out_a))
+let phase_b = 180 / pi * cph(v(out_b))
+let ugf_a = -1e30
+let phase_ugf_a = -1e30
+let ugf_b = -1e30
+let phase_ugf_b = -1e30
+meas ac ugf_a when vdb(out_a)=0 fall=1
+meas ac phase_ugf_a find phase_a when vdb(out_a)=0 fall=1
+meas ac ugf_b when vdb(out_b)=0 fall=1
+meas ac phase_ugf_b find phase_b when vdb(out_b)=0 fall=1
+if ugf_a > 0 & phase_ugf_a > -1e29 & good_points = 3
+  let ugf_mhz = ugf_a / 1e6
+  let pm_deg = 180 + phase_ugf_a
+  echo "ugf_mhz = $&ugf_mhz"
+  echo "pm_deg = $&pm_deg"
+end
+if ugf_b > 0 & phase_ugf_b > -1e29 & out_b_error < 0.01
+  let ugf1_mhz = ugf_b / 1e6
+  let pm1_deg = 180 + phase_ugf_b
+  echo "ugf1_mhz = $&ugf1_mhz"
+  echo "pm1_deg = $&pm1_deg"
+end
+
+* INPUT-REFERRED NOISE, 1 HZ TO 40 KHZ
+noise v(out_a) vsig dec 50 1 40k
+if inoise_total > 0 & good_points = 3
+  let noise_uvrms = inoise_total * 1e6
+  echo "noise_uvrms = $&noise_uvrms"
+end
+
+* SLEW BETWEEN 10 AND 60 PERCENT OF THE STEP
+tran 0.5n 2.4u
+let rise_low = vmid + 0.035
+let rise_high = vmid + 0.21
+let fall_high = vmid + 0.315
+let fall_low = vmid + 0.14
+let t_rise_low = -1e30
+let t_rise_high = -1e30
+let t_fall_high = -1e30
+let t_fall_low = -1e30
+let settled_high = -1e30
+let settled_low = -1e30
+meas tran t_rise_low when v(out_c)=rise_low rise=1
+meas tran t_rise_high when v(out_c)=rise_high rise=1
+meas tran t_fall_high when v(out_c)=fall_high fall=1
+meas tran t_fall_low when v(out_c)=fall_low fall=1
+meas tran settled_high find v(out_c) at=1.15u
+meas tran settled_low find v(out_c) at=2.35u
+let high_error = abs(settled_high - vmid - 0.35)
+let low_error = abs(settled_low - vmid)
+if t_rise_low > 0 & t_rise_high > t_rise_low & t_fall_high > 0 & t_fall_low > t_fall_high & high_error < 0.005 & low_error < 0.005
+  let slew_rise = 0.175 / (t_rise_high - t_rise_low) / 1e6
+  let slew_fall = 0.175 / (t_fall_low - t_fall_high) / 1e6
+  let slew_vus = min(slew_rise, slew_fall)
+  echo "slew_rise_vus = $&slew_rise"
+  echo "slew_fall_vus = $&slew_fall"
+  echo "slew_vus = $&slew_vus"
+end
+.endc
+.end

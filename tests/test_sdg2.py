@@ -1,0 +1,71 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+import sdg2
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Third-order example of the thesis, section 5.2: H(d) of equation 5.6 and the SDG2 values
+# of equation 5.9 (C12 = C23 = 1, unit feedback capacitors), typed in here.
+THESIS_NUM = [-1.529, 0.984, -1.641, 0.749]
+THESIS_DEN = [-2.618, 0.853, -0.678, 1.0]
+THESIS_SDG2 = {"C0": 0.749, "C1": 0.741, "C2": 0.718, "C3": 0.780, "C21": 0.892, "C32": 3.048, "Ca": 1.618}
+
+
+def test_thesis_example_comes_back():
+    caps, signs, overall = sdg2.map_sdg2(THESIS_NUM, THESIS_DEN)
+    for name, value in THESIS_SDG2.items():
+        assert caps[name] == pytest.approx(value, abs=2e-3), name
+    assert overall == -1.0
+
+
+def test_mapping_reproduces_transfer():
+    caps, signs, overall = sdg2.map_sdg2(THESIS_NUM, THESIS_DEN)
+    num, den = sdg2.transfer(caps, signs)
+    np.testing.assert_allclose(num / den[0], overall * np.array(THESIS_NUM) / THESIS_DEN[0], atol=1e-9)
+    np.testing.assert_allclose(den / den[0], np.array(THESIS_DEN) / THESIS_DEN[0], atol=1e-9)
+
+
+def test_charge_simulation_matches_transfer():
+    caps, signs, _ = sdg2.map_sdg2(THESIS_NUM, THESIS_DEN)
+    num, den = sdg2.transfer(caps, signs)
+    impulse = np.zeros(60)
+    impulse[0] = 1.0
+    simulated = sdg2.ChargeNetwork(caps, signs).run(impulse)
+    np.testing.assert_allclose(simulated, signal.lfilter(num, den, impulse), atol=1e-12)
+
+
+def test_input_is_read_in_phase_one_only():
+    caps, signs, _ = sdg2.map_sdg2(THESIS_NUM, THESIS_DEN)
+    net = sdg2.ChargeNetwork(caps, signs)
+    net.plates["C2"] = {2: ("vin", "g2"), 1: ("vcm", "vcm")}
+    with pytest.raises(ValueError):
+        net.run(np.ones(3))
+
+
+def test_output_scaling_keeps_transfer():
+    caps, signs, _ = sdg2.map_sdg2(THESIS_NUM, THESIS_DEN)
+    scaled = sdg2.scale_outputs(caps, (2.5, 0.4))
+    num, den = sdg2.transfer(caps, signs)
+    num2, den2 = sdg2.transfer(scaled, signs)
+    np.testing.assert_allclose(num2 / den2[0], num / den[0], atol=1e-12)
+    freqs = np.array([1e3, 1e5])
+    ratio = sdg2.node_responses(scaled, signs, freqs, 1e6) / sdg2.node_responses(caps, signs, freqs, 1e6)
+    np.testing.assert_allclose(np.abs(ratio[0]), 2.5)
+    np.testing.assert_allclose(np.abs(ratio[1]), 0.4)
+
+
+def test_generated_design():
+    design = json.loads((ROOT / "design" / "lecsa_design.json").read_text())
+    assert design["total_pf"] < 40.0
+    assert design["charge_check_db"] <= 0.01
+    assert design["ripple_db"] <= 0.5
+    assert design["atten_200k_db"] >= 40.0
+    zeros = np.array(design["zeros"])
+    real = zeros[np.abs(zeros[:, 1]) < 1e-9, 0]
+    assert len(real) == 1 and 0.0 < real[0] < 1.0
+    assert design["counts"]["C0"] > 0
