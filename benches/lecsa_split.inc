@@ -5,27 +5,31 @@
 * are open.
 xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 lecsa_clkgen
 xbias ib1 ib2 ib3 vdd 0 lecsa_bias
+xboost1 vcm p1 p1b p1h vdd 0 lecsa_boost
+xboost1d vcm p1d p1db p1dh vdd 0 lecsa_boost
+xboost2 vcm p2 p2b p2h vdd 0 lecsa_boost
+xboost2d vcm p2d p2db p2dh vdd 0 lecsa_boost
 
 * OTAS, BREAKS AND NETWORKS
 xota1 inp1 g1 o1 ib1 vdd 0 lecsa_ota
 vnoise1 vcm inp1 dc 0
 vbreak1 o1 v1 dc 0 ac 0
 ibreak1 0 o1 dc 0 ac 0
-xnet1 vin v2 v1 g1 vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 lecsa_int1_net
+xnet1 vin v2 v1 g1 vcm p1 p1b p1d p1db p2 p2b p2d p2db p1h p1dh p2h p2dh vdd 0 lecsa_int1_net
 rhold1 v1 g1 100meg noisy=0
 
 xota2 inp2 g2 o2 ib2 vdd 0 lecsa_ota
 vnoise2 vcm inp2 dc 0
 vbreak2 o2 v2 dc 0 ac 0
 ibreak2 0 o2 dc 0 ac 0
-xnet2 vin v1 vout v2 g2 vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 lecsa_int2_net
+xnet2 vin v1 vout v2 g2 vcm p1 p1b p1d p1db p2 p2b p2d p2db p1h p1dh p2h p2dh vdd 0 lecsa_int2_net
 rhold2 v2 g2 100meg noisy=0
 
 xota3 inp3 g3 o3 ib3 vdd 0 lecsa_ota
 vnoise3 vcm inp3 dc 0
 vbreak3 o3 vout dc 0 ac 0
 ibreak3 0 o3 dc 0 ac 0
-xnet3 vin v2 vout g3 vcm p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 lecsa_int3_net
+xnet3 vin v2 vout g3 vcm p1 p1b p1d p1db p2 p2b p2d p2db p1h p1dh p2h p2dh vdd 0 lecsa_int3_net
 rhold3 vout g3 100meg noisy=0
 
 * SAME WIRE ESTIMATES AS THE TOP LEVEL
@@ -37,32 +41,26 @@ cwp2 p2 0 40f
 cwp2b p2b 0 40f
 cwp2d p2d 0 40f
 cwp2db p2db 0 40f
+cwp1h p1h 0 40f
+cwp1dh p1dh 0 40f
+cwp2h p2h 0 40f
+cwp2dh p2dh 0 40f
 cwv1 v1 0 20f
 cwv2 v2 0 30f
 cwvout vout 0 30f
 cwvin vin 0 30f
 
-* BOOTSTRAPPED GATES
+* BOOTSTRAPPED GATES AND LIFTED LINES
+rtie_p1h p1h tie1 1meg noisy=0
+rtie_p1dh p1dh tie1 1meg noisy=0
+rtie_p2h p2h tie2 1meg noisy=0
+rtie_p2dh p2dh tie2 1meg noisy=0
 rtie_1_xs1in xnet1.xs1in.g tie1 1meg noisy=0
-rtie_1_xs1cm xnet1.xs1cm.g tie2 1meg noisy=0
 rtie_1_xs21in xnet1.xs21in.g tie2 1meg noisy=0
-rtie_1_xs21cm xnet1.xs21cm.g tie1 1meg noisy=0
-rtie_1_xsr1g xnet1.xsr1g.g tie1 1meg noisy=0
-rtie_1_xsr1cm xnet1.xsr1cm.g tie2 1meg noisy=0
 rtie_2_xs2in xnet2.xs2in.g tie1 1meg noisy=0
-rtie_2_xs2cm xnet2.xs2cm.g tie2 1meg noisy=0
 rtie_2_xs12in xnet2.xs12in.g tie2 1meg noisy=0
-rtie_2_xs12cm xnet2.xs12cm.g tie1 1meg noisy=0
 rtie_2_xs32in xnet2.xs32in.g tie1 1meg noisy=0
-rtie_2_xs32cm xnet2.xs32cm.g tie2 1meg noisy=0
-rtie_2_xsr2g xnet2.xsr2g.g tie2 1meg noisy=0
-rtie_2_xsr2cm xnet2.xsr2cm.g tie1 1meg noisy=0
 rtie_3_xs0in xnet3.xs0in.g tie1 1meg noisy=0
 rtie_3_xs3in xnet3.xs3in.g tie1 1meg noisy=0
-rtie_3_xs3cm xnet3.xs3cm.g tie2 1meg noisy=0
 rtie_3_xs23in xnet3.xs23in.g tie1 1meg noisy=0
-rtie_3_xs23cm xnet3.xs23cm.g tie2 1meg noisy=0
 rtie_3_xsdain xnet3.xsdain.g tie1 1meg noisy=0
-rtie_3_xsdacm xnet3.xsdacm.g tie2 1meg noisy=0
-rtie_3_xsr3g xnet3.xsr3g.g tie1 1meg noisy=0
-rtie_3_xsr3cm xnet3.xsr3cm.g tie2 1meg noisy=0

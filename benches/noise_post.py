@@ -11,7 +11,7 @@ from stability_post import OP_LIMIT_MV, RON_LIMIT_KOHM, Refused, read_log_figure
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_FILE = ROOT / "design" / "lecsa_design.json"
-WHITE_BAND = (200e3, 2e6)      # above the flicker corner, below the closed-loop edge
+WHITE_BAND = (20e3, 1e6)       # above the flicker corner, below the closed-loop edge
 FLICKER_FROM = 1.0             # Hz, lower end of the in-band integral
 DESIGN_TEMP_K = 398.15         # the kT/C figures of the design file are at 125 C
 
@@ -31,11 +31,13 @@ def read_spectrum(path):
 
 def ota_contribution(freq, onoise, inoise, transfer_grid, transfer, fs):
     """In-band output noise power of one OTA, white part folded, flicker part direct."""
-    gain0 = onoise[0] / inoise[0]
-    sampled = np.trapezoid(onoise**2, freq) / gain0**2
     band = (freq >= WHITE_BAND[0]) & (freq <= WHITE_BAND[1])
     if band.sum() < 3:
         raise Refused("noise sweep misses the white band")
+    # noise gain 1/beta of the charging phase; below a few hundred hertz the bench's
+    # 100 Mohm holding resistors take the gain down to one
+    gain = float(np.median(onoise[band] / inoise[band]))
+    sampled = np.trapezoid(onoise**2, freq) / gain**2
     white = float(np.median(inoise[band] ** 2))
     low = (freq >= FLICKER_FROM) & (freq <= transfer_grid[-1])
     flicker = np.clip(inoise[low] ** 2 - white, 0.0, None)

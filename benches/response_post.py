@@ -92,7 +92,9 @@ def analyse(time, vout, vcm, isup, params, design):
 
     samples = np.interp(instants, time, vout - vcm)
     window = samples[idle - OFFSET_WINDOW: idle]
-    drift = window[-1] - window[0]
+    # ends of the window, five periods each, so that the solver's sample-to-sample noise
+    # (about 6 uV rms at reltol 1e-4) does not read as drift
+    drift = window[-5:].mean() - window[:5].mean()
     if abs(drift) > DRIFT_LIMIT:
         raise Refused(f"output drifts by {drift * 1e6:.1f} uV over the idle window")
     baseline = window.mean()

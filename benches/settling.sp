@@ -23,6 +23,8 @@ xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 + v(xdut.v1)={vcm} v(xdut.v2)={vcm} v(vout)={vcm} v(xdut.xint3.xnet.l0)={vcm}
 
 .save v(vout) v(xdut.v2)
+* the solver's default tolerance leaves errors near the 0.1% being measured
+.option reltol=1e-4
 .tran 20n 11.9u
 .control
 run

@@ -10,7 +10,7 @@ xclk clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss lecsa_clkgen
 
 * SWITCHES UNDER TEST
 * node a is held at the level, and a 20 kohm return from 0.2 V above it
-* pushes about 8 uA through the switch while it is on
+* pushes about 9 uA through the switch while it is on
 vlo lo 0 {vcm-0.35}
 vmid mid 0 {vcm}
 vhi hi 0 {vcm+0.35}

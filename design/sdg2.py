@@ -280,13 +280,18 @@ class ChargeNetwork:
     def value(self, node, known):
         return self.v[node] if node in self.v else known[node]
 
-    def run(self, vin_samples, ground_error=None, kicks=None):
-        """Sampled v3 at the end of each period (it holds through phase 2)."""
+    def run(self, vin_samples, ground_error=None, kicks=None, vin_phase2=None):
+        """Sampled v3 at the end of each period (it holds through phase 2).
+
+        vin is given to phase 2 only when vin_phase2 is passed, so that a branch reading it
+        there fails unless a test means it to.
+        """
         out = []
         for n, u in enumerate(vin_samples):
             for number in (1, 2):
                 error = (0.0, 0.0, 0.0) if ground_error is None else ground_error(n, number)
                 kick = None if kicks is None else kicks(n, number)
-                self.phase(number, u if number == 1 else None, error, kick)
+                level = u if number == 1 else (None if vin_phase2 is None else vin_phase2[n])
+                self.phase(number, level, error, kick)
             out.append(self.v["v3"])
         return np.array(out)

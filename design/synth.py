@@ -17,6 +17,7 @@ CAPS_FILE = ROOT / "spice" / "lecsa_caps.sp"
 MIM_CA = 2.0e-15          # F/um2, nominal cap_mim_m3_1
 MIM_DW = 0.15             # um, nominal edge growth
 NEXT_STAGE_PF = 2.0       # sampling capacitor of the next stage
+OUTPUT_LOAD_PF = {1: 2.0, 2: 0.0, 3: 1.0}   # load capacitors at the OTA outputs in the integrator netlists
 BOTTOM_PLATE = 0.05       # estimated bottom-plate share of each array
 KT_125C = 1.380649e-23 * 398.15
 ARRAY_NAMES = {"Ca": "cdamp"}
@@ -111,7 +112,7 @@ def phase_loads(counts, signs, unit_pf):
         for number in (1, 2):
             feedback = 0.0
             at_ground = 0.0
-            load = NEXT_STAGE_PF if ota == 3 else 0.0
+            load = OUTPUT_LOAD_PF[ota] + (NEXT_STAGE_PF if ota == 3 else 0.0)
             for name, phases in net.plates.items():
                 left, right = phases[number]
                 if ground in (left, right):
@@ -181,7 +182,7 @@ def main():
 
     unit_sides = {g: unit_side_um(fit.UNIT_PF[g]) for g in (1, 2, 3)}
     unit_pf = {g: unit_value_pf(unit_sides[g]) for g in (1, 2, 3)}
-    total = sum(counts[n] * unit_pf[ground_of(n)] for n in counts)
+    total = sum(counts[n] * unit_pf[ground_of(n)] for n in counts) + sum(OUTPUT_LOAD_PF.values())
 
     noise = {}
     for name in sdg2.BRANCHES:
@@ -224,6 +225,7 @@ def main():
         "unit_side_um": {f"int{g}": unit_sides[g] for g in unit_sides},
         "unit_pf": {f"int{g}": round(unit_pf[g], 5) for g in unit_pf},
         "total_pf": round(total, 3),
+        "output_load_pf": {f"ota{k}": v for k, v in OUTPUT_LOAD_PF.items()},
         "bottom_plate_share": BOTTOM_PLATE,
         "phases": phase_loads(counts, signs, unit_pf),
         "ota_to_vout": ota_transfer,

@@ -1,5 +1,3 @@
-* lecsa_ota folded-cascode OTA, NMOS input
-
 .subckt lecsa_ota inp inn out ib vdd vss
 
 * BIAS REFERENCE

@@ -99,3 +99,11 @@ def test_deck_parameters_are_read():
     assert params == {"lecsa_period": 1e-6, "lecsa_idle": 100, "lecsa_record": 200, "lecsa_amp": 0.3}
     with pytest.raises(post.Refused):
         post.read_params(text.replace(".param lecsa_amp", "* gone"))
+
+
+def test_passband_shift_of_known_change():
+    import strays_post
+
+    h = design_impulse()
+    assert strays_post.passband_shift(h, h, 1e6) == pytest.approx(0.0, abs=1e-12)
+    assert strays_post.passband_shift(h, 1.0116 * h, 1e6) == pytest.approx(0.1, abs=1e-3)

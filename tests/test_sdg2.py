@@ -69,3 +69,23 @@ def test_generated_design():
     real = zeros[np.abs(zeros[:, 1]) < 1e-9, 0]
     assert len(real) == 1 and 0.0 < real[0] < 1.0
     assert design["counts"]["C0"] > 0
+
+
+def test_phase_one_impulse_exposes_a_phase_two_read():
+    # A slip that leaves the C0 switch to vin closed in phase 2 goes unseen by an impulse held
+    # for the whole period, and shows with the response bench's impulse, which is back at vcm
+    # before phase 2 ends.
+    caps, signs, _ = sdg2.map_sdg2(THESIS_NUM, THESIS_DEN)
+    impulse = np.zeros(40)
+    impulse[0] = 1.0
+    correct = sdg2.ChargeNetwork(caps, signs).run(impulse, vin_phase2=impulse)
+
+    def slipped():
+        net = sdg2.ChargeNetwork(caps, signs)
+        net.plates["C0"][2] = ("vin", "g3")
+        return net
+
+    held = slipped().run(impulse, vin_phase2=impulse)
+    phase_one_only = slipped().run(impulse, vin_phase2=np.zeros(40))
+    np.testing.assert_allclose(held, correct, atol=1e-12)
+    assert np.max(np.abs(phase_one_only - correct)) > 0.1 * np.max(np.abs(correct))

@@ -1,0 +1,110 @@
+Design review of the LECSA plan
+===============================
+
+The plan was reviewed before design work by hand calculation and small Python fits of the
+target H(z); no circuit was simulated in that round. A second set of cases came from a later
+reading of the plan. Each finding is listed with the case that fails, its severity, the fix
+taken (or the reason for none) and the test or run that now covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A plain transmission gate at mid-supply is about 0.1 V below threshold on both devices
+       at ss, -40 C, 1.62 V (about 200 kohm), so charge transfer is incomplete there.
+     - blocking
+     - Every switch (``lecsa_tg``) bootstraps its NMOS gate to the switched node plus vdd while on.
+     - ``switch`` bench (on-resistance over vcm +- 0.35 V at every corner); ``response`` at ss_cold.
+   * - R2
+     - The first impulse sample is small, so integrator 3 needs a large spread; one common
+       0.5 pF unit gives 85 to 120 pF, and rounding moved f-3dB by 18% in one trial.
+     - major
+     - One unit per virtual ground (0.5, 0.25 and 0.1 pF), the real zero is a fit variable
+       weighted by capacitance, and the whole-unit network is the design (36.6 pF of arrays and
+       3 pF of OTA load capacitors).
+     - Charge-conservation check within 0.01 dB in ``design/synth.py``; the total-capacitance
+       bound in ``tests/test_sdg2.py``; ``response.f3db_error_pct``.
+   * - R3
+     - OTA 2 drives C23 into the virtual ground of integrator 3 while OTA 3 settles; at 50 uA
+       each the cascade leaves 5.8% unsettled.
+     - blocking
+     - OTA currents scale with ib (5, 15 and 15 uA); the loads come from the generated design file.
+     - ``settling`` bench (integrator 3 error at 470 ns into phase 1); ``response.supply_ua``.
+   * - R4
+     - Two switches in series add about 60 ns of R*C to the settling of the largest branch.
+     - major
+     - Switch on-resistance budget of about 4 kohm at ss_cold.
+     - ``switch`` bench; ``settling`` bench, which includes the real switches.
+   * - R5
+     - The filter starts off vcm and its slowest pole rings for many periods, so a short idle
+       window reads the ring as offset and response.
+     - blocking
+     - ``.ic`` at vcm on virtual grounds, OTA outputs and the floating node; 100 idle periods
+       (over ten time constants of the slowest pole); the post refuses a drift above 20 uV.
+     - ``response``; ``tests/test_response_post.py`` refuses a synthetic decaying leftover.
+   * - R6
+     - In a held phase no DC path reaches the virtual ground, so the stability and noise
+       benches would work from a railed operating point.
+     - blocking
+     - Those benches alone put a noiseless 100 Mohm across each integrating capacitor and void
+       their figures unless every OTA output is within 50 mV of vcm.
+     - ``stability`` and ``noise`` print the operating points; ``tests/test_stability_post.py``.
+       A copy of ``stability`` without the holding resistors, run once at ff_hot, put OTA 1 at
+       980 mV from vcm and was voided.
+   * - R7
+     - With the start-up leg broken the ramped and reference runs both stay at zero current and
+       the ratio reads 1.
+     - blocking
+     - The reference starts from the running state by ``.ic``; no ratio is printed if it is
+       below half the design current or if the start-up leg still conducts.
+     - Planted fault ``tests/faults/no_startup.patch`` must fail ``startup``.
+   * - R8
+     - The unity-gain frequency falls below 6 MHz at 125 C, 1.62 V with res and cap high.
+     - major
+     - Weak-inversion bias core, so gm follows 1/R.
+     - Not run in CI yet: the corner crossings are listed in ``signoff/pending``.
+   * - R9
+     - Nine whole-filter transients of about 300 periods may not fit the CI time on 2 cores.
+     - major
+     - Transient time measured and recorded in the README.
+     - CPU time of ``response`` at tt, recorded in the README.
+   * - R10
+     - Integrators 1 and 3 take charge in phase 1, so vout moves in phase 1 and holds only
+       through phase 2.
+     - minor
+     - The next stage samples at the end of phase 2.
+     - ``response`` samples at the end of phase 2.
+   * - S1
+     - An impulse held for a whole period cannot show a branch that wrongly reads vin in phase 2.
+     - major
+     - The input pulse covers phase 1 alone and is back at vcm 100 ns into phase 2.
+     - ``response``; in ``tests/test_sdg2.py`` the charge model with the C0 switch left closed
+       in phase 2 matches the design under a held impulse and departs from it under the bench's
+       impulse.
+   * - S2
+     - In the operating point of the stability and noise benches the bootstrap capacitors are
+       open, so the switches of the frozen phase may not conduct.
+     - major
+     - Each bootstrapped gate is tied to a bench supply at vcm plus vdd (or 0 V) through a
+       noiseless 1 Mohm; the figures are void if a conducting switch is above 8 kohm.
+     - ``stability`` and ``noise`` print the largest on-resistance of each phase;
+       ``tests/test_bench_netlists.py`` checks that every switch is tied and checked. A copy of
+       ``stability`` without the ties, run once at ss_cold, read 11 Mohm and was voided.
+   * - S3
+     - The noise estimate took OTA noise at its own output and scaled flicker as if folded.
+     - major
+     - The design file holds each OTA's input-to-vout transfer over 0 to 40 kHz; flicker is
+       integrated in band through it and only the white part is folded.
+     - ``noise``; ``tests/test_noise_offset_post.py``.
+   * - S4
+     - Mismatch offset and charge-injection offset could each use the whole 20 mV.
+     - major
+     - ``response`` withholds its offset figure above 5 mV; ``offset`` shifts every mismatch
+       sample by 5 mV up (locked row) and down (own row ``offset_3sigma_low``).
+     - ``offset``; ``tests/test_response_post.py`` and ``tests/test_noise_offset_post.py``.
