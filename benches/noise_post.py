@@ -7,25 +7,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stability_post import OP_LIMIT_MV, RON_LIMIT_KOHM, Refused, read_log_figures  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
-DESIGN_FILE = ROOT / "design" / "lecsa_design.json"
+from lecsa_post import DESIGN_FILE, Refused, load_table, read_log, read_log_figures, report, run_dir  # noqa: E402
+from stability_post import OP_LIMIT_MV, RON_LIMIT_KOHM  # noqa: E402
 WHITE_BAND = (20e3, 1e6)       # above the flicker corner, below the closed-loop edge
 FLICKER_FROM = 1.0             # Hz, lower end of the in-band integral
 DESIGN_TEMP_K = 398.15         # the kT/C figures of the design file are at 125 C
 
 
 def read_spectrum(path):
-    path = Path(path)
-    if not path.is_file():
-        raise Refused(f"missing {path.name}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError:
-        raise Refused(f"unreadable {path.name}") from None
-    if data.shape[1] != 4 or data.shape[0] < 20 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
-        raise Refused(f"{path.name} is not an output and input noise spectrum")
+    data = load_table(path, 4, min_rows=20, positive=[1, 3])
     return data[:, 0], data[:, 1], data[:, 3]
 
 
@@ -76,23 +66,16 @@ def analyse(run_dir, log_text, design, temp_c):
 
 
 def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
+    folder = run_dir()
+
+    def compute():
         temp = os.environ.get("SIGNOFF_TEMP")
         if temp is None:
             raise Refused("SIGNOFF_TEMP is not set")
-        log_path = run_dir / "run.log"
-        if not log_path.is_file():
-            raise Refused("no run.log")
-        design = json.loads(DESIGN_FILE.read_text())
-        figures = analyse(run_dir, log_path.read_text(errors="replace"), design, float(temp))
-    except Refused as error:
-        print(f"noise refused: {error}")
-        return 2
-    print("noise estimate: OTA .noise in each integrator, white part folded, flicker in band, plus kT/C")
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+        return analyse(folder, read_log(folder), json.loads(DESIGN_FILE.read_text()), float(temp))
+
+    header = "noise estimate: OTA .noise in each integrator, white part folded, flicker in band, plus kT/C"
+    return report("noise", compute, header)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,10 @@
 #!/usr/bin/env python3
 import json
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from stability_post import Refused, read_log_figures  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
-DESIGN_FILE = ROOT / "design" / "lecsa_design.json"
+from lecsa_post import DESIGN_FILE, Refused, read_log, read_log_figures, report, run_dir  # noqa: E402
 
 # The output offset budget of 20 mV keeps 5 mV for charge injection, which the response
 # bench holds on the whole filter. Every mismatch sample is shifted by that share, up in
@@ -36,18 +32,8 @@ def analyse(log_text, design):
 
 
 def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        log_path = run_dir / "run.log"
-        if not log_path.is_file():
-            raise Refused("no run.log")
-        figures = analyse(log_path.read_text(errors="replace"), json.loads(DESIGN_FILE.read_text()))
-    except Refused as error:
-        print(f"offset refused: {error}")
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    folder = run_dir()
+    return report("offset", lambda: analyse(read_log(folder), json.loads(DESIGN_FILE.read_text())))
 
 
 if __name__ == "__main__":

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 import json
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-DESIGN_FILE = ROOT / "design" / "lecsa_design.json"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lecsa_post import DESIGN_FILE, Refused, load_table, report, run_dir  # noqa: E402
 
 SAMPLE_BEFORE_EDGE = 30e-9     # end of phase 2, ahead of the next rising clock edge
 OFFSET_WINDOW = 20             # idle periods for offset, drift and supply current
@@ -19,10 +18,6 @@ TIMING_BAND = 10e3             # below it a 3% shift of the response moves the p
 TIMING_LIMIT_DEG = 2.0         # while one period of delay moves it by 3.6 degrees
 PASS_EDGE = 40e3
 STOP_FREQ = 200e3
-
-
-class Refused(Exception):
-    pass
 
 
 def read_params(deck_text):
@@ -42,17 +37,7 @@ def read_params(deck_text):
 
 def read_wrdata(path, columns):
     """Columns of an ngspice wrdata file, each pair being (scale, vector)."""
-    path = Path(path)
-    if not path.is_file():
-        raise Refused(f"missing waveform {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise Refused(f"unreadable waveform {path}: {error}") from None
-    if data.shape[1] != 2 * columns or data.shape[0] < 10:
-        raise Refused(f"waveform {path} has {data.shape[1]} columns and {data.shape[0]} rows")
-    if not np.all(np.isfinite(data)):
-        raise Refused(f"waveform {path} holds non-finite values")
+    data = load_table(path, 2 * columns)
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise Refused(f"waveform {path} runs backwards in time")
@@ -141,20 +126,18 @@ def analyse(time, vout, vcm, isup, params, design):
     return figures, h
 
 
+def measure(folder):
+    deck = folder / "run.sp"
+    params = read_params(deck.read_text() if deck.is_file() else "")
+    time, (vout, vcm, isup) = read_wrdata(folder / "response.dat", 3)
+    figures, h = analyse(time, vout, vcm, isup, params, json.loads(DESIGN_FILE.read_text()))
+    np.savetxt(folder / "impulse.txt", h)
+    return figures
+
+
 def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        params = read_params((run_dir / "run.sp").read_text() if (run_dir / "run.sp").is_file() else "")
-        time, (vout, vcm, isup) = read_wrdata(run_dir / "response.dat", 3)
-        design = json.loads(DESIGN_FILE.read_text())
-        figures, h = analyse(time, vout, vcm, isup, params, design)
-    except Refused as error:
-        print(f"response refused: {error}")
-        return 2
-    np.savetxt(run_dir / "impulse.txt", h)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    folder = run_dir()
+    return report("response", lambda: measure(folder))
 
 
 if __name__ == "__main__":

@@ -1,30 +1,18 @@
 #!/usr/bin/env python3
-import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from lecsa_post import Refused, load_table, read_log, read_log_figures, report, run_dir
+
 OP_LIMIT_MV = 50.0        # every OTA output must sit this close to vcm
 RON_LIMIT_KOHM = 8.0      # a tied switch above twice the switch budget is not conducting
 
 
-class Refused(Exception):
-    pass
-
-
 def read_complex(path):
     """frequency and two complex vectors from an ngspice wrdata file of two AC vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise Refused(f"missing {path.name}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError:
-        raise Refused(f"unreadable {path.name}") from None
-    if data.shape[1] != 6 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise Refused(f"{path.name} is not two complex AC vectors")
+    data = load_table(path, 6)
     freq = data[:, 0]
     return freq, data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]
 
@@ -62,13 +50,6 @@ def worst(values):
     return min(values)
 
 
-def read_log_figures(text):
-    figures = {}
-    for match in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M):
-        figures[match.group(1)] = float(match.group(2))
-    return figures
-
-
 def analyse(run_dir, log_text):
     log = read_log_figures(log_text)
     for phase in (1, 2):
@@ -99,18 +80,8 @@ def analyse(run_dir, log_text):
 
 
 def main():
-    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    log_path = run_dir / "run.log"
-    try:
-        if not log_path.is_file():
-            raise Refused("no run.log")
-        figures = analyse(run_dir, log_path.read_text(errors="replace"))
-    except Refused as error:
-        print(f"stability refused: {error}")
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
-    return 0
+    folder = run_dir()
+    return report("stability", lambda: analyse(folder, read_log(folder)))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,8 @@
-"""Third-order SDG2 switched-capacitor network: transfer, mapping and charge simulation.
-
-The network follows the strays-insensitive design graph of form 2 in
-"Synthesis of strays-insensitive switched-capacitor filters with a biphase
-clock" (doctoral thesis, Eindhoven University of Technology), section 5.1 and
-the third-order example of section 5.2 (equation 5.9).  Voltages are taken
-about vcm and x stands for z^-1.  Integrators 1 and 3 take charge in phase 1,
-integrator 2 in phase 2, and the input is sampled at the end of phase 1 only.
-"""
+# Strays-insensitive design graph of form 2, after "Synthesis of strays-insensitive
+# switched-capacitor filters with a biphase clock" (doctoral thesis, Eindhoven University of
+# Technology), section 5.1 and equation 5.9. Voltages are about vcm and x stands for z^-1.
+# Integrators 1 and 3 take charge in phase 1, integrator 2 in phase 2, and vin is read at the
+# end of phase 1 only.
 
 import numpy as np
 
@@ -139,8 +135,8 @@ def freq_response(num, den, freqs, fs):
     return np.polynomial.polynomial.polyval(x, num) / np.polynomial.polynomial.polyval(x, den)
 
 
-def node_responses(caps, signs, freqs, fs):
-    """Complex responses of v1, v2, v3 (each at its own sampling instant) to vin."""
+def system_matrix(caps, signs, freqs, fs):
+    """Charge equations of the three virtual grounds at each frequency, and p = 1 - x."""
     x = np.exp(-2j * np.pi * np.asarray(freqs) / fs)
     p = 1 - x
     c, s = caps, signs
@@ -152,7 +148,14 @@ def node_responses(caps, signs, freqs, fs):
     m[:, 1, 2] = -s["C32"] * c["C32"]
     m[:, 2, 1] = -s["C23"] * c["C23"] * x
     m[:, 2, 2] = c["CA3"] * p + c["Ca"]
-    b = np.stack([np.full(len(x), -c["C1"]), np.full(len(x), c["C2"]), -c["C3"] - c["C0"] * p], axis=1)
+    return m, p
+
+
+def node_responses(caps, signs, freqs, fs):
+    """Complex responses of v1, v2, v3 (each at its own sampling instant) to vin."""
+    m, p = system_matrix(caps, signs, freqs, fs)
+    c = caps
+    b = np.stack([np.full(len(p), -c["C1"]), np.full(len(p), c["C2"]), -c["C3"] - c["C0"] * p], axis=1)
     return np.linalg.solve(m, b[..., None])[..., 0].T
 
 

@@ -64,18 +64,8 @@ def ground_of(name):
 
 def charge_transfer(counts, signs, ground, freqs):
     """v3 per unit charge (count times volt) put into a virtual ground in its charging phase."""
-    c = {n: float(v) for n, v in counts.items()}
-    x = np.exp(-2j * np.pi * np.asarray(freqs) / fit.FS)
-    p = 1 - x
-    m = np.zeros((len(x), 3, 3), complex)
-    m[:, 0, 0] = c["CA1"] * p
-    m[:, 0, 1] = -signs["C21"] * c["C21"] * x
-    m[:, 1, 0] = -signs["C12"] * c["C12"]
-    m[:, 1, 1] = c["CA2"] * p
-    m[:, 1, 2] = -signs["C32"] * c["C32"]
-    m[:, 2, 1] = -signs["C23"] * c["C23"] * x
-    m[:, 2, 2] = c["CA3"] * p + c["Ca"]
-    b = np.zeros((len(x), 3, 1), complex)
+    m, p = sdg2.system_matrix({n: float(v) for n, v in counts.items()}, signs, freqs, fit.FS)
+    b = np.zeros((len(p), 3, 1), complex)
     b[:, ground - 1, 0] = -1.0
     return np.linalg.solve(m, b)[:, 2, 0]
 

@@ -1,5 +1,3 @@
-* INTEGRATOR 1, CHARGE IN PHASE 1
-* Reads vin through C1 (inverting) and v2 through C21 (sampled in phase 2).
 .subckt lecsa_int1 vin v2 v1 vcm ib p1 p1b p1d p1db p2 p2b p2d p2db p1h p1dh p2h p2dh vdd vss
 xota vcm g1 v1 ib vdd vss lecsa_ota
 xnet vin v2 v1 g1 vcm p1 p1b p1d p1db p2 p2b p2d p2db p1h p1dh p2h p2dh vdd vss lecsa_int1_net

@@ -1,5 +1,3 @@
-* INTEGRATOR 2, CHARGE IN PHASE 2
-* Reads vin through C2 (sampled at the end of phase 1), v1 through C12 (inverting) and v3 through C32 (sampled in phase 1).
 .subckt lecsa_int2 vin v1 v3 v2 vcm ib p1 p1b p1d p1db p2 p2b p2d p2db p1h p1dh p2h p2dh vdd vss
 xota vcm g2 v2 ib vdd vss lecsa_ota
 xnet vin v1 v3 v2 g2 vcm p1 p1b p1d p1db p2 p2b p2d p2db p1h p1dh p2h p2dh vdd vss lecsa_int2_net

@@ -1,5 +1,3 @@
-* INTEGRATOR 3, CHARGE IN PHASE 1, DRIVES VOUT
-* Reads vin through C3 (inverting) and through the floating-node branch C0, v2 through C23 (inverting), and damps itself through Ca.
 .subckt lecsa_int3 vin v2 v3 vcm ib p1 p1b p1d p1db p2 p2b p2d p2db p1h p1dh p2h p2dh vdd vss
 xota vcm g3 v3 ib vdd vss lecsa_ota
 xnet vin v2 v3 g3 vcm p1 p1b p1d p1db p2 p2b p2d p2db p1h p1dh p2h p2dh vdd vss lecsa_int3_net

@@ -1,0 +1,62 @@
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN_FILE = ROOT / "design" / "lecsa_design.json"
+
+
+class Refused(Exception):
+    pass
+
+
+def load_table(path, columns, min_rows=10, positive=None):
+    """Numeric columns of an ngspice wrdata file; anything short, garbled or non-finite fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise Refused(f"missing {path.name}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError:
+        raise Refused(f"unreadable {path.name}") from None
+    if data.shape[1] != columns or data.shape[0] < min_rows:
+        raise Refused(f"{path.name} has {data.shape[1]} columns and {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise Refused(f"{path.name} holds non-finite values")
+    if positive is not None and np.any(data[:, positive] <= 0):
+        raise Refused(f"{path.name} holds a non-positive magnitude")
+    return data
+
+
+def read_log_figures(text):
+    figures = {}
+    for match in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M):
+        figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run_dir():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def read_log(folder):
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise Refused("no run.log")
+    return path.read_text(errors="replace")
+
+
+def report(bench, compute, header=None):
+    """Print a bench's figures as name = number, or its refusal and exit status 2."""
+    try:
+        figures = compute()
+    except Refused as error:
+        print(f"{bench} refused: {error}")
+        return 2
+    if header:
+        print(header)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
