@@ -6,7 +6,7 @@ LECSA whole-filter impulse response
 .include $ROOT/spice/lecsa.sp
 
 * RECORD
-* 100 idle periods (over eight of the slowest pole's time constants), then 200 after the impulse
+* 100 idle periods (over ten of the slowest pole's time constants), then 200 after the impulse
 .param lecsa_period = 1u
 .param lecsa_idle = 100
 .param lecsa_record = 200

@@ -6,10 +6,10 @@ LECSA whole filter with its bottom-plate estimates at 5% and at 20%
 .include $ROOT/spice/lecsa.sp
 
 * RECORD
-* 80 idle periods (over eight of the slowest pole's time constants), then 120 after the impulse
+* 60 idle periods (over six of the slowest pole's time constants), then 100 after the impulse
 .param lecsa_period = 1u
-.param lecsa_idle = 80
-.param lecsa_record = 120
+.param lecsa_idle = 60
+.param lecsa_record = 100
 .param lecsa_amp = 0.3
 
 .include $ROOT/benches/lecsa_impulse.inc
@@ -17,7 +17,7 @@ LECSA whole filter with its bottom-plate estimates at 5% and at 20%
 .save v(vout) v(vcm) i(vsup)
 * the solver's default tolerance leaves about 0.5 mV of error on the sampled output
 .option reltol=1e-4
-.tran 50n 200u
+.tran 50n 160u
 .control
 run
 wrdata response.dat v(vout) v(vcm) i(vsup)
