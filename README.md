@@ -47,7 +47,36 @@ res_high_po.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the last whole sign-off run, `signoff run signoff/lecsa.toml`
+started by `.ci/run` on a clean clone of commit d7787c0 on 2026-12-23 (8 cores, 26.8 minutes).
+It ended SIGNOFF OPEN: every row not met is in `signoff/pending`. Every figure is from the
+schematic (no block is drawn yet); none is from the model, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Passband error against the fitted H(z), 0 to 40 kHz | at most 0.3 dB | 0.0055 | 0.0064 | 0.0080 | met |
+| -3 dB frequency against its design value (50.57 kHz) | within 3% | -0.006 | -0.009 | -0.023 | met |
+| Attenuation at 200 kHz | at least 30 dB | 40.16 | 40.19 | 40.23 | met |
+| Output offset, whole-filter transient | within 20 mV | 0.38 | 0.12 | 0.66 | met |
+| Supply current | at most 800 uA | 304.8 | (205.3) | (467.4) | met at tt |
+| Output offset at 3 sigma, 30 mismatch samples, with the 5 mV injection share | within 20 mV | 15.1 and -13.8 | | | met at tt |
+| Output noise 0 to 40 kHz, estimate from .noise and kT/C | at most 200 uVrms | 115.3 | 99.4 | 137.5 | met |
+| Phase margin, OTA 1 in its integrator, worse phase | at least 60 deg | 75.6 | 76.1 | 74.8 | met |
+| Phase margin, OTA 2 in its integrator, worse phase | at least 60 deg | 87.6 | 90.5 | 84.4 | met |
+| Phase margin, OTA 3 in its integrator, worse phase | at least 60 deg | 68.5 | 70.5 | 66.2 | met |
+| Start-up ratio after a 100 us supply ramp, at -40 and 125 C | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | met |
+| THD at 0.5 Vpp and 5 kHz, model | at most -60 dBc | | | | pending, no model |
+| Model against transistors, -3 dB frequency | within 2% | | | | pending, no model |
+| Passband change, bottom-plate estimates 5% to 20% (own row) | at most 0.05 dB | 0.0007 | | | met |
+| Integrator 3 error at 470 ns into phase 1 (own row) | at most 0.1% | 0.007 | 0.179 | 0.053 | pending at ss_cold |
+| OTA slew rate into 8 pF at 15 uA (own row) | at least 5 V/us | 5.25 | 4.62 | 5.83 | pending at ss_cold |
+
+The block rows of the OTA, bias, switch and clock generator (own rows) are met at every corner
+of that run except the slew rate above; the switch on-resistance is at most 1.45 kohm against
+4 kohm, and the non-overlap lies between 10.1 and 17.5 ns. The planted fault
+`tests/faults/no_startup.patch` was caught. Figures in brackets are printed but judged at tt
+only. `doc/response_tt.png` (written by `doc/plots.py` from the typical-corner run) shows the
+measured response over the fitted one.
 
 ## Running
 
@@ -68,7 +97,13 @@ While working, one bench at one corner is run with `signoff sim signoff/lecsa.to
 
 ## Benchmark
 
-BENCHMARK
+The `response` bench at tt (300 clock periods of the whole filter, 302 MOSFETs,
+50 ns largest step at reltol 1e-4) took about 26 minutes of CPU on one ngspice thread, measured
+once with `signoff sim` while three other ngspice runs shared the machine. At the default
+reltol of 1e-3 it took 4.6 minutes, but the solver then left about 0.5 mV of error and 40 uV
+of period-to-period noise on the sampled output, enough to void the idle-drift check at
+ff_hot. A whole `signoff run` takes 27 minutes on 8 cores; its time on 2 cores has not been
+measured yet.
 
 ## Files
 

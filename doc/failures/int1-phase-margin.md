@@ -7,6 +7,6 @@ MHz, where the folding-node pole takes its phase. The same light load gave OTA 1
 bandwidth, and its folded white noise was the largest term of the noise estimate.
 
 We added 2 pF (cap_mim_m3_1) at the output of OTA 1 and 1 pF at the output of OTA 3. The
-margins became 76 and 69 degrees at tt, and the noise estimate fell from 152 to 115 uVrms. The
+margins became 76 and 69 degrees at tt, and the noise estimate fell from 152 to 115 uVrms (`signoff sim` of `stability` and `noise` at tt). The
 total capacitance went from 36.6 to 39.6 pF, still under the 40 pF budget. The settling of
-integrator 3 is still far inside 0.1% at tt.
+integrator 3 stays inside 0.1% at tt (0.007%) and ff_hot, but not at ss_cold (0.18%), which is pending.

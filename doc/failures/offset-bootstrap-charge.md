@@ -12,5 +12,5 @@ We moved every switch whose nodes stay at vcm (the three virtual-ground switches
 side of each branch) onto four lifted phase lines made by `lecsa_boost`, which takes its charge
 from the vcm reference. These switches are now plain `lecsa_tgc` gates. The signal-side switches
 keep their own bootstrap, since their node `a` is an OTA output or `vin`. The offset at tt fell
-to -0.12 mV (`signoff sim signoff/lecsa.toml response --corner tt`), and the filter lost 84
-transistors.
+to 0.38 mV in the last whole sign-off run (0.12 and 0.66 mV at ss_cold and ff_hot), and the
+filter lost 90 transistors.
