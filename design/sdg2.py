@@ -7,7 +7,6 @@
 import numpy as np
 
 BRANCHES = ("C0", "C1", "C2", "C3", "C12", "C21", "C23", "C32", "Ca", "CA1", "CA2", "CA3")
-LOOP_BRANCHES = ("C12", "C21", "C23", "C32")
 
 # source node, virtual ground, charging phase of each switched branch
 ROUTE = {
@@ -215,7 +214,7 @@ class ChargeNetwork:
         self.v = {"v1": 0.0, "v2": 0.0, "v3": 0.0}
         self.q = {name: 0.0 for name in self.plates}      # charge on the left plate
 
-    def phase(self, number, vin, ground_error=(0.0, 0.0, 0.0), charge_kick=None):
+    def phase(self, number, vin, ground_error=(0.0, 0.0, 0.0)):
         """Advance through one phase; vin is None where no branch may read it."""
         known = {"vcm": 0.0, "g1": ground_error[0], "g2": ground_error[1], "g3": ground_error[2]}
         if vin is not None:
@@ -225,9 +224,6 @@ class ChargeNetwork:
         index = {n: i for i, n in enumerate(unknown + floating)}
         rows, rhs = [], []
         previous = dict(self.q)
-        if charge_kick:
-            for name, dq in charge_kick.items():
-                previous[name] += dq
 
         def terminal(name, side):
             node = self.plates[name][number][side]
@@ -283,7 +279,7 @@ class ChargeNetwork:
     def value(self, node, known):
         return self.v[node] if node in self.v else known[node]
 
-    def run(self, vin_samples, ground_error=None, kicks=None, vin_phase2=None):
+    def run(self, vin_samples, ground_error=None, vin_phase2=None):
         """Sampled v3 at the end of each period (it holds through phase 2).
 
         vin is given to phase 2 only when vin_phase2 is passed, so that a branch reading it
@@ -293,8 +289,7 @@ class ChargeNetwork:
         for n, u in enumerate(vin_samples):
             for number in (1, 2):
                 error = (0.0, 0.0, 0.0) if ground_error is None else ground_error(n, number)
-                kick = None if kicks is None else kicks(n, number)
                 level = u if number == 1 else (None if vin_phase2 is None else vin_phase2[n])
-                self.phase(number, level, error, kick)
+                self.phase(number, level, error)
             out.append(self.v["v3"])
         return np.array(out)
