@@ -8,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lecsa_post import DESIGN_FILE, Refused, load_table, read_log, read_log_figures, report, run_dir  # noqa: E402
-from stability_post import OP_LIMIT_MV, RON_LIMIT_KOHM  # noqa: E402
+from stability_post import check_frozen_phases  # noqa: E402
+
 WHITE_BAND = (20e3, 1e6)       # above the flicker corner, below the closed-loop edge
 FLICKER_FROM = 1.0             # Hz, lower end of the in-band integral
 DESIGN_TEMP_K = 398.15         # the kT/C figures of the design file are at 125 C
@@ -38,15 +39,7 @@ def ota_contribution(freq, onoise, inoise, transfer_grid, transfer, fs):
 
 
 def analyse(run_dir, log_text, design, temp_c):
-    log = read_log_figures(log_text)
-    for phase in (1, 2):
-        for node in ("v1", "v2", "v3"):
-            name = f"op{phase}_{node}_mv"
-            if name not in log or abs(log[name]) > OP_LIMIT_MV:
-                raise Refused(f"operating point {name} missing or off vcm")
-        ron = log.get(f"ron{phase}_max_kohm")
-        if ron is None or not ron < RON_LIMIT_KOHM:
-            raise Refused(f"switches of phase {phase} do not conduct")
+    check_frozen_phases(read_log_figures(log_text))
     grid = np.asarray(design["noise_grid_hz"])
     fs = design["fs_hz"]
     figures = {}

@@ -126,9 +126,13 @@ def analyse(time, vout, vcm, isup, params, design):
     return figures, h
 
 
-def measure(folder):
+def deck_params(folder):
     deck = folder / "run.sp"
-    params = read_params(deck.read_text() if deck.is_file() else "")
+    return read_params(deck.read_text() if deck.is_file() else "")
+
+
+def measure(folder):
+    params = deck_params(folder)
     time, (vout, vcm, isup) = read_wrdata(folder / "response.dat", 3)
     figures, h = analyse(time, vout, vcm, isup, params, json.loads(DESIGN_FILE.read_text()))
     np.savetxt(folder / "impulse.txt", h)

@@ -50,8 +50,8 @@ def worst(values):
     return min(values)
 
 
-def analyse(run_dir, log_text):
-    log = read_log_figures(log_text)
+def check_frozen_phases(log):
+    """Void a frozen-phase bench unless every OTA sits at vcm and the on switches conduct."""
     for phase in (1, 2):
         for node in ("v1", "v2", "v3"):
             name = f"op{phase}_{node}_mv"
@@ -63,6 +63,9 @@ def analyse(run_dir, log_text):
         if ron is None or not ron < RON_LIMIT_KOHM:
             raise Refused(f"switches of phase {phase} do not conduct ({ron} kohm)")
 
+
+def analyse(run_dir, log_text):
+    check_frozen_phases(read_log_figures(log_text))
     figures = {}
     for ota in (1, 2, 3):
         margins = []

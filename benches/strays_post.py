@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from lecsa_post import DESIGN_FILE, report, run_dir  # noqa: E402
-from response_post import PASS_EDGE, analyse, frequency_response, read_params, read_wrdata  # noqa: E402
+from response_post import PASS_EDGE, analyse, deck_params, frequency_response, read_wrdata  # noqa: E402
 
 
 def passband_shift(h_low, h_high, fs):
@@ -19,8 +19,7 @@ def passband_shift(h_low, h_high, fs):
 
 
 def measure(folder):
-    deck = folder / "run.sp"
-    params = read_params(deck.read_text() if deck.is_file() else "")
+    params = deck_params(folder)
     design = json.loads(DESIGN_FILE.read_text())
     results = []
     for name in ("response.dat", "strays.dat"):
