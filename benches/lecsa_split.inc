@@ -50,6 +50,49 @@ cwv2 v2 0 30f
 cwvout vout 0 30f
 cwvin vin 0 30f
 
+* ESTIMATES OF THE DRAWN CELLS
+* lecsa_ota, lecsa_tg and integrator 3's network hold no plain capacitor, because integrator 3
+* is drawn from them. Here the OTAs stand apart from their integrators, so their estimates are
+* added here, with those of integrator 3's network, as its schematic carried them before.
+cwout1 o1 0 20f
+cwfold11 xota1.fold1 0 10f
+cwfold21 xota1.fold2 0 10f
+cwmir1 xota1.mir 0 10f
+cwtail1 xota1.tail 0 10f
+cwout2 o2 0 20f
+cwfold12 xota2.fold1 0 10f
+cwfold22 xota2.fold2 0 10f
+cwmir2 xota2.mir 0 10f
+cwtail2 xota2.tail 0 10f
+cwout3 o3 0 20f
+cwfold13 xota3.fold1 0 10f
+cwfold23 xota3.fold2 0 10f
+cwmir3 xota3.mir 0 10f
+cwtail3 xota3.tail 0 10f
+cwg3 g3 0 10f
+cwr3 xnet3.r3 0 10f
+cwl0 xnet3.l0 0 5f
+cwl3 xnet3.l3 0 5f
+cwl23 xnet3.l23 0 8f
+cwlda xnet3.lda 0 8f
+cbottom_ca3 vout 0 {lecsa_bottom_plate*9.297e-12}
+cbottom_c0 xnet3.l0 0 {lecsa_bottom_plate*0.1999e-12}
+cbottom_c3 xnet3.l3 0 {lecsa_bottom_plate*0.09997e-12}
+cbottom_c23 xnet3.l23 0 {lecsa_bottom_plate*5.098e-12}
+cbottom_cdamp xnet3.lda 0 {lecsa_bottom_plate*4.699e-12}
+cbot_xs0in xnet3.xs0in.bot 0 3f
+ctop_xs0in xnet3.xs0in.top 0 3f
+cg_xs0in xnet3.xs0in.g 0 1f
+cbot_xs3in xnet3.xs3in.bot 0 3f
+ctop_xs3in xnet3.xs3in.top 0 3f
+cg_xs3in xnet3.xs3in.g 0 1f
+cbot_xs23in xnet3.xs23in.bot 0 3f
+ctop_xs23in xnet3.xs23in.top 0 3f
+cg_xs23in xnet3.xs23in.g 0 1f
+cbot_xsdain xnet3.xsdain.bot 0 3f
+ctop_xsdain xnet3.xsdain.top 0 3f
+cg_xsdain xnet3.xsdain.g 0 1f
+
 * BOOTSTRAPPED GATES AND LIFTED LINES
 rtie_p1h p1h tie1 1meg noisy=0
 rtie_p1dh p1dh tie1 1meg noisy=0

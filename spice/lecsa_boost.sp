@@ -5,7 +5,7 @@
 * the lift, and those switches need no bootstrap of their own.
 
 * BOOTSTRAP CAPACITOR
-xcb bot top sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66   $ 0.5 pF, ten times the line, so boost reaches about 0.9 vdd above ref
+xcb top bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66   $ met3 on bot; 0.5 pF, ten times the line, so boost reaches about 0.9 vdd above ref
 
 * RECHARGE, OFF PHASE
 * The n-well of xmc and xmt is tied to top, which is the highest node of the cell while on.

@@ -30,11 +30,7 @@ xmdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 xmlg3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
 xmdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs above a cascode's by the mirror's saturation plus 0.13 V
 
-* WIRE LOAD ESTIMATES
-cwout out vss 20f $ estimate, output route to the integrator caps
-cwfold1 fold1 vss 10f $ estimate
-cwfold2 fold2 vss 10f $ estimate
-cwmir mir vss 10f $ estimate
-cwtail tail vss 10f $ estimate
+* This cell is drawn inside integrator 3, so it holds no plain capacitor. The schematic
+* integrators and the split benches add its wire estimates by hierarchical name.
 
 .ends lecsa_ota

@@ -6,7 +6,7 @@ xmn a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ minimum, its charge moves with the level
 
 * BOOTSTRAP CAPACITOR
-xcb bot top sky130_fd_pr__cap_mim_m3_1 w=5 l=5     $ 50 fF, g reaches about 0.85 vdd above a
+xcb top bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5     $ 50 fF, g reaches about 0.85 vdd above a; met3 on the driven plate
 
 * RECHARGE, OFF PHASE
 * The n-well of xmc and xmt is tied to top, which is the highest node of the cell while on.
@@ -29,9 +29,7 @@ xmzg z g bot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 xmgc g vdd mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ g falls in 0.15 ns
 xmg mid onb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as xmgc
 
-* PARASITIC ESTIMATES
-cbot bot vss 3f     $ mim bottom plate (5% of 50 fF) and wire
-ctop top vss 3f     $ n-well of xmc and xmt, and wire
-cg g vss 1f         $ wire
+* This cell is drawn inside integrator 3, so it holds no plain capacitor. The schematic
+* integrators add its wire and bottom-plate estimates by hierarchical name.
 
 .ends lecsa_tg
