@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all venv design check-design pytest signoff test main clean
+.PHONY: all venv design check-design pytest signoff test main crossings clean
 
 all: test
 
@@ -33,8 +33,13 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: venv
-	set -o pipefail; signoff run signoff/lecsa.toml -j $(JOBS) | tee build/signoff.log
+	set -o pipefail; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(JOBS) | tee build/signoff.$$name.log || exit 1; \
+	done
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 
@@ -46,6 +51,23 @@ main: venv
 	signoff sim signoff/lecsa.toml response --corner tt
 	$(PYTHON) doc/plots.py build/signoff/lecsa.sim.response/spec/response/tt build/response_tt.png
 	@echo "plot written to build/response_tt.png"
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
+# Corners of one bench run in turn, because they share the bench's run folder.
+CROSSING_CONFIG := crossings/lecsa_crossings.toml
+CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := ota bias switch clock startup settling stability
+
+crossings: $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).log)
+
+build/crossings/%.log: venv
+	@mkdir -p build/crossings; rm -f $@.part
+	set -o pipefail; for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSING_CONFIG) $* --corner $$corner | tee -a $@.part || exit 1; \
+	  cp build/signoff/lecsa_crossings.sim.$*/spec/values.csv build/crossings/$*.$$corner.csv || exit 1; \
+	done
+	mv $@.part $@
 
 clean:
 	rm -rf build
