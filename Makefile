@@ -33,7 +33,7 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
 signoff: venv
 	set -o pipefail; for config in $(CONFIGS); do \
@@ -54,7 +54,8 @@ main: venv
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
-# Corners of one bench run in turn, because they share the bench's run folder.
+# Corners of one bench run in turn, because they share the bench's run folder. A missed row
+# is recorded and the run goes on; a run that leaves no figures stops it.
 CROSSING_CONFIG := crossings/lecsa_crossings.toml
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := ota bias switch clock startup settling stability
@@ -64,7 +65,9 @@ crossings: $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).log)
 build/crossings/%.log: venv
 	@mkdir -p build/crossings; rm -f $@.part
 	set -o pipefail; for corner in $(CROSSING_CORNERS); do \
-	  signoff sim $(CROSSING_CONFIG) $* --corner $$corner | tee -a $@.part || exit 1; \
+	  rm -f build/signoff/lecsa_crossings.sim.$*/spec/values.csv; \
+	  signoff sim $(CROSSING_CONFIG) $* --corner $$corner 2>&1 | tee -a $@.part; \
+	  echo "signoff sim exit $$? at $$corner" | tee -a $@.part; \
 	  cp build/signoff/lecsa_crossings.sim.$*/spec/values.csv build/crossings/$*.$$corner.csv || exit 1; \
 	done
 	mv $@.part $@
