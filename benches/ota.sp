@@ -1,46 +1,47 @@
 * lecsa_ota open-loop gain, unity-gain frequency, phase margin, noise and slew
 
-* SUPPLIES AND BIAS MIRRORS
+* SUPPLIES AND BIAS
+* Each OTA takes its own output of the filter's bias block, so its current follows the corner.
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
-iref15 pg15 0 15u
-xpd15 pg15 pg15 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpa ib_a pg15 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpc ib_c pg15 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-iref5 pg5 0 5u
-xpd5 pg5 pg5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb ib_b pg5 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbias ib1 ib2 ib3 vdd 0 lecsa_bias
+vib1 ib1 ib_b 0
+vib2 ib2 ib_a 0
+vib3 ib3 ib_c 0
 
-* OTA 2 AND 3 CASE, 8 PF, LOOP BROKEN FOR AC
-* The inductor closes the loop at DC only, and vshift moves the output to vcm + shift.
+* OTA 2 AND 3 CASE, LOOP BROKEN FOR AC
+* The load is OTA 3 in phase 1, the smallest feedback factor over load of OTAs 2 and 3 and
+* the largest load (8.73 pF). The inductor closes the loop at DC only, and vshift moves the
+* output to vcm + shift.
 vsig sig cm dc 0 ac 1
 rsig sig inp_a 50 noisy=0
 xa inp_a inn_a out_a ib_a vdd 0 lecsa_ota
 vshift out_a fb_a dc 0
 lfb fb_a inn_a 1g
 cfb inn_a cm 1
-xla1 out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xla2 out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xla3 out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xla4 out_a 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xla1 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
+xla2 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
+xla3 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
+xla4 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 
-* OTA 1 CASE, 3 PF
+* OTA 1 CASE
+* OTA 1 in phase 2, feedback factor 1 into 3.84 pF, is narrower than in phase 1.
 vsigb sigb cm dc 0 ac 1
 rsigb sigb inp_b 50 noisy=0
 xb inp_b inn_b out_b ib_b vdd 0 lecsa_ota
 lfbb out_b inn_b 1g
 cfbb inn_b cm 1
-xlb1 out_b 0 sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
-xlb2 out_b 0 sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3
+xlb1 0 out_b sky130_fd_pr__cap_mim_m3_1 w=30.82 l=30.82
+xlb2 0 out_b sky130_fd_pr__cap_mim_m3_1 w=30.82 l=30.82
 
-* SLEW IN UNITY FEEDBACK, 8 PF
+* SLEW IN UNITY FEEDBACK, OTA 3 PHASE-1 LOAD
 vstep step 0 pulse({vcm} {vcm + 0.35} 200n 2n 2n 1u 4u)
 rstep step inp_c 50
 xc inp_c out_c out_c ib_c vdd 0 lecsa_ota
-xlc1 out_c 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xlc2 out_c 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xlc3 out_c 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xlc4 out_c 0 sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xlc1 0 out_c sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
+xlc2 0 out_c sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
+xlc3 0 out_c sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
+xlc4 0 out_c sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 
 .csparam vmid = {vcm}
 
@@ -53,9 +54,20 @@ set num_threads=1
 let gain_min = 1e30
 let good_points = 0
 let out_b_error = 1
+let bias_ok = 1
+let ib1_here = 0
+let ib2_here = 0
+let ib3_here = 0
 foreach shift -0.35 0.35 0
   alter vshift dc = $shift
   op
+  let ib1_here = i(vib1)
+  let ib2_here = i(vib2)
+  let ib3_here = i(vib3)
+  if ib1_here < 2.5e-6 | ib2_here < 7.5e-6 | ib3_here < 7.5e-6
+    echo "bias not running at vcm + $shift V"
+    let bias_ok = 0
+  end
   let out_error = abs(v(out_a) - vmid - $shift)
   if out_error < 0.01
     let good_points = good_points + 1
@@ -72,7 +84,13 @@ foreach shift -0.35 0.35 0
     let good_points = good_points - 10
   end
 end
-if good_points = 3
+let ib1_ua = ib1_here * 1e6
+let ib2_ua = ib2_here * 1e6
+let ib3_ua = ib3_here * 1e6
+echo "ib1_ua = $&ib1_ua"
+echo "ib2_ua = $&ib2_ua"
+echo "ib3_ua = $&ib3_ua"
+if good_points = 3 & bias_ok = 1
   echo "gain_db = $&gain_min"
 end
 
@@ -87,13 +105,13 @@ meas ac ugf_a when vdb(out_a)=0 fall=1
 meas ac phase_ugf_a find phase_a when vdb(out_a)=0 fall=1
 meas ac ugf_b when vdb(out_b)=0 fall=1
 meas ac phase_ugf_b find phase_b when vdb(out_b)=0 fall=1
-if ugf_a > 0 & phase_ugf_a > -1e29 & good_points = 3
+if ugf_a > 0 & phase_ugf_a > -1e29 & good_points = 3 & bias_ok = 1
   let ugf_mhz = ugf_a / 1e6
   let pm_deg = 180 + phase_ugf_a
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm_deg"
 end
-if ugf_b > 0 & phase_ugf_b > -1e29 & out_b_error < 0.01
+if ugf_b > 0 & phase_ugf_b > -1e29 & out_b_error < 0.01 & bias_ok = 1
   let ugf1_mhz = ugf_b / 1e6
   let pm1_deg = 180 + phase_ugf_b
   echo "ugf1_mhz = $&ugf1_mhz"
@@ -102,7 +120,7 @@ end
 
 * INPUT-REFERRED NOISE, 1 HZ TO 40 KHZ
 noise v(out_a) vsig dec 50 1 40k
-if inoise_total > 0 & good_points = 3
+if inoise_total > 0 & good_points = 3 & bias_ok = 1
   let noise_uvrms = inoise_total * 1e6
   echo "noise_uvrms = $&noise_uvrms"
 end
@@ -127,7 +145,7 @@ meas tran settled_high find v(out_c) at=1.15u
 meas tran settled_low find v(out_c) at=2.35u
 let high_error = abs(settled_high - vmid - 0.35)
 let low_error = abs(settled_low - vmid)
-if t_rise_low > 0 & t_rise_high > t_rise_low & t_fall_high > 0 & t_fall_low > t_fall_high & high_error < 0.005 & low_error < 0.005
+if t_rise_low > 0 & t_rise_high > t_rise_low & t_fall_high > 0 & t_fall_low > t_fall_high & high_error < 0.005 & low_error < 0.005 & bias_ok = 1
   let slew_rise = 0.175 / (t_rise_high - t_rise_low) / 1e6
   let slew_fall = 0.175 / (t_fall_low - t_fall_high) / 1e6
   let slew_vus = min(slew_rise, slew_fall)
