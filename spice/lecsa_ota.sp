@@ -1,34 +1,36 @@
 .subckt lecsa_ota inp inn out ib vdd vss
 
 * BIAS REFERENCE
-xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 0.59 to 0.71 V at 15 uA over the corners
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 0.59 to 0.71 V at 14.7 uA over the corners
 
 * INPUT PAIR AND TAIL
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=57 l=1 ad=16.53 as=16.53 pd=114.58 ps=114.58 $ 46 uA, gm/ID 15 to 19, 0.13 V at ss_cold
-xmin1 fold1 inp tail vss sky130_fd_pr__nfet_01v8 w=102 l=1.5 ad=29.58 as=29.58 pd=204.58 ps=204.58 $ gm/ID 20 for 470 uS, 120 um2 for flicker and offset
+* The tail is sized for 5 V/us into OTA 3's 8.7 pF phase-1 load at ss_cold, where ib3 is 2% below
+* its typical value.
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=57 l=1 ad=16.53 as=16.53 pd=114.58 ps=114.58 $ 57 uA, gm/ID 14 to 20, 0.13 V at ss_cold
+xmin1 fold1 inp tail vss sky130_fd_pr__nfet_01v8 w=102 l=1.5 ad=29.58 as=29.58 pd=204.58 ps=204.58 $ gm/ID 21 for 590 uS, 153 um2 for flicker and offset
 xmin2 fold2 inn tail vss sky130_fd_pr__nfet_01v8 w=102 l=1.5 ad=29.58 as=29.58 pd=204.58 ps=204.58
 
 * FOLDING SOURCES
-xmsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=127 l=2 ad=36.83 as=36.83 pd=254.58 ps=254.58 $ 50 uA, above the tail so that both slew edges reach tail/CL, gm/ID 10
-xmsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=127 l=2 ad=36.83 as=36.83 pd=254.58 ps=254.58
+xmsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 63 uA, above the tail so that both slew edges reach tail/CL, gm/ID 9 to 14
+xmsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * CASCODES AND MIRROR
 * The PMOS cascodes sit in their own n-wells tied to the source. Without body effect their gate bias stays above 0.2 V at ss_cold.
-xmcp1 mir vbpc fold1 fold1 sky130_fd_pr__pfet_01v8 w=114 l=1 ad=33.06 as=33.06 pd=228.58 ps=228.58 $ gm/ID 15, 0.1 V saturation
-xmcp2 out vbpc fold2 fold2 sky130_fd_pr__pfet_01v8 w=114 l=1 ad=33.06 as=33.06 pd=228.58 ps=228.58
-xmcn1 mir vbnc sn1 vss sky130_fd_pr__nfet_01v8 w=51 l=1 ad=14.79 as=14.79 pd=102.58 ps=102.58 $ gm/ID 19
+xmcp1 mir vbpc fold1 fold1 sky130_fd_pr__pfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58 $ gm/ID 13 to 19, 0.1 V saturation
+xmcp2 out vbpc fold2 fold2 sky130_fd_pr__pfet_01v8 w=150 l=1 ad=43.5 as=43.5 pd=300.58 ps=300.58
+xmcn1 mir vbnc sn1 vss sky130_fd_pr__nfet_01v8 w=51 l=1 ad=14.79 as=14.79 pd=102.58 ps=102.58 $ gm/ID 15 to 22
 xmcn2 out vbnc sn2 vss sky130_fd_pr__nfet_01v8 w=51 l=1 ad=14.79 as=14.79 pd=102.58 ps=102.58
-xmmr1 sn1 mir vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=4 ad=4.408 as=4.408 pd=30.98 ps=30.98 $ gm/ID 7 and 48 um2, still 30% of the noise power
-xmmr2 sn2 mir vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=4 ad=4.408 as=4.408 pd=30.98 ps=30.98
+xmmr1 sn1 mir vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ gm/ID 11 to 16, 60 um2
+xmmr2 sn2 mir vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * CASCODE BIAS LEGS
 * Ratioed devices are all at least 7 um wide. Narrower ones fall in another model bin, where a 3 um device carries 25% more current per um than a 36 um one.
 xmlg1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=8.9 l=1 ad=2.581 as=2.581 pd=18.38 ps=18.38 $ ib/2
-xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=17.8 l=2 ad=5.162 as=5.162 pd=36.18 ps=36.18 $ 1/7 of a folding source
+xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=2 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 1/7 of a folding source
 xmlg2 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.9 uA, weak inversion so that 0.15 V holds it in saturation at ss_cold
-xmdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vsg above a cascode's by the folding source's saturation plus 0.06 to 0.12 V
-xmlg3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
-xmdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs above a cascode's by the mirror's saturation plus 0.13 V
+xmdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vsg above a cascode's by the folding source's saturation plus 0.06 to 0.14 V
+xmlg3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+xmdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs above a cascode's by the mirror's saturation plus 0.06 to 0.08 V
 
 * This cell is drawn inside integrator 3, so it holds no plain capacitor. The schematic
 * integrators and the split benches add its wire estimates by hierarchical name.
