@@ -42,3 +42,58 @@ def test_output_loads_match_design_file():
         match = re.search(r"^xcl\d vss v\d sky130_fd_pr__cap_mim_m3_1 w=([\d.]+) l=([\d.]+)", text, re.M)
         pf = 0.0 if match is None else 2e-3 * (float(match.group(1)) + 0.15) * (float(match.group(2)) + 0.15)
         assert pf == __import__("pytest").approx(design["output_load_pf"][f"ota{ota}"], abs=0.01)
+
+
+# OTA BENCH LOADS
+def mim_pf(w, l):
+    return 2e-3 * (w + 0.15) * (l + 0.15)
+
+
+def load_at(deck, node):
+    """Total cap_mim_m3_1 capacitance in pF from node to ground in a deck."""
+    total = 0.0
+    for line in deck.splitlines():
+        match = re.match(r"^x\w+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=([\d.]+) l=([\d.]+)", line)
+        if match and {match.group(1), match.group(2)} == {"0", node}:
+            total += mim_pf(float(match.group(3)), float(match.group(4)))
+    if total == 0.0:
+        raise ValueError(f"no load capacitor at {node}")
+    return total
+
+
+def worst_phase(phases, otas):
+    """Phase with the least feedback factor over load, which must also hold the largest load."""
+    names = [f"ota{ota}_phase{number}" for ota in otas for number in (1, 2)]
+    narrowest = min(names, key=lambda name: phases[name]["feedback_factor"] / phases[name]["load_pf"])
+    heaviest = max(names, key=lambda name: phases[name]["load_pf"])
+    assert narrowest == heaviest, (narrowest, heaviest)
+    return phases[narrowest]["load_pf"]
+
+
+def test_ota_bench_loads_match_design_file():
+    import json
+
+    import pytest
+
+    phases = json.loads((ROOT / "design" / "lecsa_design.json").read_text())["phases"]
+    wide, single = worst_phase(phases, (2, 3)), worst_phase(phases, (1,))
+    cases = {"ota.sp": {"out_a": wide, "out_b": single, "out_c": wide},
+             "ota_offset.sp": {"out_a": wide, "out_b": single}}
+    for name, nodes in cases.items():
+        deck = (ROOT / "benches" / name).read_text()
+        for node, pf in nodes.items():
+            assert load_at(deck, node) == pytest.approx(pf, rel=0.02), (name, node)
+
+
+def test_ota_benches_use_the_bias_block():
+    for name in ("ota.sp", "ota_offset.sp"):
+        deck = (ROOT / "benches" / name).read_text().split(".control")[0]
+        assert re.search(r"^xbias ib1 ib2 ib3 vdd 0 lecsa_bias$", deck, re.M), name
+        assert not re.search(r"^i\w* ", deck, re.M), name
+
+
+def test_load_reader_refuses_a_missing_load():
+    import pytest
+
+    with pytest.raises(ValueError):
+        load_at("xla1 0 out_z sky130_fd_pr__cap_mim_m3_1 w=10 l=10\n", "out_a")
