@@ -11,7 +11,7 @@ xmin1 fold1 inp tail vss sky130_fd_pr__nfet_01v8 w=102 l=1.5 ad=29.58 as=29.58 p
 xmin2 fold2 inn tail vss sky130_fd_pr__nfet_01v8 w=102 l=1.5 ad=29.58 as=29.58 pd=204.58 ps=204.58
 
 * FOLDING SOURCES
-xmsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 63 uA, above the tail so that both slew edges reach tail/CL, gm/ID 9 to 14
+xmsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 61 uA, 4 to 8% above the tail so that both slew edges reach tail/CL, gm/ID 9 to 14
 xmsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * CASCODES AND MIRROR
@@ -25,12 +25,12 @@ xmmr2 sn2 mir vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps
 
 * CASCODE BIAS LEGS
 * Ratioed devices are all at least 7 um wide. Narrower ones fall in another model bin, where a 3 um device carries 25% more current per um than a 36 um one.
-xmlg1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=8.9 l=1 ad=2.581 as=2.581 pd=18.38 ps=18.38 $ ib/2
+xmlg1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ 0.6 ib
 xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=2 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 1/7 of a folding source
 xmlg2 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.9 uA, weak inversion so that 0.15 V holds it in saturation at ss_cold
-xmdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vsg above a cascode's by the folding source's saturation plus 0.06 to 0.14 V
+xmdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vsg above a cascode's by the folding source's saturation plus 0.06 to 0.13 V
 xmlg3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
-xmdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs above a cascode's by the mirror's saturation plus 0.06 to 0.08 V
+xmdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs above a cascode's by the mirror's saturation plus 0.07 to 0.08 V
 
 * This cell is drawn inside integrator 3, so it holds no plain capacitor. The schematic
 * integrators and the split benches add its wire estimates by hierarchical name.
