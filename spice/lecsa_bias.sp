@@ -2,7 +2,7 @@
 
 * PMOS MIRROR
 * Sizes from a gm/ID sweep at tt, 27 C. The core runs 2.5 uA a branch, ib1 takes two mirror
-* units and ib2, ib3 six each. Unit 16/4 at 0.63 uA a square, gm/ID near 12, vsg 1.16 V at tt.
+* units and ib2, ib3 one each. Unit 16/4 at 0.63 uA a square, gm/ID near 12, vsg 1.16 V at tt.
 * L = 4 keeps the outputs within 0.4% over a 0.5 V pin swing. vsg is 1.24 V at ss, -40 C, which
 * leaves 0.34 V on xn2.
 xp1 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -36,9 +36,11 @@ xns sense vn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 p
 xst vp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * FLAT SHARE
-* A second current, the gate-source voltage of xma over xrc, falls with temperature about as
-* fast as the resistor does, so it stays within a few percent from -40 to 125 C. The loop
-* xma, xmb has no zero-current state of its own once the core runs.
+* xmb holds the gate-source voltage of xma, about 0.51 V, across xrc (430 kohm). That voltage
+* falls with temperature about as fast as the resistor, so the share moves by +3% and -8% at
+* ss_cold and ff_hot where the core moves by -29% and +46%. With one core unit each, ib2 and
+* ib3 stay within 2% of their typical value. The loop has no zero-current state of its own
+* once the core feeds xpa.
 xpa ya vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xma ya vx vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb zc ya vx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -47,7 +49,7 @@ xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=107
 xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=107
 xrc4 rc3 vss vss sky130_fd_pr__res_high_po w=0.35 l=107
 
-* The low-threshold PMOS leaves xmb 0.2 V of drain-source voltage at ss, -40 C, 1.62 V.
+* The low-threshold PMOS leaves xmb 0.29 V of drain-source voltage at ss, -40 C, 1.62 V.
 xpc zc zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * OUTPUTS
@@ -78,7 +80,8 @@ xf3i ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.5
 xf3j ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * WIRE LOADS, ESTIMATED
-cwvp vp vss 30f    ; gate line along 16 mirror units
+cwvp vp vss 30f    ; gate line along 7 mirror units
+cwzc zc vss 40f    ; gate line along 21 low-threshold units
 cwib1 ib1 vss 50f  ; route to OTA 1
 cwib2 ib2 vss 50f  ; route to OTA 2
 cwib3 ib3 vss 50f  ; route to OTA 3
