@@ -21,20 +21,6 @@ xn2d vp vn nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=8
 * 40.25/0.69 plus the head is 19.4 kohm, trimmed in simulation to 5.0 uA on ib1.
 xr nr vss vss sky130_fd_pr__res_high_po w=0.69 l=40
 
-* START-UP
-* Four minimum-width pull-ups in series hold the standing current of the sense node near 0.13 uA.
-xpu1 sense vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpu2 pull1 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpu3 pull2 vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpu4 pull3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Same size as xn1, so the sense node falls once the core carries about 5% of its current.
-xns sense vn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-
-* The source goes to vss, not to vn. A device from vp to vn clamps vp near vn while the core is
-* still weak, and held a false operating point near 0.3 uA at ss, -40 C.
-xst vp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 * FLAT SHARE
 * xmb holds the gate-source voltage of xma, about 0.51 V, across xrc (430 kohm). That voltage
 * falls with temperature about as fast as the resistor, so the share moves by +3% and -8% at
@@ -51,6 +37,20 @@ xrc4 rc3 vss vss sky130_fd_pr__res_high_po w=0.35 l=107
 
 * The low-threshold PMOS leaves xmb 0.29 V of drain-source voltage at ss, -40 C, 1.62 V.
 xpc zc zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* START-UP
+* Four minimum-width pull-ups in series hold the standing current of the sense node near 0.13 uA.
+xpu1 sense vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu2 pull1 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu3 pull2 vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpu4 pull3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Same size as xn1, so the sense node falls once the core carries about 5% of its current.
+xns sense vn vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* The source goes to vss, not to vn. A device from vp to vn clamps vp near vn while the core is
+* still weak, and held a false operating point near 0.3 uA at ss, -40 C.
+xst vp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUTS
 * Repeated mirror units, because one 96/4 device gave 1.5% less current than six 16/4 units.
