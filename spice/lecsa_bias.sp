@@ -2,7 +2,7 @@
 
 * PMOS MIRROR
 * Sizes from a gm/ID sweep at tt, 27 C. The core runs 2.5 uA a branch, ib1 takes two mirror
-* units and ib2, ib3 six each. Unit 16/4 at 0.63 uA a square, gm/ID near 12, vsg 1.16 V at tt.
+* units and ib2, ib3 one each. Unit 16/4 at 0.63 uA a square, gm/ID near 12, vsg 1.16 V at tt.
 * L = 4 keeps the outputs within 0.4% over a 0.5 V pin swing. vsg is 1.24 V at ss, -40 C, which
 * leaves 0.34 V on xn2.
 xp1 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -20,6 +20,23 @@ xn2d vp vn nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=8
 * Hand calculation: n near 1.4 gives 50 mV, so R = 20 kohm for 2.5 uA. 325 ohm a square over
 * 40.25/0.69 plus the head is 19.4 kohm, trimmed in simulation to 5.0 uA on ib1.
 xr nr vss vss sky130_fd_pr__res_high_po w=0.69 l=40
+
+* FLAT SHARE
+* xmb holds the gate-source voltage of xma, about 0.51 V, across xrc (430 kohm). That voltage
+* falls with temperature about as fast as the resistor, so the share moves by +3% and -8% at
+* ss_cold and ff_hot where the core moves by -29% and +46%. With one core unit each, ib2 and
+* ib3 stay within 2% of their typical value. The loop has no zero-current state of its own
+* once the core feeds xpa.
+xpa ya vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xma ya vx vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb zc ya vx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrc1 vx rc1 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrc4 rc3 vss vss sky130_fd_pr__res_high_po w=0.35 l=107
+
+* The low-threshold PMOS leaves xmb 0.29 V of drain-source voltage at ss, -40 C, 1.62 V.
+xpc zc zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * START-UP
 * Four minimum-width pull-ups in series hold the standing current of the sense node near 0.13 uA.
@@ -40,20 +57,31 @@ xst vp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xo1a ib1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo1b ib1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo2a ib2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo2b ib2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo2c ib2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo2d ib2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo2e ib2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo2f ib2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xf2a ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf2b ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf2c ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf2d ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf2e ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf2f ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf2g ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf2h ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf2i ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf2j ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xo3a ib3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo3b ib3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo3c ib3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo3d ib3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo3e ib3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xo3f ib3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xf3a ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf3b ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf3c ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf3d ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf3e ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf3f ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf3g ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf3h ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf3i ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf3j ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * WIRE LOADS, ESTIMATED
-cwvp vp vss 30f    ; gate line along 16 mirror units
+cwvp vp vss 30f    ; gate line along 7 mirror units
+cwzc zc vss 40f    ; gate line along 21 low-threshold units
 cwib1 ib1 vss 50f  ; route to OTA 1
 cwib2 ib2 vss 50f  ; route to OTA 2
 cwib3 ib3 vss 50f  ; route to OTA 3
