@@ -1,0 +1,576 @@
+#!/usr/bin/env python3
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICE = ROOT / "spice"
+TOP = "lecsa_int3"
+GRID = 0.005
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+}
+LABEL_MET3 = (70, 5)
+
+MOS_MODELS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+
+# DRAWING PITCHES
+SD = 0.6            # diff from contact edge to gate, wide enough for three met1 columns at L = 0.15
+FINGER_MAX = 10.0   # widest finger
+INNER_GAP = 0.3     # diff to diff inside one well or substrate group
+GROUP_GAP = 1.8     # covers nwell to nwell of another net (1.27) plus 0.2 of well overlap each side
+PIN_WIDTH = 0.28
+TRACK_PITCH = 0.7
+TRUNK_PITCH = 0.8
+
+# CAPACITOR ARRAY
+ARRAY_SIDE = 14     # inner units per side, 194 used and 2 dummies
+PLATE_GAP_X = 3.6   # met3 plate to plate across a column of bottom-plate wires
+CAPM_GAP_Y = 2.2    # capm to capm across the two top-plate wires of a row gap
+BOTTOM_NETS = ["v3", "xnet/l23", "xnet/lda", "xnet/l0", "xnet/l3"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# NETLIST
+def read_subckts(*names):
+    subckts = {}
+    for name in names:
+        lines = []
+        for raw in (SPICE / name).read_text().splitlines():
+            line = raw.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+"):
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.lower().split()
+            if words[0] == ".subckt":
+                current = subckts[words[1]] = {"ports": words[2:], "lines": [], "other": []}
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0].startswith("x"):
+                current["lines"].append(words)
+            elif current is not None:
+                current["other"].append(line)
+    return subckts
+
+
+def flatten(subckts, cell, nets, prefix, devices):
+    # only transistors, MIMs and cells of our own can be drawn
+    if subckts[cell]["other"]:
+        sys.exit(f"{cell}: cannot draw {subckts[cell]['other'][0]}")
+    local = dict(zip(subckts[cell]["ports"], nets))
+    for words in subckts[cell]["lines"]:
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        terminals = [word for word in words[1:] if "=" not in word]
+        model = terminals.pop()
+        pins = [local.get(net, prefix + net) for net in terminals]
+        name = prefix + words[0]
+        if model in MOS_MODELS:
+            drain, gate, source, body = pins
+            devices.append({"name": name, "kind": MOS_MODELS[model], "d": drain, "g": gate,
+                            "s": source, "b": body, "w": float(params["w"]), "l": float(params["l"])})
+        elif model == MIM_MODEL:
+            devices.append({"name": name, "kind": "mim", "top": pins[0], "bot": pins[1],
+                            "w": float(params["w"]), "l": float(params["l"])})
+        elif model in subckts:
+            flatten(subckts, model, pins, name + "/", devices)
+        else:
+            sys.exit(f"{cell}: unknown model {model}")
+    return devices
+
+
+# DRAWING PRIMITIVES
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def rect(self, layer, x0, y0, x1, y1):
+        layer, datatype = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=layer, datatype=datatype))
+
+    def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+
+    def stack_met1_met3(self, x, y):
+        self.via1(x, y)
+        self.rect("met2", x - 0.16, y - 0.2, x + 0.16, y + 0.2)
+        self.via2(x, y)
+
+    def contacts(self, layer, x, y0, y1, size, pitch):
+        count = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+        start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+        for index in range(count):
+            self.square(layer, x, start + index * pitch, size)
+
+    def label(self, text, x, y):
+        layer, texttype = LABEL_MET3
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=texttype))
+
+
+# ROW ELEMENTS
+# Every element is drawn from its lower left corner and returns its pins as
+# (net, x, y) where a met1 column of PIN_WIDTH starts and runs up to the channel.
+def diff_column(drawing, x, y0, height):
+    """Licon, li1 and mcon down one source or drain column, with its met1 pin."""
+    drawing.contacts("licon", x, y0 + 0.06, y0 + height - 0.06, 0.17, 0.34)
+    count = max(1, int((height - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
+    span = (count - 1) * 0.34 + 0.17
+    li_bottom = y0 + height / 2 - span / 2 - 0.08
+    li_top = y0 + height / 2 + span / 2 + 0.08
+    drawing.rect("li1", x - 0.165, li_bottom, x + 0.165, li_top)
+    drawing.contacts("mcon", x, li_bottom, li_top, 0.17, 0.36)
+    return li_bottom
+
+
+class Finger:
+    def __init__(self, device, width):
+        self.device, self.kind = device, device["kind"]
+        self.w, self.l = width, device["l"]
+        self.width = snap(2 * SD + self.l)
+        self.height = self.w + 0.55
+        self.implant = "nsdm" if self.kind == "n" else "psdm"
+
+    def draw(self, drawing, x0, y0):
+        w, l, device = self.w, self.l, self.device
+        drawing.rect("diff", x0, y0, x0 + self.width, y0 + w)
+        gate_x = x0 + SD + l / 2
+        drawing.rect("poly", x0 + SD, y0 - 0.13, x0 + SD + l, y0 + w + 0.22)
+
+        # gate contact above the diff
+        drawing.rect("poly", gate_x - max(0.135, l / 2), y0 + w + 0.22, gate_x + max(0.135, l / 2), y0 + w + 0.55)
+        drawing.square("licon", gate_x, y0 + w + 0.385, 0.17)
+        drawing.rect("npc", gate_x - 0.185, y0 + w + 0.2, gate_x + 0.185, y0 + w + 0.57)
+        drawing.rect("li1", gate_x - 0.165, y0 + w + 0.22, gate_x + 0.165, y0 + w + 0.55)
+        drawing.square("mcon", gate_x, y0 + w + 0.385, 0.17)
+
+        pins = [(device["g"], gate_x, y0 + w + 0.24)]
+        for net, x in ((device["s"], x0 + 0.185), (device["d"], x0 + self.width - 0.185)):
+            pins.append((net, x, diff_column(drawing, x, y0, w) - 0.06))
+        return pins
+
+
+class Tap:
+    def __init__(self, kind, net, height):
+        self.kind, self.net, self.w = kind, net, height
+        self.width = 0.41
+        self.height = height
+        self.implant = "psdm" if kind == "n" else "nsdm"
+
+    def draw(self, drawing, x0, y0):
+        drawing.rect("tap", x0, y0, x0 + self.width, y0 + self.w)
+        x = x0 + self.width / 2
+        return [(self.net, x, diff_column(drawing, x, y0, self.w) - 0.06)]
+
+
+class Mim:
+    """A cap_mim_m3_1 with its plates brought down to met1 pins above it."""
+
+    def __init__(self, device):
+        self.device, self.kind = device, "mim"
+        self.plate = (snap(device["w"] + 0.28), snap(device["l"] + 0.28))
+        self.width = self.plate[0]
+        self.height = self.plate[1] + 2.2
+        self.w = 0.0
+
+    def draw(self, drawing, x0, y0):
+        plate_w, plate_h = self.plate
+        top = y0 + plate_h
+        draw_mim_unit(drawing, x0, y0, self.device["w"], self.device["l"])
+
+        # bottom plate, met3 tab at the left
+        drawing.rect("met3", x0, top - 0.1, x0 + 0.6, top + 0.9)
+        drawing.stack_met1_met3(x0 + 0.3, top + 0.6)
+        drawing.rect("met1", x0 + 0.3 - PIN_WIDTH / 2, top + 0.44, x0 + 0.3 + PIN_WIDTH / 2, top + 0.8)
+
+        # top plate, met4 tab at the right to a met3 island 1.2 clear of the bottom plate
+        right = x0 + plate_w - 0.14
+        drawing.rect("met4", right - 0.6, top - 0.5, right, top + 2.0)
+        drawing.rect("met3", right - 0.6, top + 1.25, right, top + 1.95)
+        drawing.via3(right - 0.3, top + 1.75)
+        drawing.stack_met1_met3(right - 0.3, top + 1.45)
+        drawing.rect("met1", right - 0.3 - PIN_WIDTH / 2, top + 1.29, right - 0.3 + PIN_WIDTH / 2, top + 1.65)
+        return [(self.device["bot"], x0 + 0.3, top + 0.44), (self.device["top"], right - 0.3, top + 1.29)]
+
+
+def draw_mim_unit(drawing, x0, y0, width, length):
+    """Met3 bottom plate at (x0, y0), capm and its met4 top plate with a via3 grid."""
+    drawing.rect("met3", x0, y0, x0 + width + 0.28, y0 + length + 0.28)
+    cx0, cy0 = x0 + 0.14, y0 + 0.14
+    drawing.rect("capm", cx0, cy0, cx0 + width, cy0 + length)
+    drawing.rect("met4", cx0, cy0, cx0 + width, cy0 + length)
+    columns = max(1, min(5, int((width - 0.48) / 1.2) + 1))
+    rows = max(1, min(5, int((length - 0.48) / 1.2) + 1))
+    for i in range(columns):
+        for j in range(rows):
+            x = cx0 + 0.34 + (width - 0.68) * (i / (columns - 1) if columns > 1 else 0.5)
+            y = cy0 + 0.34 + (length - 0.68) * (j / (rows - 1) if rows > 1 else 0.5)
+            drawing.via3(x, y)
+
+
+# GROUPS AND ROWS
+class Group:
+    """Elements that share one implant side: an nmos group on the substrate or a pmos group in one n-well."""
+
+    def __init__(self, elements, well=None):
+        self.elements, self.well = elements, well
+        self.width = sum(element.width for element in elements) + INNER_GAP * (len(elements) - 1)
+
+    def draw(self, drawing, x0, y0):
+        pins, x = [], x0
+        for element in self.elements:
+            pins += element.draw(drawing, x, y0)
+            if element.kind != "mim":
+                drawing.rect(element.implant, x - INNER_GAP / 2, y0 - 0.125, x + element.width + INNER_GAP / 2,
+                             y0 + element.w + 0.125)
+            x += element.width + INNER_GAP
+        if self.well is not None:
+            height = max(element.w for element in self.elements)
+            drawing.rect("nwell", x0 - 0.2, y0 - 0.2, x0 + self.width + 0.2, y0 + height + 0.2)
+        return pins
+
+
+def fingers(device):
+    count = max(1, math.ceil(device["w"] / FINGER_MAX - 1e-9))
+    return [Finger(device, snap(device["w"] / count)) for _ in range(count)]
+
+
+def interleave(pattern, first, second):
+    """Fingers of two matched devices in the order given by a pattern of A and B."""
+    first, second = fingers(first), fingers(second)
+    if len(first) != len(second) or len(pattern) != 2 * len(first):
+        sys.exit(f"pattern {pattern} does not fit {len(first)} and {len(second)} fingers")
+    order, a, b = [], iter(first), iter(second)
+    for letter in pattern:
+        order.append(next(a) if letter == "A" else next(b))
+    return order
+
+
+def nmos_group(parts, height):
+    elements = [Tap("n", "vss", height)]
+    for part in parts:
+        elements += part
+    return Group(elements + [Tap("n", "vss", height)])
+
+
+def pmos_group(parts, well, height):
+    elements = [Tap("p", well, height)]
+    for part in parts:
+        elements += part
+    return Group(elements, well)
+
+
+def common_centroid(count):
+    return "ABBA" * (count // 2) + ("AB" if count % 2 else "")
+
+
+def interdigitated(count):
+    return "AB" * count
+
+
+# CHANNELS AND TRUNKS
+class Router:
+    """Each channel gives every net of its row one met2 track. Nets that leave the
+    channel climb a met3 trunk left of the rows."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.channels = []
+        self.trunk_rows = {}
+
+    def channel(self, pins, y0, track_layer="met2"):
+        nets = sorted({net for net, _, _ in pins}, key=lambda net: min(x for n, x, _ in pins if n == net))
+        tracks = {net: y0 + 0.4 + index * TRACK_PITCH for index, net in enumerate(nets)}
+        self.channels.append((pins, tracks, track_layer))
+        for net, y in tracks.items():
+            self.trunk_rows.setdefault(net, []).append(y)
+        return y0 + 0.4 + len(nets) * TRACK_PITCH + 0.4
+
+    def finish(self, ports, extra_rows):
+        for net, y in extra_rows:
+            self.trunk_rows.setdefault(net, []).append(y)
+        trunk_nets = [net for net, rows in self.trunk_rows.items() if len(rows) > 1 or net in ports]
+        trunk_nets += [port for port in ports if port not in self.trunk_rows]
+        self.trunk_x = {net: -1.0 - TRUNK_PITCH * index for index, net in enumerate(trunk_nets)}
+        draw = self.drawing
+
+        for pins, tracks, layer in self.channels:
+            for net, y in tracks.items():
+                xs = [x for n, x, _ in pins if n == net]
+                if net in self.trunk_x:
+                    xs.append(self.trunk_x[net])
+                    if layer == "met2":
+                        draw.via2(self.trunk_x[net], y)
+                    else:
+                        draw.stack_met1_met3(self.trunk_x[net], y)
+                draw.rect(layer, min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
+            for net, x, y_start in pins:
+                y = tracks[net]
+                draw.via1(x, y)
+                if layer == "met2":
+                    draw.rect("met1", x - PIN_WIDTH / 2, y_start, x + PIN_WIDTH / 2, y + 0.16)
+                else:
+                    draw.rect("met2", x - 0.15, y - 0.16, x + 0.15, y_start)
+
+        for net, x in self.trunk_x.items():
+            rows = self.trunk_rows.get(net, [])
+            if rows:
+                bottom, top = min(rows) - 0.5, max(rows) + 0.5
+            else:
+                bottom, top = -0.5, 0.5
+            draw.rect("met3", x - 0.2, bottom, x + 0.2, top)
+            if net in ports:
+                draw.label(net, x, (bottom + top) / 2)
+
+
+# CAPACITOR ARRAY
+def array_plan(counts):
+    """Unit positions of the inner array, point-symmetric pair by pair about its centre.
+    The four centre units take one unit of each odd array, the two spares go to
+    opposite corners and become dummies."""
+    side = ARRAY_SIDE
+    half = side // 2
+    centre = [(half - 1, half - 1), (half, half), (half - 1, half), (half, half - 1)]
+    plan = {}
+    remaining = dict(counts)
+    for position, name in zip(centre, [name for name, count in counts.items() if count % 2]):
+        plan[position] = name
+        remaining[name] -= 1
+    plan[(0, 0)] = plan[(side - 1, side - 1)] = None
+
+    # pairs ordered from the centre outwards, names dealt in proportion to their pairs left
+    pairs = []
+    for column in range(side):
+        for row in range(side):
+            mirror = (side - 1 - column, side - 1 - row)
+            if (column, row) not in plan and (column, row) < mirror:
+                pairs.append(((column, row), mirror))
+    pairs.sort(key=lambda pair: (abs(pair[0][0] - (side - 1) / 2) + abs(pair[0][1] - (side - 1) / 2), pair))
+    wanted = {name: count // 2 for name, count in remaining.items()}
+    dealt = {name: 0 for name in wanted}
+    if sum(wanted.values()) != len(pairs):
+        sys.exit(f"{sum(wanted.values())} unit pairs for {len(pairs)} places")
+    for index, pair in enumerate(pairs):
+        name = max(wanted, key=lambda n: (wanted[n] * (index + 1) / len(pairs) - dealt[n], wanted[n]))
+        dealt[name] += 1
+        plan[pair[0]] = plan[pair[1]] = name
+    return plan
+
+
+def draw_array(drawing, arrays, unit, x0, y0):
+    """Inner units with their bottom plates tapped to met2 wires in the column gaps and their
+    top plates strapped on met4 in the row gaps, inside a ring of shorted dummies."""
+    side = ARRAY_SIDE + 2
+    plate = snap(unit + 0.28)
+    pitch_x = plate + PLATE_GAP_X
+    pitch_y = unit + CAPM_GAP_Y
+    plan = array_plan({name: len(devices) for name, devices in arrays.items()})
+    nets = {name: (devices[0]["top"], devices[0]["bot"]) for name, devices in arrays.items()}
+    wires = {}
+    top_rows = {"g3": [], "xnet/r3": []}
+
+    def origin(column, row):
+        return x0 + column * pitch_x, y0 + row * pitch_y
+
+    for column in range(side):
+        for row in range(side):
+            x, y = origin(column, row)
+            draw_mim_unit(drawing, x, y, unit, unit)
+            name = plan.get((column - 1, row - 1), None)
+            right = x + plate
+            middle = y + plate / 2
+            if name is None:
+                # dummy: top plate shorted to its bottom plate through a via3 beside the capm
+                drawing.rect("met3", right, middle - 0.3, right + 0.45, middle + 0.3)
+                drawing.via3(right + 0.25, middle)
+                drawing.rect("met4", right - 0.14, middle - 0.3, right + 0.45, middle + 0.3)
+                continue
+            top, bottom = nets[name]
+            k = BOTTOM_NETS.index(bottom)
+            wire_x = right + 0.45 + 0.6 * k
+            drawing.rect("met3", right - 0.1, middle - 0.25, wire_x + 0.185, middle + 0.25)
+            drawing.via2(wire_x, middle)
+            wires.setdefault((wire_x, bottom), []).append(middle)
+
+            # top plate to the g3 wire above its row or the r3 wire below it
+            capm_x, capm_y = x + 0.14, y + 0.14
+            if top == "g3":
+                drawing.rect("met4", capm_x, capm_y + unit - 0.1, capm_x + unit, capm_y + unit + 0.4)
+                top_rows["g3"].append(capm_y + unit + 0.65)
+            else:
+                drawing.rect("met4", capm_x, capm_y - 0.4, capm_x + unit, capm_y + 0.1)
+                top_rows["xnet/r3"].append(capm_y - 0.65)
+
+    # dummy ring joined on met3 and tied to vss
+    for index in range(side - 1):
+        for column, row, next_column, next_row in ((index, 0, index + 1, 0), (index, side - 1, index + 1, side - 1)):
+            x, y = origin(column, row)
+            drawing.rect("met3", x + plate, y + plate / 2 - 0.3, origin(next_column, row)[0], y + plate / 2 + 0.3)
+        for column in (0, side - 1):
+            x, y = origin(column, index)
+            drawing.rect("met3", x + plate / 2 - 0.3, y + plate, x + plate / 2 + 0.3, origin(column, index + 1)[1])
+    for column, row, step in ((1, 1, -1), (side - 2, side - 2, 1)):
+        x, y = origin(column, row)
+        low, high = sorted((y, origin(column, row + step)[1]))
+        drawing.rect("met3", x + plate / 2 - 0.3, low + plate, x + plate / 2 + 0.3, high)
+    ring_x, ring_y = origin(1, 0)
+    vss_x = ring_x - PLATE_GAP_X / 2
+    drawing.via2(vss_x, ring_y + plate / 2)
+    wires[(vss_x, "vss")] = [ring_y + plate / 2]
+
+    # top-plate straps and trunks
+    left = x0 - 2.0
+    right_edge = x0 + side * pitch_x - PLATE_GAP_X + 2.0
+    for net, rows in top_rows.items():
+        trunk_x = left if net == "g3" else right_edge
+        for y in sorted(set(rows)):
+            drawing.rect("met4", min(trunk_x, x0 + pitch_x), y - 0.25, max(trunk_x, x0 + (side - 2) * pitch_x + plate), y + 0.25)
+    pins = []
+    for (x, net), rows in wires.items():
+        drawing.rect("met2", x - 0.15, y0 - 0.5, x + 0.15, max(rows) + 0.2)
+        pins.append((net, x, y0 - 0.5))
+    return pins, top_rows, (left, right_edge)
+
+
+# FLOOR PLAN
+def build():
+    subckts = read_subckts("lecsa_int3.sp", "lecsa_ota.sp", "lecsa_tg.sp", "lecsa_tgc.sp", "lecsa_caps.sp")
+    ports = subckts[TOP]["ports"]
+    devices = flatten(subckts, TOP, ports, "", [])
+    by_name = {device["name"]: device for device in devices}
+
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell(TOP)
+    drawing = Drawing(cell)
+    router = Router(drawing)
+
+    def ota(name):
+        return by_name["xota/" + name]
+
+    def row_height(groups):
+        return max(element.height for group in groups for element in group.elements)
+
+    def place(groups, y0):
+        pins, x = [], 2.0
+        for group in groups:
+            pins += group.draw(drawing, x, y0)
+            x += group.width + GROUP_GAP
+        return pins, y0 + row_height(groups) + 0.3
+
+    # OTA NMOS ROW
+    # The input pair is common-centroid (ABBA) and the mirror pair interdigitated, each
+    # between taps so that both halves see the same surroundings.
+    tallest = lambda names: max(ota(name)["w"] / len(fingers(ota(name))) for name in names)
+    height = tallest(["xmref", "xmtail", "xmin1", "xmcn1", "xmmr1", "xmlg1", "xmlg2", "xmdnc"])
+    pair = len(fingers(ota("xmin1")))
+    mirror = len(fingers(ota("xmmr1")))
+    cascode = len(fingers(ota("xmcn1")))
+    row_a = [
+        nmos_group([fingers(ota("xmref")), fingers(ota("xmtail"))], height),
+        nmos_group([interleave(common_centroid(pair), ota("xmin1"), ota("xmin2"))], height),
+        nmos_group([interleave(interdigitated(cascode), ota("xmcn1"), ota("xmcn2")),
+                    interleave(interdigitated(mirror), ota("xmmr1"), ota("xmmr2"))], height),
+        nmos_group([fingers(ota("xmlg1")), fingers(ota("xmlg2")), fingers(ota("xmdnc"))], height),
+    ]
+
+    # OTA PMOS ROW
+    # Each PMOS cascode sits in its own n-well tied to its source.
+    height = tallest(["xmsrc1", "xmdp", "xmdpc", "xmlg3", "xmcp1"])
+    sources = len(fingers(ota("xmsrc1")))
+    row_b = [
+        pmos_group([interleave(interdigitated(sources), ota("xmsrc1"), ota("xmsrc2")),
+                    fingers(ota("xmdp")), fingers(ota("xmdpc")), fingers(ota("xmlg3"))], "vdd", height),
+        pmos_group([fingers(ota("xmcp1"))], "xota/fold1", height),
+        pmos_group([fingers(ota("xmcp2"))], "xota/fold2", height),
+    ]
+
+    # SWITCH ROWS
+    def tg(prefix):
+        part = lambda name: fingers(by_name[prefix + name])
+        height = max(by_name[prefix + name]["w"] for name in ("xmn", "xmc"))
+        return [
+            nmos_group([part(name) for name in ("xmn", "xmb", "xms", "xmzn", "xmzg", "xmgc", "xmg")], height),
+            pmos_group([part("xmp"), part("xmzp")], "vdd", height),
+            pmos_group([part("xmc"), part("xmt")], prefix + "top", height),
+            Group([Mim(by_name[prefix + "xcb"])]),
+        ]
+
+    def tgc(prefix):
+        part = lambda name: fingers(by_name[prefix + name])
+        height = by_name[prefix + "xmn"]["w"]
+        return [nmos_group([part("xmn")], height), pmos_group([part("xmp")], "vdd", height)]
+
+    row_c = []
+    for prefix in ("xnet/xs0in/", "xnet/xs3in/", "xnet/xs23in/", "xnet/xsdain/"):
+        row_c += tg(prefix)
+    row_d = []
+    for prefix in ("xnet/xs3cm/", "xnet/xs23cm/", "xnet/xsdacm/", "xnet/xsr3g/", "xnet/xsr3cm/"):
+        row_d += tgc(prefix)
+    row_d.append(Group([Mim(by_name["xnet/xcl3"])]))
+
+    y = 0.0
+    for groups in (row_a, row_b, row_c, row_d):
+        pins, top = place(groups, y)
+        y = router.channel(pins, top) + 1.0
+
+    # CAPACITOR ARRAY
+    arrays = {}
+    for device in devices:
+        if device["kind"] == "mim" and "/xu" in device["name"]:
+            arrays.setdefault(device["name"].rsplit("/", 1)[0], []).append(device)
+    units = {(device["w"], device["l"]) for devices_ in arrays.values() for device in devices_}
+    if len(units) != 1:
+        sys.exit(f"arrays of integrator 3 use more than one unit: {units}")
+    unit = units.pop()[0]
+    collector = y
+    array_y = collector + 0.4 + 6 * TRACK_PITCH + 3.0
+    array_pins, top_rows, (left, right) = draw_array(drawing, arrays, unit, 4.0, array_y)
+    router.channel(array_pins, collector, track_layer="met1")
+
+    # TOP-PLATE DROPS
+    # g3 and r3 come down on met4 below the array and meet their met3 trunks through via3.
+    drops = {"g3": (left, array_y - 1.0), "xnet/r3": (right, array_y - 2.0)}
+    router.finish(ports, [(net, y) for net, (_, y) in drops.items()])
+    for net, (x, y) in drops.items():
+        trunk_x = router.trunk_x[net]
+        rows = top_rows[net]
+        drawing.rect("met4", x - 0.5, y - 0.25, x + 0.5, max(rows) + 0.25)
+        drawing.rect("met4", trunk_x - 0.25, y - 0.25, x, y + 0.25)
+        drawing.via3(trunk_x, y)
+    return library
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: lecsa_int3.py OUTPUT.gds")
+    output = Path(sys.argv[1])
+    output.parent.mkdir(parents=True, exist_ok=True)
+    build().write_gds(output)
+
+
+if __name__ == "__main__":
+    main()
