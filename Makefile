@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all venv design check-design pytest signoff test main clean
+.PHONY: all venv design check-design pytest signoff test main layout layout-png clean
 
 all: test
 
@@ -46,6 +46,16 @@ main: venv
 	signoff sim signoff/lecsa.toml response --corner tt
 	$(PYTHON) doc/plots.py build/signoff/lecsa.sim.response/spec/response/tt build/response_tt.png
 	@echo "plot written to build/response_tt.png"
+
+# LAYOUT
+# integrator 3, drawn from the netlists in spice/ at every run
+GDS := build/gds/lecsa_int3.gds
+
+layout: venv
+	$(PYTHON) layout/lecsa_int3.py $(GDS)
+
+layout-png: layout
+	$(PYTHON) doc/plots.py layout $(GDS) doc/layout_int3.png
 
 clean:
 	rm -rf build

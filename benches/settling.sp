@@ -1,5 +1,11 @@
 LECSA phase-1 settling of integrator 3 with OTA 2 driving C23
 .include $ROOT/spice/lecsa_caps.sp
+.include $ROOT/spice/lecsa_ota.sp
+.include $ROOT/spice/lecsa_tg.sp
+.include $ROOT/spice/lecsa_tgc.sp
+.include $ROOT/spice/lecsa_bias.sp
+.include $ROOT/spice/lecsa_clkgen.sp
+.include $ROOT/spice/lecsa_boost.sp
 .include $ROOT/spice/lecsa_int1.sp
 .include $ROOT/spice/lecsa_int2.sp
 .include $ROOT/spice/lecsa_int3.sp
@@ -20,7 +26,9 @@ rsig sigsrc vin 100
 xdut vin vout vcm clk vdd 0 lecsa
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 .ic v(xdut.xint1.g1)={vcm} v(xdut.xint2.g2)={vcm} v(xdut.xint3.g3)={vcm}
-+ v(xdut.v1)={vcm} v(xdut.v2)={vcm} v(vout)={vcm} v(xdut.xint3.xnet.l0)={vcm}
++ v(xdut.v1)={vcm} v(xdut.v2)={vcm} v(vout)={vcm}
+* C0's floating node has no .ic, because its name differs once integrator 3 is extracted
+* (xnet_l0) and an .ic on a missing node is an error. Phase 1 sets it long before the step.
 
 .save v(vout) v(xdut.v2)
 * the solver's default tolerance leaves errors near the 0.1% being measured

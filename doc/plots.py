@@ -12,9 +12,41 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 
 
+LAYOUT_COLOURS = [  # drawn from the bottom up
+    ((64, 20), "#b0d8b0"), ((65, 20), "#3c9a3c"), ((65, 44), "#2f6f2f"), ((66, 20), "#d03030"),
+    ((67, 20), "#a070c0"), ((68, 20), "#3060d0"), ((69, 20), "#d0a020"), ((70, 20), "#30b0b0"),
+    ((89, 44), "#e07020"), ((71, 20), "#8040a0"),
+]
+
+
+def layout_plot(gds, output):
+    import gdstk
+    from matplotlib.collections import PolyCollection
+
+    library = gdstk.read_gds(str(gds))
+    top = library.top_level()[0]
+    polygons = top.get_polygons()
+    figure, axis = plt.subplots(figsize=(6.4, 7.2))
+    for (layer, datatype), colour in LAYOUT_COLOURS:
+        shapes = [polygon.points for polygon in polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+        axis.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.55))
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axis.set_xlim(x0 - 2, x1 + 2)
+    axis.set_ylim(y0 - 2, y1 + 2)
+    axis.set_aspect("equal")
+    axis.set_xlabel("x (um)")
+    axis.set_ylabel("y (um)")
+    axis.set_title(f"{top.name}, {x1 - x0:.0f} x {y1 - y0:.0f} um", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
 def main():
+    if len(sys.argv) == 4 and sys.argv[1] == "layout":
+        layout_plot(Path(sys.argv[2]), Path(sys.argv[3]))
+        return
     if len(sys.argv) != 3:
-        sys.exit("usage: plots.py RUN_FOLDER OUTPUT.png")
+        sys.exit("usage: plots.py RUN_FOLDER OUTPUT.png, or plots.py layout GDS OUTPUT.png")
     run_dir, output = Path(sys.argv[1]), Path(sys.argv[2])
     design = json.loads((ROOT / "design" / "lecsa_design.json").read_text())
     impulse = run_dir / "impulse.txt"
