@@ -26,6 +26,7 @@ SD = 0.6            # diff from contact edge to gate, wide enough for three met1
 FINGER_MAX = 10.0   # widest finger
 INNER_GAP = 0.3     # diff to diff inside one well or substrate group
 GROUP_GAP = 1.8     # covers nwell to nwell of another net (1.27) plus 0.2 of well overlap each side
+TAP_RUN = 16.0
 PIN_WIDTH = 0.28
 TRACK_PITCH = 0.7
 TRUNK_PITCH = 0.8
@@ -33,6 +34,7 @@ TRUNK_PITCH = 0.8
 # CAPACITOR ARRAY
 ARRAY_SIDE = 14     # inner units per side, 194 used and 2 dummies
 PLATE_GAP_X = 3.6   # met3 plate to plate across a column of bottom-plate wires
+WIRE_PITCH = 0.45   # bottom-plate wires, kept so that the farthest tab stays 1.34 um from the next capm
 CAPM_GAP_Y = 2.2    # capm to capm across the two top-plate wires of a row gap
 BOTTOM_NETS = ["v3", "xnet/l23", "xnet/lda", "xnet/l0", "xnet/l3"]
 
@@ -270,18 +272,28 @@ def interleave(pattern, first, second):
     return order
 
 
+def with_taps(parts, kind, net, height):
+    """Taps at both ends and between runs of at most TAP_RUN um, so that every diff lies
+    within the 15 um that Magic's latch-up rules (LU.2, LU.3) allow. Runs hold equal
+    numbers of fingers, so a matched pattern keeps its symmetry."""
+    elements = [finger for part in parts for finger in part]
+    pitch = max(element.width for element in elements) + INNER_GAP
+    run = max(1, int(TAP_RUN / pitch))
+    runs = math.ceil(len(elements) / run)
+    run = math.ceil(len(elements) / runs)
+    placed = []
+    for start in range(0, len(elements), run):
+        placed.append(Tap(kind, net, height))
+        placed += elements[start:start + run]
+    return placed + [Tap(kind, net, height)]
+
+
 def nmos_group(parts, height):
-    elements = [Tap("n", "vss", height)]
-    for part in parts:
-        elements += part
-    return Group(elements + [Tap("n", "vss", height)])
+    return Group(with_taps(parts, "n", "vss", height))
 
 
 def pmos_group(parts, well, height):
-    elements = [Tap("p", well, height)]
-    for part in parts:
-        elements += part
-    return Group(elements, well)
+    return Group(with_taps(parts, "p", well, height), well)
 
 
 def common_centroid(count):
@@ -411,7 +423,7 @@ def draw_array(drawing, arrays, unit, x0, y0):
                 continue
             top, bottom = nets[name]
             k = BOTTOM_NETS.index(bottom)
-            wire_x = right + 0.45 + 0.6 * k
+            wire_x = right + 0.3 + WIRE_PITCH * k
             drawing.rect("met3", right - 0.1, middle - 0.25, wire_x + 0.185, middle + 0.25)
             drawing.via2(wire_x, middle)
             wires.setdefault((wire_x, bottom), []).append(middle)
