@@ -33,10 +33,15 @@ TRUNK_PITCH = 0.8
 
 # CAPACITOR ARRAY
 ARRAY_SIDE = 14     # inner units per side, 194 used and 2 dummies
-PLATE_GAP_X = 3.6   # met3 plate to plate across a column of bottom-plate wires
-WIRE_PITCH = 0.45   # bottom-plate wires, kept so that the farthest tab stays 1.34 um from the next capm
+PLATE_GAP_X = 5.2   # met3 plate to plate across a column of bottom-plate wires
+WIRE_PITCH = 0.5    # bottom-plate wires, kept so that the farthest tab stays 1.34 um from the next capm
 CAPM_GAP_Y = 2.2    # capm to capm across the two top-plate wires of a row gap
-BOTTOM_NETS = ["v3", "xnet/l23", "xnet/lda", "xnet/l0", "xnet/l3"]
+BOTTOM_NETS = ["v3", "xnet/lda", "xnet/l23", "xnet/l0", "xnet/l3"]
+SAME_PHASE = {("v3", "xnet/lda")}   # joined in phase 1, so no shield between them
+
+# Trunks at the far left, in this order, so that the virtual grounds sit between quiet
+# nets and the floating node of C0 has vss on its one side and nothing on the other.
+OUTER_TRUNKS = ["vdd", "g3", "vcm", "xnet/r3", "vss", "xnet/l0"]
 
 
 def snap(value):
@@ -157,6 +162,9 @@ class Finger:
         self.height = self.w + 0.55
         self.implant = "nsdm" if self.kind == "n" else "psdm"
 
+    def nets(self):
+        return [self.device[terminal] for terminal in "sgd"]
+
     def draw(self, drawing, x0, y0):
         w, l, device = self.w, self.l, self.device
         drawing.rect("diff", x0, y0, x0 + self.width, y0 + w)
@@ -183,6 +191,9 @@ class Tap:
         self.height = height
         self.implant = "psdm" if kind == "n" else "nsdm"
 
+    def nets(self):
+        return [self.net]
+
     def draw(self, drawing, x0, y0):
         drawing.rect("tap", x0, y0, x0 + self.width, y0 + self.w)
         x = x0 + self.width / 2
@@ -199,10 +210,13 @@ class Mim:
         self.height = self.plate[1] + 2.2
         self.w = 0.0
 
+    def nets(self):
+        return [self.device["top"], self.device["bot"]]
+
     def draw(self, drawing, x0, y0):
         plate_w, plate_h = self.plate
         top = y0 + plate_h
-        draw_mim_unit(drawing, x0, y0, self.device["w"], self.device["l"])
+        draw_mim_unit(drawing, x0, y0, self.device["w"], self.device["l"], "top")
 
         # bottom plate, met3 tab at the left
         drawing.rect("met3", x0, top - 0.1, x0 + 0.6, top + 0.9)
@@ -219,19 +233,31 @@ class Mim:
         return [(self.device["bot"], x0 + 0.3, top + 0.44), (self.device["top"], right - 0.3, top + 1.29)]
 
 
-def draw_mim_unit(drawing, x0, y0, width, length):
-    """Met3 bottom plate at (x0, y0), capm and its met4 top plate with a via3 grid."""
+def draw_mim_unit(drawing, x0, y0, width, length, edge):
+    """Met3 bottom plate at (x0, y0) and capm, with the top plate taken up through a row of
+    via3 along one edge of the capm.
+
+    The met4 is only a strip along that edge. Magic counts met4 over capm as met4 to met3
+    overlap, about 5% of a unit in parallel with it, which slowed integrator 3's settling
+    when the whole capm was covered."""
     drawing.rect("met3", x0, y0, x0 + width + 0.28, y0 + length + 0.28)
     cx0, cy0 = x0 + 0.14, y0 + 0.14
-    drawing.rect("capm", cx0, cy0, cx0 + width, cy0 + length)
-    drawing.rect("met4", cx0, cy0, cx0 + width, cy0 + length)
-    columns = max(1, min(5, int((width - 0.48) / 1.2) + 1))
-    rows = max(1, min(5, int((length - 0.48) / 1.2) + 1))
-    for i in range(columns):
-        for j in range(rows):
-            x = cx0 + 0.34 + (width - 0.68) * (i / (columns - 1) if columns > 1 else 0.5)
-            y = cy0 + 0.34 + (length - 0.68) * (j / (rows - 1) if rows > 1 else 0.5)
-            drawing.via3(x, y)
+    cx1, cy1 = cx0 + width, cy0 + length
+    drawing.rect("capm", cx0, cy0, cx1, cy1)
+    along = length if edge == "right" else width
+    count = max(1, min(6, int((along - 0.48) / 1.2) + 1))
+    spots = [0.34 + (along - 0.68) * (i / (count - 1) if count > 1 else 0.5) for i in range(count)]
+    if edge == "top":
+        drawing.rect("met4", cx0, cy1 - 0.45, cx1, cy1)
+        points = [(cx0 + spot, cy1 - 0.24) for spot in spots]
+    elif edge == "bottom":
+        drawing.rect("met4", cx0, cy0, cx1, cy0 + 0.45)
+        points = [(cx0 + spot, cy0 + 0.24) for spot in spots]
+    else:
+        drawing.rect("met4", cx1 - 0.45, cy0, cx1, cy1)
+        points = [(cx1 - 0.24, cy0 + spot) for spot in spots]
+    for x, y in points:
+        drawing.via3(x, y)
 
 
 # GROUPS AND ROWS
@@ -306,27 +332,48 @@ def interdigitated(count):
 
 # CHANNELS AND TRUNKS
 class Router:
-    """Each channel gives every net of its row one met2 track. Nets that leave the
-    channel climb a met3 trunk left of the rows."""
+    """Each channel gives the nets of its row met2 tracks above it. Nets that leave the
+    channel climb a met3 trunk left of the rows and get a track of their own. Nets local
+    to the channel share the lowest tracks where they do not overlap, so that the
+    internal nodes of the switches (the bootstrapped gates above all) keep short wires."""
 
-    def __init__(self, drawing):
+    def __init__(self, drawing, trunks):
         self.drawing = drawing
+        self.trunks = trunks
         self.channels = []
         self.trunk_rows = {}
 
-    def channel(self, pins, y0, track_layer="met2"):
-        nets = sorted({net for net, _, _ in pins}, key=lambda net: min(x for n, x, _ in pins if n == net))
-        tracks = {net: y0 + 0.4 + index * TRACK_PITCH for index, net in enumerate(nets)}
+    def channel(self, pins, y0, track_layer="met2", order=()):
+        span = {}
+        for net, x, _ in pins:
+            low, high = span.get(net, (x, x))
+            span[net] = (min(low, x), max(high, x))
+        ends, index_of = [], {}
+        for net in sorted((net for net in span if net not in self.trunks), key=lambda net: span[net]):
+            free = [index for index, end in enumerate(ends) if end < span[net][0] - 0.9]
+            if free:
+                ends[free[0]] = span[net][1]
+                index_of[net] = free[0]
+            else:
+                ends.append(span[net][1])
+                index_of[net] = len(ends) - 1
+        trunked = sorted((net for net in span if net in self.trunks), key=lambda net: span[net][0])
+        trunked = [net for net in order if net in trunked] + [net for net in trunked if net not in order]
+        for net in trunked:
+            index_of[net] = len(ends)
+            ends.append(None)
+        tracks = {net: y0 + 0.4 + index * TRACK_PITCH for net, index in index_of.items()}
         self.channels.append((pins, tracks, track_layer))
         for net, y in tracks.items():
             self.trunk_rows.setdefault(net, []).append(y)
-        return y0 + 0.4 + len(nets) * TRACK_PITCH + 0.4
+        return y0 + 0.4 + len(ends) * TRACK_PITCH + 0.4
 
     def finish(self, ports, extra_rows):
         for net, y in extra_rows:
             self.trunk_rows.setdefault(net, []).append(y)
-        trunk_nets = [net for net, rows in self.trunk_rows.items() if len(rows) > 1 or net in ports]
+        trunk_nets = [net for net in self.trunk_rows if net in self.trunks]
         trunk_nets += [port for port in ports if port not in self.trunk_rows]
+        trunk_nets.sort(key=lambda net: OUTER_TRUNKS.index(net) if net in OUTER_TRUNKS else -1)
         self.trunk_x = {net: -1.0 - TRUNK_PITCH * index for index, net in enumerate(trunk_nets)}
         draw = self.drawing
 
@@ -402,6 +449,15 @@ def draw_array(drawing, arrays, unit, x0, y0):
     pitch_y = unit + CAPM_GAP_Y
     plan = array_plan({name: len(devices) for name, devices in arrays.items()})
     nets = {name: (devices[0]["top"], devices[0]["bot"]) for name, devices in arrays.items()}
+
+    # wire slots of each column gap, with a vss shield between nets that move apart
+    slots = {}
+    for column in range(ARRAY_SIDE):
+        present = {nets[name][1] for (c, _), name in plan.items() if c == column and name}
+        order = [net for net in BOTTOM_NETS if net in present]
+        slots[column + 1] = order[:1]
+        for before, after in zip(order, order[1:]):
+            slots[column + 1] += ([] if (before, after) in SAME_PHASE else ["vss"]) + [after]
     wires = {}
     top_rows = {"g3": [], "xnet/r3": []}
 
@@ -411,19 +467,19 @@ def draw_array(drawing, arrays, unit, x0, y0):
     for column in range(side):
         for row in range(side):
             x, y = origin(column, row)
-            draw_mim_unit(drawing, x, y, unit, unit)
             name = plan.get((column - 1, row - 1), None)
             right = x + plate
             middle = y + plate / 2
             if name is None:
                 # dummy: top plate shorted to its bottom plate through a via3 beside the capm
+                draw_mim_unit(drawing, x, y, unit, unit, "right")
                 drawing.rect("met3", right, middle - 0.3, right + 0.45, middle + 0.3)
                 drawing.via3(right + 0.25, middle)
-                drawing.rect("met4", right - 0.14, middle - 0.3, right + 0.45, middle + 0.3)
+                drawing.rect("met4", right - 0.34, middle - 0.3, right + 0.45, middle + 0.3)
                 continue
             top, bottom = nets[name]
-            k = BOTTOM_NETS.index(bottom)
-            wire_x = right + 0.3 + WIRE_PITCH * k
+            draw_mim_unit(drawing, x, y, unit, unit, "top" if top == "g3" else "bottom")
+            wire_x = right + 0.3 + WIRE_PITCH * slots[column].index(bottom)
             drawing.rect("met3", right - 0.1, middle - 0.25, wire_x + 0.185, middle + 0.25)
             drawing.via2(wire_x, middle)
             wires.setdefault((wire_x, bottom), []).append(middle)
@@ -462,6 +518,12 @@ def draw_array(drawing, arrays, unit, x0, y0):
         for y in sorted(set(rows)):
             drawing.rect("met4", min(trunk_x, x0 + pitch_x), y - 0.25, max(trunk_x, x0 + (side - 2) * pitch_x + plate), y + 0.25)
     pins = []
+    for column, names in slots.items():
+        x, _ = origin(column, 0)
+        top_tab = max(max(rows) for (wire_x, _), rows in wires.items() if x < wire_x < x + pitch_x)
+        for index, net in enumerate(names):
+            if net == "vss":
+                wires[(x + plate + 0.3 + WIRE_PITCH * index, "vss")] = [top_tab]
     for (x, net), rows in wires.items():
         drawing.rect("met2", x - 0.15, y0 - 0.5, x + 0.15, max(rows) + 0.2)
         pins.append((net, x, y0 - 0.5))
@@ -478,7 +540,6 @@ def build():
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell(TOP)
     drawing = Drawing(cell)
-    router = Router(drawing)
 
     def ota(name):
         return by_name["xota/" + name]
@@ -544,8 +605,21 @@ def build():
         row_d += tgc(prefix)
     row_d.append(Group([Mim(by_name["xnet/xcl3"])]))
 
+    # TRUNKS
+    # a net needs a trunk when it reaches more than one channel or is a port
+    rows = [row_a, row_b, row_c, row_d]
+    reach = {}
+    for index, groups in enumerate(rows):
+        for group in groups:
+            for element in group.elements:
+                for net in element.nets():
+                    reach.setdefault(net, set()).add(index)
+    for net in BOTTOM_NETS + ["vss", "g3", "xnet/r3"]:
+        reach.setdefault(net, set()).add(len(rows))
+    router = Router(drawing, {net for net, where in reach.items() if len(where) > 1} | set(ports))
+
     y = 0.0
-    for groups in (row_a, row_b, row_c, row_d):
+    for groups in rows:
         pins, top = place(groups, y)
         y = router.channel(pins, top) + 1.0
 
@@ -561,7 +635,8 @@ def build():
     collector = y
     array_y = collector + 0.4 + 6 * TRACK_PITCH + 3.0
     array_pins, top_rows, (left, right) = draw_array(drawing, arrays, unit, 4.0, array_y)
-    router.channel(array_pins, collector, track_layer="met1")
+    router.channel(array_pins, collector, track_layer="met1",
+                   order=["xnet/l0", "vss", "xnet/l3", "xnet/l23", "xnet/lda", "v3"])
 
     # TOP-PLATE DROPS
     # g3 and r3 come down on met4 below the array and meet their met3 trunks through via3.
