@@ -201,13 +201,15 @@ class Tap:
 
 
 class Mim:
-    """A cap_mim_m3_1 with its plates brought down to met1 pins above it."""
+    """A cap_mim_m3_1 with its plates brought down to met1 pins above it. The plate hangs
+    below the row, so that the pins of the short switch devices beside it stay short."""
 
     def __init__(self, device):
         self.device, self.kind = device, "mim"
         self.plate = (snap(device["w"] + 0.28), snap(device["l"] + 0.28))
         self.width = self.plate[0]
-        self.height = self.plate[1] + 2.2
+        self.hang = self.plate[1] + 0.5
+        self.height = 1.7
         self.w = 0.0
 
     def nets(self):
@@ -215,8 +217,8 @@ class Mim:
 
     def draw(self, drawing, x0, y0):
         plate_w, plate_h = self.plate
-        top = y0 + plate_h
-        draw_mim_unit(drawing, x0, y0, self.device["w"], self.device["l"], "top")
+        top = y0 - 0.5
+        draw_mim_unit(drawing, x0, top - plate_h, self.device["w"], self.device["l"], "top")
 
         # bottom plate, met3 tab at the left
         drawing.rect("met3", x0, top - 0.1, x0 + 0.6, top + 0.9)
@@ -585,11 +587,13 @@ def build():
     def tg(prefix):
         part = lambda name: fingers(by_name[prefix + name])
         height = max(by_name[prefix + name]["w"] for name in ("xmn", "xmc"))
+        # The bootstrap capacitor, the top n-well and the devices on g sit side by side.
+        # Every fF on top or g takes lift from the switch gate.
         return [
-            nmos_group([part(name) for name in ("xmn", "xmb", "xms", "xmzn", "xmzg", "xmgc", "xmg")], height),
-            pmos_group([part("xmp"), part("xmzp")], "vdd", height),
-            pmos_group([part("xmc"), part("xmt")], prefix + "top", height),
             Group([Mim(by_name[prefix + "xcb"])]),
+            pmos_group([part("xmc"), part("xmt")], prefix + "top", height),
+            nmos_group([part(name) for name in ("xmgc", "xmzg", "xms", "xmn", "xmzn", "xmb", "xmg")], height),
+            pmos_group([part("xmzp"), part("xmp")], "vdd", height),
         ]
 
     def tgc(prefix):
@@ -620,6 +624,7 @@ def build():
 
     y = 0.0
     for groups in rows:
+        y += max(getattr(element, "hang", 0.0) for group in groups for element in group.elements)
         pins, top = place(groups, y)
         y = router.channel(pins, top) + 1.0
 
