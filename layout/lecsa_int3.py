@@ -35,7 +35,7 @@ TRUNK_PITCH = 0.8
 ARRAY_SIDE = 14     # inner units per side, 194 used and 2 dummies
 PLATE_GAP_X = 5.2   # met3 plate to plate across a column of bottom-plate wires
 WIRE_PITCH = 0.5    # bottom-plate wires, kept so that the farthest tab stays 1.34 um from the next capm
-CAPM_GAP_Y = 2.2    # capm to capm across the two top-plate wires of a row gap
+CAPM_GAP_Y = 2.2    # capm to capm across the top-plate strap of a row gap
 BOTTOM_NETS = ["v3", "xnet/lda", "xnet/l23", "xnet/l0", "xnet/l3"]
 SAME_PHASE = {("v3", "xnet/lda")}   # joined in phase 1, so no shield between them
 
@@ -463,6 +463,11 @@ def draw_array(drawing, arrays, unit, x0, y0):
     wires = {}
     top_rows = {"g3": [], "xnet/r3": []}
 
+    # The row gaps carry g3 and r3 straps in turn, one strap a gap, so that the two
+    # virtual grounds never run side by side. Every unit reaches both nets.
+    def strap_above(row):
+        return "g3" if row % 2 == 0 else "xnet/r3"
+
     def origin(column, row):
         return x0 + column * pitch_x, y0 + row * pitch_y
 
@@ -480,20 +485,22 @@ def draw_array(drawing, arrays, unit, x0, y0):
                 drawing.rect("met4", right - 0.34, middle - 0.3, right + 0.45, middle + 0.3)
                 continue
             top, bottom = nets[name]
-            draw_mim_unit(drawing, x, y, unit, unit, "top" if top == "g3" else "bottom")
+            upward = top == strap_above(row)
+            draw_mim_unit(drawing, x, y, unit, unit, "top" if upward else "bottom")
             wire_x = right + 0.3 + WIRE_PITCH * slots[column].index(bottom)
             drawing.rect("met3", right - 0.1, middle - 0.25, wire_x + 0.185, middle + 0.25)
             drawing.via2(wire_x, middle)
             wires.setdefault((wire_x, bottom), []).append(middle)
 
-            # top plate to the g3 wire above its row or the r3 wire below it
+            # top plate to the strap of its net in the row gap above or below
             capm_x, capm_y = x + 0.14, y + 0.14
-            if top == "g3":
-                drawing.rect("met4", capm_x, capm_y + unit - 0.1, capm_x + unit, capm_y + unit + 0.4)
-                top_rows["g3"].append(capm_y + unit + 0.65)
+            if upward:
+                strap_y = capm_y + unit + CAPM_GAP_Y / 2
+                drawing.rect("met4", capm_x, capm_y + unit - 0.1, capm_x + unit, strap_y)
             else:
-                drawing.rect("met4", capm_x, capm_y - 0.4, capm_x + unit, capm_y + 0.1)
-                top_rows["xnet/r3"].append(capm_y - 0.65)
+                strap_y = capm_y - CAPM_GAP_Y / 2
+                drawing.rect("met4", capm_x, strap_y, capm_x + unit, capm_y + 0.1)
+            top_rows[top].append(strap_y)
 
     # dummy ring joined on met3 and tied to vss
     for index in range(side - 1):
@@ -526,8 +533,11 @@ def draw_array(drawing, arrays, unit, x0, y0):
         for index, net in enumerate(names):
             if net == "vss":
                 wires[(x + plate + 0.3 + WIRE_PITCH * index, "vss")] = [top_tab]
+    # minimum-width wires, widened only at their via2s, to keep the bottom-plate strays down
     for (x, net), rows in wires.items():
-        drawing.rect("met2", x - 0.15, y0 - 0.5, x + 0.15, max(rows) + 0.2)
+        drawing.rect("met2", x - 0.07, y0 - 0.5, x + 0.07, max(rows) + 0.2)
+        for row in rows:
+            drawing.rect("met2", x - 0.14, row - 0.185, x + 0.14, row + 0.185)
         pins.append((net, x, y0 - 0.5))
     return pins, top_rows, (left, right_edge)
 
