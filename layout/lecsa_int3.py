@@ -42,6 +42,7 @@ SAME_PHASE = {("v3", "xnet/lda")}   # joined in phase 1, so no shield between th
 # Trunks at the far left, in this order, so that the virtual grounds sit between quiet
 # nets and the floating node of C0 has vss on its one side and nothing on the other.
 OUTER_TRUNKS = ["vdd", "g3", "vcm", "xnet/r3", "vss", "xnet/l0"]
+LOWEST_TRACKS = ["g3", "xnet/r3"]
 
 
 def snap(value):
@@ -351,15 +352,23 @@ class Router:
             low, high = span.get(net, (x, x))
             span[net] = (min(low, x), max(high, x))
         ends, index_of = [], {}
-        for net in sorted((net for net in span if net not in self.trunks), key=lambda net: span[net]):
-            free = [index for index, end in enumerate(ends) if end < span[net][0] - 0.9]
+
+        # The virtual grounds take the lowest tracks, so that their pins run beside
+        # other pins for as little as possible.
+        for net in LOWEST_TRACKS:
+            if net in span:
+                index_of[net] = len(ends)
+                ends.append(None)
+        first = len(ends)
+        for net in sorted((net for net in span if net not in self.trunks and net not in index_of), key=lambda net: span[net]):
+            free = [index for index, end in enumerate(ends) if index >= first and end < span[net][0] - 0.9]
             if free:
                 ends[free[0]] = span[net][1]
                 index_of[net] = free[0]
             else:
                 ends.append(span[net][1])
                 index_of[net] = len(ends) - 1
-        trunked = sorted((net for net in span if net in self.trunks), key=lambda net: span[net][0])
+        trunked = sorted((net for net in span if net in self.trunks and net not in index_of), key=lambda net: span[net][0])
         trunked = [net for net in order if net in trunked] + [net for net in trunked if net not in order]
         for net in trunked:
             index_of[net] = len(ends)
