@@ -9,6 +9,8 @@ The first drawing of integrator 3 passed DRC and LVS, but the extracted integrat
 | vss shields between bottom-plate wires, local nets packed on the lowest tracks | 0.115 |
 | switch devices regrouped around `g`, `top` and `bot` | 0.146 |
 | bootstrap capacitors hung below the switch row | 0.019 |
+| g3 and r3 straps in alternate row gaps, minimum-width bottom-plate wires | 0.018 |
+| g3 and r3 on the lowest track of each channel | 0.019 |
 
 We traced the loss by deleting groups of extracted capacitors from the netlist and rerunning the deck by hand:
 
@@ -18,4 +20,9 @@ We traced the loss by deleting groups of extracted capacitors from the netlist a
 
 The fix keeps the bootstrap nodes short. Local nets share the lowest channel tracks, and each bootstrap capacitor hangs below the row with its pins level with the short devices. This took `g` of `xs23in` from 28 fF to 7 fF and the row to 0.019%.
 
-The switch itself has little margin. In the netlist experiments the error moved between 0.005% and 5% for 40 fF on `v3` and about 2 fF across each bootstrap capacitor, so a larger bootstrap capacitor in `lecsa_tg` would make the row less sensitive to the next layout change. The other corners are in the whole run of `signoff/lecsa_int3.toml`.
+The whole run of `signoff/lecsa_int3.toml` on that drawing gave 0.019% at tt, 0.619% at ss_cold and 0.167% at ff_hot. The same deck on the schematic gave 0.114% at ss_cold and 0.054% at ff_hot.
+
+- At ff_hot, the loss came from `g3` and `r3` couplings to the OTA's inner nodes and the clock lines (11.8 fF to `fold2`, 6.0 fF to `fold1`, 5.5 fF to `p1h`). Deleting them gave 0.060%. The virtual grounds now take the lowest track of every channel, so their pins barely run beside others, and the g3 and r3 straps sit in alternate row gaps (their coupling fell from 244 fF to 20 fF). The whole run then gave 0.019% at tt and 0.065% at ff_hot.
+- At ss_cold the row is still missed (0.598%). On the earlier netlist, deleting the switches' inner-node capacitors gave 0.209% and deleting the bottom-plate node capacitors gave 0.431%. The schematic misses the limit there too, so the circuit has to be mended first.
+
+The switch itself has little margin. In the netlist experiments the error moved between 0.005% and 5% for 40 fF on `v3` and about 2 fF across each bootstrap capacitor, so a larger bootstrap capacitor in `lecsa_tg` would make the row less sensitive to the next layout change.
