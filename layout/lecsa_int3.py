@@ -144,7 +144,7 @@ class Drawing:
 # Every element is drawn from its lower left corner and returns its pins as
 # (net, x, y) where a met1 column of PIN_WIDTH starts and runs up to the channel.
 def diff_column(drawing, x, y0, height):
-    """Licon, li1 and mcon down one source or drain column, with its met1 pin."""
+    """Licon, li1 and mcon down one source, drain or tap column. Returns the bottom of the li1."""
     drawing.contacts("licon", x, y0 + 0.06, y0 + height - 0.06, 0.17, 0.34)
     count = max(1, int((height - 0.12 - 0.17) / 0.34 + 1e-9) + 1)
     span = (count - 1) * 0.34 + 0.17
@@ -337,7 +337,7 @@ def interdigitated(count):
 class Router:
     """Each channel gives the nets of its row met2 tracks above it. Nets that leave the
     channel climb a met3 trunk left of the rows and get a track of their own. Nets local
-    to the channel share the lowest tracks where they do not overlap, so that the
+    to the channel share tracks where they do not overlap and sit low, so that the
     internal nodes of the switches (the bootstrapped gates above all) keep short wires."""
 
     def __init__(self, drawing, trunks):
