@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all venv design check-design pytest signoff test main crossings clean
+.PHONY: all venv design check-design pytest layout layout-png signoff test main crossings clean
 
 all: test
 
@@ -35,7 +35,7 @@ pytest: venv
 
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
-signoff: venv
+signoff: venv layout
 	set -o pipefail; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config -j $(JOBS) | tee build/signoff.$$name.log || exit 1; \
@@ -71,6 +71,16 @@ build/crossings/%.log: venv
 	  cp build/signoff/lecsa_crossings.sim.$*/spec/values.csv build/crossings/$*.$$corner.csv || exit 1; \
 	done
 	mv $@.part $@
+
+# LAYOUT
+# integrator 3, drawn from the netlists in spice/ at every run
+GDS := build/gds/lecsa_int3.gds
+
+layout: venv
+	$(PYTHON) layout/lecsa_int3.py $(GDS)
+
+layout-png: layout
+	$(PYTHON) doc/plots.py layout $(GDS) doc/layout_int3.png
 
 clean:
 	rm -rf build
