@@ -108,3 +108,44 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
      - ``response`` withholds its offset figure above 5 mV; ``offset`` shifts every mismatch
        sample by 5 mV up (locked row) and down (own row ``offset_3sigma_low``).
      - ``offset``; ``tests/test_response_post.py`` and ``tests/test_noise_offset_post.py``.
+   * - T1
+     - The OTA benches ran on ideal 15 and 5 uA sources, while the constant-gm bias gives about
+       0.67 times that at ss_cold; OTA 3 then slews near 3 V/us into its 9.7 pF phase-1 load.
+     - blocking for the model
+     - ``ota`` and ``ota_offset`` take ib1, ib2 and ib3 from an instance of ``lecsa_bias`` and
+       load each OTA with its worst design-file phase (OTA 3 in phase 1, 8.73 pF; OTA 1 in
+       phase 2, 3.84 pF). ib2 and ib3 now come mostly from a temperature-flat share (a
+       gate-source voltage over a res_high_po resistor), and the OTA is 1.27 times wider.
+     - ``ota_slew`` and ``settling_int3`` at ss_cold; the bias rows ``bias_ib2`` and
+       ``bias_ib3`` at every corner; ``tests/test_bench_netlists.py`` checks the bench loads
+       against the design file.
+   * - T2
+     - The OTA gain over vcm +- 0.35 V is 44 dB at 125 C and 1.62 V, while the filter's own
+       swing reaches +- 0.31 V.
+     - serious
+     - A 30/2 mirror, lower NMOS cascode bias, a 2/3.2 PMOS cascode bias diode and folding
+       sources 4 to 8% above the tail lift it to 63 to 67 dB. The PMOS cascode still leaves
+       saturation at the top of the range when hot; closing it needs a tracking cascode bias
+       or gain boosting inside ``lecsa_ota``.
+     - Own row ``ota_gain_hot_low`` at 125 C, 1.62 V (vcm 0.81 V) on the OTA bench, listed in
+       ``signoff/pending`` with its figure; ``response`` at the worst crossing
+       (``doc/crossings.md``).
+   * - T4
+     - Every MIM was written bottom plate first, so a layout drawn to the netlists would put
+       met3 on the virtual grounds or fail LVS.
+     - blocking for layout
+     - Every cap_mim_m3_1 in ``spice/`` is written top plate (capm) first, top plate on the
+       virtual ground or the quiet node; ``design/synth.py`` writes the arrays that way.
+     - ``tests/test_drawn_cells.py`` (array top plates on g and r nodes, units and bootstrap
+       capacitors top plate first); LVS of integrator 3; the planted fault
+       ``tests/faults/c0_plates_swapped.patch`` must fail LVS.
+   * - T5
+     - Wire and bottom-plate estimates sat inside ``lecsa_ota``, ``lecsa_tg``, the arrays and
+       integrator 3's network, which LVS refuses and extraction would count twice.
+     - blocking for layout
+     - The cells that the layout replaces hold no plain capacitor. Integrators 1 and 2 add the
+       estimates of the cells they contain by hierarchical name, and the split benches add
+       those of the three OTAs and of integrator 3's network. ``strays`` moves the estimates of
+       integrators 1 and 2.
+     - ``tests/test_drawn_cells.py``; ``stability`` at tt gave the same margins as before the
+       move (75.6, 87.6 and 68.5 degrees); LVS of integrator 3.

@@ -131,7 +131,8 @@ class Drawing:
 
     def contacts(self, layer, x, y0, y1, size, pitch):
         count = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
-        start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+        # snapped once, so that rounding cannot close one gap of the row below the rule
+        start = snap((y0 + y1) / 2 - (count - 1) * pitch / 2)
         for index in range(count):
             self.square(layer, x, start + index * pitch, size)
 
@@ -151,7 +152,7 @@ def diff_column(drawing, x, y0, height):
     li_bottom = y0 + height / 2 - span / 2 - 0.08
     li_top = y0 + height / 2 + span / 2 + 0.08
     drawing.rect("li1", x - 0.165, li_bottom, x + 0.165, li_top)
-    drawing.contacts("mcon", x, li_bottom, li_top, 0.17, 0.36)
+    drawing.contacts("mcon", x, li_bottom + 0.01, li_top - 0.01, 0.17, 0.36)   # grid slack inside li1
     return li_bottom
 
 
