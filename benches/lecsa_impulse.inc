@@ -23,5 +23,7 @@ xdut vin vout vcm clk vdd 0 lecsa
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * START AT VCM
+* C0's floating node is left out: vin rewrites it in the first phase 1, and its name inside
+* the extracted integrator 3 is not that of the schematic.
 .ic v(xdut.xint1.g1)={vcm} v(xdut.xint2.g2)={vcm} v(xdut.xint3.g3)={vcm}
-+ v(xdut.v1)={vcm} v(xdut.v2)={vcm} v(vout)={vcm} v(xdut.xint3.xnet.l0)={vcm}
++ v(xdut.v1)={vcm} v(xdut.v2)={vcm} v(vout)={vcm}
