@@ -22,21 +22,36 @@ xn2d vp vn nr vss sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=8
 xr nr vss vss sky130_fd_pr__res_high_po w=0.69 l=40
 
 * FLAT SHARE
-* xmb holds the gate-source voltage of xma, about 0.51 V, across xrc (430 kohm). That voltage
-* falls with temperature about as fast as the resistor, so the share moves by +3% and -8% at
-* ss_cold and ff_hot where the core moves by -29% and +46%. With one core unit each, ib2 and
-* ib3 stay within 2% of their typical value. The loop has no zero-current state of its own
-* once the core feeds xpa.
-xpa ya vp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xma ya vx vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb zc ya vx vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The loop holds the gate-source voltage of xma, about 0.51 V, across xrc (430 kohm). xpr feeds
+* the resistor from above, so no device stands between the diode and vx, and the loop closes
+* through the common-source stage xmg. The share moves by about +3% and -8% at ss_cold and
+* ff_hot where the core moves by -29% and +46%.
+xpa ya vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.1 uA from the core
+xma ya vx vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 0.125 uA a square, as before
 xrc1 vx rc1 vss sky130_fd_pr__res_high_po w=0.35 l=107
 xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=107
 xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=107
 xrc4 rc3 vss vss sky130_fd_pr__res_high_po w=0.35 l=107
 
-* The low-threshold PMOS leaves xmb 0.29 V of drain-source voltage at ss, -40 C, 1.62 V.
-xpc zc zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* LOOP
+xmg zc ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpc zc zc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpra vx zc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprb vx zc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprc vx zc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xprd vx zc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcy ya vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* FLAT-SHARE START-UP
+xps sk vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnk sk vx vss vss sky130_fd_pr__nfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xk vdd sk ya vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* REPLICA FOR THE OUTPUTS
+* The output gate line is about 15 pF, so it is kept out of the loop.
+xmha zd ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhb zd ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd zd zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * START-UP
 * Four minimum-width pull-ups in series hold the standing current of the sense node near 0.13 uA.
@@ -57,31 +72,51 @@ xst vp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 xo1a ib1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo1b ib1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo2a ib2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xf2a ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf2b ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf2c ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf2d ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf2e ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf2f ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf2g ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf2h ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf2i ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf2j ib2 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf2a ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2b ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2c ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2d ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2e ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2f ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2g ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2h ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2i ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2j ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2k ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2l ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2m ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2n ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2o ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2p ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2q ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2r ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2s ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf2t ib2 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xo3a ib3 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xf3a ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf3b ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf3c ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf3d ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf3e ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf3f ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf3g ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf3h ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf3i ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xf3j ib3 zc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xf3a ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3b ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3c ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3d ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3e ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3f ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3g ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3h ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3i ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3j ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3k ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3l ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3m ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3n ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3o ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3p ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3q ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3r ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3s ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xf3t ib3 zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * WIRE LOADS, ESTIMATED
 cwvp vp vss 30f    ; gate line along 7 mirror units
-cwzc zc vss 40f    ; gate line along 21 low-threshold units
+cwzd zd vss 60f    ; gate line along 41 output units
 cwib1 ib1 vss 50f  ; route to OTA 1
 cwib2 ib2 vss 50f  ; route to OTA 2
 cwib3 ib3 vss 50f  ; route to OTA 3
