@@ -27,30 +27,30 @@ xr nr vss vss sky130_fd_pr__res_high_po w=0.69 l=40
 * through the common-source stage xmg. The share moves by about +3% and -8% at ss_cold and
 * ff_hot where the core moves by -29% and +46%.
 xpa ya vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 0.1 uA from the core
-xma ya vx vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 0.125 uA a square, as before
+xma ya vx vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 0.125 uA a square, as before
 xrc1 vx rc1 vss sky130_fd_pr__res_high_po w=0.35 l=107
 xrc2 rc1 rc2 vss sky130_fd_pr__res_high_po w=0.35 l=107
 xrc3 rc2 rc3 vss sky130_fd_pr__res_high_po w=0.35 l=107
 xrc4 rc3 vss vss sky130_fd_pr__res_high_po w=0.35 l=107
 
 * LOOP
-xmg zc ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmg zc ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc zc zc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpra vx zc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xprb vx zc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xprc vx zc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xprd vx zc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcy ya vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcy ya vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * FLAT-SHARE START-UP
 xps sk vp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnk sk vx vss vss sky130_fd_pr__nfet_01v8 w=8 l=2.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnk sk vx vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk vdd sk ya vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * REPLICA FOR THE OUTPUTS
 * The output gate line is about 15 pF, so it is kept out of the loop.
-xmha zd ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmhb zd ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmha zd ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmhb zd ya vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd zd zd vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * START-UP
