@@ -10,7 +10,7 @@ off there.
 
 | Run (`bias`, 2026-12-23) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ib2 of the swept copy at 50 to 60 us (uA) | 5.13 | 1.80 | 15.19 |
+| ib2 of the swept copy at 50 to 60 us (uA) | 5.13 | 1.80 | 14.47 |
 | ib2 of the loaded copy at 80 to 100 us (uA) | 14.36 | 14.12 | 14.37 |
 | spread_pct | 64.05 | 87.60 | 0.98 |
 
@@ -19,6 +19,8 @@ alone is the fault, because the OTAs would run on the core unit alone for that t
 
 ## Fix
 
-A start-up leg lifts `ya` while `vx` is low (`xps`, `xnk`, `xk`). With it the flat share follows
-the core within about 10 us on a 20 us ramp, and within the ramp on a 100 us ramp at -40 C and
-125 C, and `spread_pct` is 1.23, 1.47 and 0.99 at tt, ss_cold and ff_hot.
+A start-up leg lifts `ya` while `vx` is low (`xps`, `xnk`, `xk`). On a 20 us supply ramp the
+loop nodes now settle within 5 us of the core, and ib2 reaches its final value by 40 us at tt,
+ss_cold and ff_hot. The rest of that time is the output gate line `zd`, which slews at 0.6 uA.
+On a 100 us ramp at -40 C and 125 C, ib2 at 120 us equals its operating point at all three
+corners. `spread_pct` is now 1.23, 1.47 and 0.99 at tt, ss_cold and ff_hot.
