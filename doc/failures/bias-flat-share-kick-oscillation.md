@@ -21,5 +21,5 @@ correct, with `xk` off.
 `xk` is now 0.42/8, so the lift is limited to a fraction of a microampere and `ya` rises slowly
 enough for the loop to take over. `xnk` is now 4/1.25, which also takes gate capacitance off
 `vx`. The same transient now settles within 5 us of the core at tt, ss_cold and ff_hot. A 20 nA
-step into `ya` moves `vx` by 8.6 mV with no overshoot at those corners, and by 6.7 mV with 1.0%
+step into `ya` moves `vx` by 8.6 mV with at most 0.01% overshoot at those corners, and by 6.7 mV with 1.0%
 overshoot at ff, -40 C, 1.98 V with the passives low.
