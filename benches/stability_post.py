@@ -8,6 +8,7 @@ from lecsa_post import Refused, load_table, read_log, read_log_figures, report, 
 
 OP_LIMIT_MV = 50.0        # every OTA output must sit this close to vcm
 RON_LIMIT_KOHM = 8.0      # a tied switch above twice the switch budget is not conducting
+ROFF_LIMIT_MOHM = 100.0   # a switch below the hold resistor in the gap is not open
 
 
 def read_complex(path):
@@ -64,21 +65,48 @@ def check_frozen_phases(log):
             raise Refused(f"switches of phase {phase} do not conduct ({ron} kohm)")
 
 
+def check_gap(log):
+    """Void the gap state unless every OTA sits at vcm and every switch is open.
+
+    In the gap no switch conducts, so the check that stands for the on-resistance of the
+    phases is the smallest channel resistance of all switches, against the hold resistor.
+    """
+    for node in ("v1", "v2", "v3"):
+        name = f"op3_{node}_mv"
+        if name not in log:
+            raise Refused(f"no operating point {name}")
+        if abs(log[name]) > OP_LIMIT_MV:
+            raise Refused(f"{name} = {log[name]:.1f} is off vcm")
+    roff = log.get("roff3_min_mohm")
+    if roff is None or not roff >= ROFF_LIMIT_MOHM:
+        raise Refused(f"a switch conducts in the gap ({roff} Mohm)")
+
+
+def loop_margin(folder, state, ota):
+    freq, a, b = read_complex(Path(folder) / f"stb_{state}_ota{ota}_v.dat")
+    freq_i, c, d = read_complex(Path(folder) / f"stb_{state}_ota{ota}_i.dat")
+    if len(freq) != len(freq_i) or np.any(freq != freq_i):
+        raise Refused("injection runs differ in frequency")
+    return phase_margin(freq, tian_loop_gain(a, b, c, d))
+
+
 def analyse(run_dir, log_text):
-    check_frozen_phases(read_log_figures(log_text))
+    log = read_log_figures(log_text)
+    check_frozen_phases(log)
+    check_gap(log)
     figures = {}
     for ota in (1, 2, 3):
         margins = []
         for phase in (1, 2):
-            freq, a, b = read_complex(Path(run_dir) / f"stb_p{phase}_ota{ota}_v.dat")
-            freq_i, c, d = read_complex(Path(run_dir) / f"stb_p{phase}_ota{ota}_i.dat")
-            if len(freq) != len(freq_i) or np.any(freq != freq_i):
-                raise Refused("injection runs differ in frequency")
-            margin, crossover = phase_margin(freq, tian_loop_gain(a, b, c, d))
+            margin, crossover = loop_margin(run_dir, f"p{phase}", ota)
             figures[f"pm{ota}_phase{phase}_deg"] = margin
             figures[f"ugf{ota}_phase{phase}_mhz"] = crossover / 1e6
             margins.append(margin)
         figures[f"pm{ota}_deg"] = worst(margins)
+    for ota in (1, 2, 3):
+        margin, crossover = loop_margin(run_dir, "gap", ota)
+        figures[f"pm{ota}_gap_deg"] = margin
+        figures[f"ugf{ota}_gap_mhz"] = crossover / 1e6
     return figures
 
 

@@ -17,6 +17,12 @@ cwtail xota.tail vss 10f
 * FEEDBACK
 xca2 g2 v2 vss lecsa_cap_ca2
 
+* OUTPUT LOAD
+* In the gaps between the phases every switch of OTA 2 is open, and it runs at a feedback
+* factor near one into about 0.8 pF, where it had 29 degrees of margin at tt. 3 pF here keeps
+* it above 65 degrees at every corner.
+xcl2 vss v2 sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+
 * C2, SAMPLES VIN IN PHASE 1
 * vin is read in phase 1 alone, so no sample-and-hold precedes the filter
 xc2 r2 l2 vss lecsa_cap_c2

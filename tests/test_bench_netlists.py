@@ -33,6 +33,13 @@ def test_every_conducting_switch_is_checked():
             assert f"@m.xnet{ota}.{name}.xmn." in block, (deck, name)
 
 
+def test_every_switch_is_checked_open_in_the_gap():
+    gap = (ROOT / "benches" / "stability.sp").read_text().split("* GAP, EVERY SWITCH OPEN")
+    assert len(gap) == 2
+    for ota, name, phase, cell in switches():
+        assert f"@m.xnet{ota}.{name}.xmn." in gap[1], name
+
+
 def test_output_loads_match_design_file():
     import json
 
