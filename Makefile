@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all venv design check-design pytest signoff test main clean
+.PHONY: all venv design check-design cap-mismatch pytest signoff test main clean
 
 all: test
 
@@ -27,6 +27,10 @@ design: venv
 
 check-design: design
 	git diff --exit-code -- design/lecsa_design.json spice/lecsa_caps.sp
+
+# spread of the response over the kit's MIM mismatch, from the charge model
+cap-mismatch: venv
+	cd design && ../$(PYTHON) cap_mismatch.py
 
 # TESTS
 pytest: venv
