@@ -149,3 +149,34 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
        integrators 1 and 2.
      - ``tests/test_drawn_cells.py``; ``stability`` at tt gave the same margins as before the
        move (75.6, 87.6 and 68.5 degrees); LVS of integrator 3.
+   * - T3
+     - For 10 to 18 ns twice a period every switch of OTA 2 is open, and OTA 2 then had about
+       29 degrees of phase margin (53 MHz crossover at tt).
+     - serious
+     - A 3 pF load capacitor at v2 (``xcl2``) gives 66 to 70 degrees in the gap.
+     - ``stability`` holds a third frozen state with every switch open (``pm1_gap_deg`` to
+       ``pm3_gap_deg``, own rows ``pm_gap_int1`` to ``pm_gap_int3`` at 60 degrees); the figures
+       are void unless every switch reads at least 100 Mohm; ``doc/failures/int2-gap-margin.md``.
+   * - T6
+     - The referral of the OTA offsets through the DC gains had never been checked against a
+       whole-filter transient under mismatch.
+     - serious
+     - ``offset_filter`` runs the whole filter idle under mismatch, reads each OTA's offset at
+       its virtual ground and compares the referred sum with vout.
+     - Own row ``offset_referral`` at tt (two fixed-seed samples, signoff takes no single one):
+       0.50 and 0.46 mV of difference, about the 0.48 mV that charge injection gives at nominal
+       devices.
+   * - T7
+     - The capacitance total left out the boost, bootstrap and clock-generator capacitors.
+     - minor
+     - Every MIM of the whole filter is counted from the netlists: 49.80 pF, over the 40 pF
+       budget, which is listed in ``signoff/pending``.
+     - ``tests/test_sdg2.py``, two listed misses (``xfail``) with their figures.
+   * - T8
+     - The transient time in the README was measured under load.
+     - minor
+     - The CPU total of the whole run of both configurations is taken from its run folders and
+       recorded in the README. Shorter idle windows and looser solver settings were tried at
+       tt; 70 idle periods at reltol 2e-4 voided the drift check at ff_hot (22.9 uV), so the
+       decks keep 100 periods at reltol 1e-4.
+     - README benchmark; ``doc/failures/response-solver-tolerance.md``.

@@ -1,0 +1,96 @@
+# Corner crossings
+
+Each block's shortest bench was run once, outside CI, at five crossings of the specification's
+ranges. The corners are in `crossings/lecsa_crossings.toml`, which includes `signoff/lecsa.toml`
+and is kept out of `signoff/` so that CI does not run it.
+
+| Crossing | Process | vdd | Temperature | res and cap |
+|---|---|---|---|---|
+| ss_hot_low | ss | 1.62 V | 125 C | high |
+| ff_hot_low | ff | 1.62 V | 125 C | low |
+| ff_cold_high | ff | 1.98 V | -40 C | low |
+| ss_cold_passives_low | ss | 1.62 V | -40 C | low |
+| ff_hot_passives_high | ff | 1.98 V | 125 C | high |
+
+The figures are printed by `make crossings` into `build/crossings/` and tabled by
+`python3 crossings/summary.py`. Every figure is from the schematic.
+
+## First run, before the bias and OTA mends
+
+This run was made on 2026-12-23 on commit 5d9779b, with the fixed 15 and 5 uA OTA benches, the
+constant-gm ib2 and ib3 and the narrower OTA. Its misses were:
+
+- `ota_gain` 44.1 dB at ss_hot_low and 44.3 dB at ff_hot_low (at least 70 dB), finding T2 of
+  the design review.
+- `ota_slew` 4.58 V/us at ss_hot_low and 4.74 V/us at ff_hot_passives_high (at least 5 V/us).
+- `settling_int3` 0.203% at ss_hot_low (at most 0.1%).
+- The bias rows judged at tt alone (`bias_ib1` to `bias_ib3`, `bias_supply`) lie outside their
+  typical window at the hot crossings, as a constant-gm bias must. They are not requirements there.
+
+The clock generator's non-overlap reached 23.9 ns at ss_hot_low against its 25 ns bound, and
+the delayed-phase delay fell to 0.53 ns at ff_cold_high against 0.5 ns. Both were met.
+
+### bias
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| bias_ib1 | uA | 5.44961 | 7.14927 | 4.9493 | 4.89171 | 5.42372 |
+| bias_ib2 | uA | 16.3359 | 21.4299 | 14.8417 | 14.6664 | 16.2624 |
+| bias_ib3 | uA | 16.3359 | 21.4299 | 14.8417 | 14.6664 | 16.2624 |
+| bias_spread | % | 0.361045 | 0.351004 | 0.278337 | 0.37037 | 0.262076 |
+| bias_supply | uA | 43.6512 | 57.266 | 39.8199 | 39.2027 | 43.5726 |
+| bias_weak_inversion |  | 1.82545 | 1.85258 | 2.00867 | 1.92863 | 1.87068 |
+
+### clock
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| clock_delay_d | ns | 1.768 | 0.997 | 0.533 | 1.117 | 1.026 |
+| clock_edge | ns | 1.35 | 0.948 | 0.588 | 1.007 | 0.807 |
+| clock_nonoverlap_d | ns | 22.171 | 11.853 | 5.558 | 12.628 | 11.97 |
+| clock_nonoverlap_max | ns | 23.94 | 12.862 | 6.466 | 13.765 | 13.001 |
+| clock_nonoverlap_min | ns | 23.94 | 12.851 | 6.091 | 13.745 | 12.996 |
+
+### ota
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| ota_gain | dB | 44.0871 | 44.3455 | 78.8051 | 73.3512 | 73.2985 |
+| ota_noise | uV | 16.7836 | 16.8604 | 14.2108 | 14.1436 | 16.7739 |
+| ota_pm | deg | 80.2871 | 78.0239 | 77.0662 | 76.7523 | 80.4664 |
+| ota_pm1 | deg | 70.1552 | 65.7823 | 62.3225 | 61.0185 | 70.7269 |
+| ota_slew | V/us | 4.57713 | 5.72051 | 5.98154 | 5.75155 | 4.73728 |
+| ota_ugf | MHz | 6.49552 | 8.25529 | 11.9596 | 11.2383 | 6.77552 |
+| ota_ugf1 | MHz | 6.21472 | 7.81718 | 11.4681 | 10.778 | 6.48264 |
+
+### settling
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| settling_int3 | % | 0.202881 | 0.0456258 | 0.000484263 | 0.0 | 0.0131079 |
+
+### stability
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| pm_int1 | deg | 78.4025 | 75.1082 | 73.2473 | 72.8436 | 78.1249 |
+| pm_int2 | deg | 92.0542 | 85.2799 | 83.3227 | 84.0468 | 91.4201 |
+| pm_int3 | deg | 70.7525 | 66.7865 | 66.7488 | 66.4363 | 70.9016 |
+
+### startup
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| startup |  | 1.0, 1.0 | 1.0, 1.0 | 1.0, 1.0 | 1.0, 1.0 | 1.0, 1.0 |
+
+### switch
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| switch_ron | kohm | 1.93459 | 1.82843 | 0.658304 | 1.33765 | 1.23914 |
+
+## Run on the final design
+
+Not recorded yet. The bias block (temperature-flat ib2 and ib3), the wider OTA and the 3 pF
+load at the output of OTA 2 came after the first run, so the table above is not the design
+that CI signs.
