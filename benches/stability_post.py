@@ -51,15 +51,19 @@ def worst(values):
     return min(values)
 
 
+def check_operating_point(log, state):
+    for node in ("v1", "v2", "v3"):
+        name = f"op{state}_{node}_mv"
+        if name not in log:
+            raise Refused(f"no operating point {name}")
+        if abs(log[name]) > OP_LIMIT_MV:
+            raise Refused(f"{name} = {log[name]:.1f} is off vcm")
+
+
 def check_frozen_phases(log):
     """Void a frozen-phase bench unless every OTA sits at vcm and the on switches conduct."""
     for phase in (1, 2):
-        for node in ("v1", "v2", "v3"):
-            name = f"op{phase}_{node}_mv"
-            if name not in log:
-                raise Refused(f"no operating point {name}")
-            if abs(log[name]) > OP_LIMIT_MV:
-                raise Refused(f"{name} = {log[name]:.1f} is off vcm")
+        check_operating_point(log, phase)
         ron = log.get(f"ron{phase}_max_kohm")
         if ron is None or not ron < RON_LIMIT_KOHM:
             raise Refused(f"switches of phase {phase} do not conduct ({ron} kohm)")
@@ -71,12 +75,7 @@ def check_gap(log):
     In the gap no switch conducts, so the check that stands for the on-resistance of the
     phases is the smallest channel resistance of all switches, against the hold resistor.
     """
-    for node in ("v1", "v2", "v3"):
-        name = f"op3_{node}_mv"
-        if name not in log:
-            raise Refused(f"no operating point {name}")
-        if abs(log[name]) > OP_LIMIT_MV:
-            raise Refused(f"{name} = {log[name]:.1f} is off vcm")
+    check_operating_point(log, 3)
     roff = log.get("roff3_min_mohm")
     if roff is None or not roff >= ROFF_LIMIT_MOHM:
         raise Refused(f"a switch conducts in the gap ({roff} Mohm)")
