@@ -39,13 +39,14 @@ pytest: venv
 
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
 
+# every configuration runs whole, and the target fails at the end if any of them failed
 signoff: venv layout
-	set -o pipefail; for config in $(CONFIGS); do \
+	set -o pipefail; failed=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config -j $(JOBS) | tee build/signoff.$$name.log || exit 1; \
-	done
-	@echo "PENDING (signoff/pending)"
-	@cat signoff/pending
+	  signoff run $$config -j $(JOBS) | tee build/signoff.$$name.log || failed="$$failed $$name"; \
+	done; \
+	echo "PENDING (signoff/pending)"; cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "signoff failed for:$$failed"; exit 1; fi
 
 test: check-design pytest signoff
 

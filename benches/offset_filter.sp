@@ -30,7 +30,9 @@ xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * START AT VCM
 .ic v(xdut.xint1.g1)={vcm} v(xdut.xint2.g2)={vcm} v(xdut.xint3.g3)={vcm}
-+ v(xdut.v1)={vcm} v(xdut.v2)={vcm} v(vout)={vcm} v(xdut.xint3.xnet.l0)={vcm}
++ v(xdut.v1)={vcm} v(xdut.v2)={vcm} v(vout)={vcm}
+* C0's floating node has no .ic: its name differs once integrator 3 is extracted, and an .ic
+* on a missing node is an error. Phase 1 sets it in the first period.
 
 .save v(vout) v(vcm) v(xdut.xint1.g1) v(xdut.xint2.g2) v(xdut.xint3.g3)
 * the solver's default tolerance leaves about 0.5 mV of error on the sampled output
