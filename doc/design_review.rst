@@ -153,10 +153,13 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
      - For 10 to 18 ns twice a period every switch of OTA 2 is open, and OTA 2 then had about
        29 degrees of phase margin (53 MHz crossover at tt).
      - serious
-     - A 3 pF load capacitor at v2 (``xcl2``) gives 66 to 70 degrees in the gap.
+     - A 3 pF load capacitor at v2 (``xcl2``) gives 66 to 70 degrees in the gap. After the
+       bias and OTA mends OTA 1 had 59.6 degrees in the gap at ff_hot; its load ``xcl1`` went
+       from 2 to 2.5 pF, which gives 64.0 to 64.6 degrees at the three corners.
      - ``stability`` holds a third frozen state with every switch open (``pm1_gap_deg`` to
        ``pm3_gap_deg``, own rows ``pm_gap_int1`` to ``pm_gap_int3`` at 60 degrees); the figures
-       are void unless every switch reads at least 100 Mohm; ``doc/failures/int2-gap-margin.md``.
+       are void unless every switch reads at least 100 Mohm; ``doc/failures/int2-gap-margin.md``,
+       ``doc/failures/int1-gap-margin.md``.
    * - T6
      - The referral of the OTA offsets through the DC gains had never been checked against a
        whole-filter transient under mismatch.
@@ -169,7 +172,7 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
    * - T7
      - The capacitance total left out the boost, bootstrap and clock-generator capacitors.
      - minor
-     - Every MIM of the whole filter is counted from the netlists: 49.80 pF, over the 40 pF
+     - Every MIM of the whole filter is counted from the netlists: 50.30 pF, over the 40 pF
        budget, which is listed in ``signoff/pending``.
      - ``tests/test_sdg2.py``, two listed misses (``xfail``) with their figures.
    * - T8

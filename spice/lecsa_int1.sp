@@ -20,9 +20,10 @@ cwtail xota.tail vss 10f
 xca1 g1 v1 vss lecsa_cap_ca1
 
 * OUTPUT LOAD
-* OTA 1 drives under 2 pF of switched capacitance, so 2 pF more at its output keeps its
-* crossover near 7 MHz, for phase margin, and halves its sampled wideband noise
-xcl1 vss v1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* OTA 1 drives under 2 pF of switched capacitance, so 2.5 pF more at its output keeps its
+* crossover near 7 MHz in the phases and 11 MHz in the non-overlap gap, for phase margin,
+* and halves its sampled wideband noise (2 pF left 59.6 deg in the gap at ff_hot)
+xcl1 vss v1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 
 * C1, INVERTING FROM VIN
 xc1 r1 l1 vss lecsa_cap_c1
