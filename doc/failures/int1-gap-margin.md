@@ -16,7 +16,7 @@ extracted integrator 3 in the filter):
 | 3.0 pF | 67.7 deg | 68.0 deg | 67.4 deg | 65.2 deg | 64.3 deg |
 
 We kept 2.5 pF (w = l = 35.2 um), the smallest step that holds 60 degrees at the three corners
-and at the crossings. The crossover in the gap falls from about 13 to 11.4 MHz at ff_hot, and
-OTA 1's margin in the phases rises from 71 to 74 degrees. The design file's capacitance goes
+and at the crossings. With it OTA 1 crosses over at 11.4 MHz in the gap at ff_hot, and its
+margin in the phases is 74.0 degrees there. The design file's capacitance goes
 from 42.64 to 43.14 pF, and the whole filter's MIM total from 49.80 to 50.30 pF, which stays
 a listed miss against the 40 pF budget.
