@@ -77,13 +77,21 @@ def worst_phase(phases, otas):
     return phases[narrowest]["load_pf"]
 
 
+def unity_phase(phases, ota):
+    """Load of the one phase in which the OTA runs in unity feedback, as the OTA 1 case does."""
+    names = [f"ota{ota}_phase{number}" for number in (1, 2)
+             if phases[f"ota{ota}_phase{number}"]["feedback_factor"] == 1.0]
+    assert len(names) == 1, names
+    return phases[names[0]]["load_pf"]
+
+
 def test_ota_bench_loads_match_design_file():
     import json
 
     import pytest
 
     phases = json.loads((ROOT / "design" / "lecsa_design.json").read_text())["phases"]
-    wide, single = worst_phase(phases, (2, 3)), worst_phase(phases, (1,))
+    wide, single = worst_phase(phases, (2, 3)), unity_phase(phases, 1)
     cases = {"ota.sp": {"out_a": wide, "out_b": single, "out_c": wide},
              "ota_offset.sp": {"out_a": wide, "out_b": single}}
     for name, nodes in cases.items():
