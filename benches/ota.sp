@@ -25,15 +25,15 @@ xla3 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 xla4 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 
 * OTA 1 CASE
-* OTA 1 in phase 2 runs in unity feedback into 4.34 pF, as here. Its phase 1 (0.71 into 3.21 pF)
-* is within 4% of it in loop bandwidth.
+* OTA 1 in phase 2 runs in unity feedback into 4.02 pF (two 2.02 pF units here). Its phase 1 (0.71 into 2.89 pF)
+* is within 1% of it in loop bandwidth.
 vsigb sigb cm dc 0 ac 1
 rsigb sigb inp_b 50 noisy=0
 xb inp_b inn_b out_b ib_b vdd 0 lecsa_ota
 lfbb out_b inn_b 1g
 cfbb inn_b cm 1
-xlb1 0 out_b sky130_fd_pr__cap_mim_m3_1 w=32.78 l=32.78
-xlb2 0 out_b sky130_fd_pr__cap_mim_m3_1 w=32.78 l=32.78
+xlb1 0 out_b sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xlb2 0 out_b sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 
 * SLEW IN UNITY FEEDBACK, OTA 3 PHASE-1 LOAD
 vstep step 0 pulse({vcm} {vcm + 0.35} 200n 2n 2n 1u 4u)

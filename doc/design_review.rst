@@ -114,7 +114,7 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
      - blocking for the model
      - ``ota`` and ``ota_offset`` take ib1, ib2 and ib3 from an instance of ``lecsa_bias`` and
        load each OTA with its worst design-file phase (OTA 3 in phase 1, 8.73 pF; OTA 1 in
-       phase 2, 4.34 pF since its 2.5 pF load). ib2 and ib3 now come mostly from a temperature-flat share (a
+       phase 2, 4.02 pF with its 2.18 pF load). ib2 and ib3 now come mostly from a temperature-flat share (a
        gate-source voltage over a res_high_po resistor), and the OTA is 1.27 times wider.
      - ``ota_slew`` and ``settling_int3`` at ss_cold; the bias rows ``bias_ib2`` and
        ``bias_ib3`` at every corner; ``tests/test_bench_netlists.py`` checks the bench loads
@@ -155,7 +155,8 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
      - serious
      - A 3 pF load capacitor at v2 (``xcl2``) gives 66 to 70 degrees in the gap. After the
        bias and OTA mends OTA 1 had 59.6 degrees in the gap at ff_hot; its load ``xcl1`` went
-       from 2 to 2.5 pF, which gives 64.0 to 64.6 degrees at the three corners.
+       from 2 to 2.18 pF, which gives 61.4 to 61.9 degrees at the three corners; more would cost
+       OTA 1 its 6 MHz unity-gain frequency at ss_cold.
      - ``stability`` holds a third frozen state with every switch open (``pm1_gap_deg`` to
        ``pm3_gap_deg``, own rows ``pm_gap_int1`` to ``pm_gap_int3`` at 60 degrees); the figures
        are void unless every switch reads at least 100 Mohm; ``doc/failures/int2-gap-margin.md``,
@@ -172,7 +173,7 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
    * - T7
      - The capacitance total left out the boost, bootstrap and clock-generator capacitors.
      - minor
-     - Every MIM of the whole filter is counted from the netlists: 50.30 pF, over the 40 pF
+     - Every MIM of the whole filter is counted from the netlists: 49.98 pF, over the 40 pF
        budget, which is listed in ``signoff/pending``.
      - ``tests/test_sdg2.py``, two listed misses (``xfail``) with their figures.
    * - T8

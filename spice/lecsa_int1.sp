@@ -20,10 +20,10 @@ cwtail xota.tail vss 10f
 xca1 g1 v1 vss lecsa_cap_ca1
 
 * OUTPUT LOAD
-* OTA 1 drives under 2 pF of switched capacitance, so 2.5 pF more at its output keeps its
-* crossover near 7 MHz in the phases and 11 MHz in the non-overlap gap, for phase margin,
-* and halves its sampled wideband noise (2 pF left 59.6 deg in the gap at ff_hot)
-xcl1 vss v1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+* OTA 1 drives under 2 pF of switched capacitance, so 2.18 pF more at its output holds 60 deg
+* in the non-overlap gap (2 pF left 59.6 deg at ff_hot) and halves its sampled wideband noise.
+* More load would cost its 6 MHz unity-gain frequency at ss_cold (2.3 pF left 6.01 MHz).
+xcl1 vss v1 sky130_fd_pr__cap_mim_m3_1 w=32.87 l=32.87
 
 * C1, INVERTING FROM VIN
 xc1 r1 l1 vss lecsa_cap_c1

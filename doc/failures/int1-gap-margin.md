@@ -6,17 +6,25 @@ the 60 degrees of `pm_gap_int1`. In the gap OTA 1 runs at a feedback factor near
 2 pF load `xcl1`, CA1's bottom plate and the junctions of the open switches. The crossings run
 on the same design gave 56.9 degrees at ff_cold_high and 55.8 degrees at ss_cold_passives_low.
 
-`xcl1` was tried at 2.5 and 3 pF with the `stability` bench (`signoff sim`, 2026-12-23,
-extracted integrator 3 in the filter):
+`xcl1` was tried at four sizes with the `stability` bench and, for the unity-gain frequency of
+OTA 1 (`ota_ugf1`, at least 6 MHz at ss_cold), the `ota` bench with OTA 1's phase-2 load from
+the design file (`signoff sim`, 2026-12-23, extracted integrator 3 in the filter):
 
-| Load at v1 | tt | ss_cold | ff_hot | ff_cold_high | ss_cold_passives_low |
-|---|---|---|---|---|---|
-| 2.0 pF (before) | 60.1 deg | 60.1 deg | 59.6 deg | 56.9 deg | 55.8 deg |
-| 2.5 pF | 64.4 deg | 64.6 deg | 64.0 deg | 61.6 deg | 60.6 deg |
-| 3.0 pF | 67.7 deg | 68.0 deg | 67.4 deg | 65.2 deg | 64.3 deg |
+| Load at v1 | gap, tt | gap, ss_cold | gap, ff_hot | gap, ff_cold_high | gap, ss_cold_passives_low | ota_ugf1 at ss_cold |
+|---|---|---|---|---|---|---|
+| 2.0 pF (before) | 60.1 deg | 60.1 deg | 59.6 deg | 56.9 deg | 55.8 deg | met in the whole run |
+| 2.18 pF (w = l = 32.87 um) | 61.7 deg | 61.9 deg | 61.4 deg | 58.8 deg | 57.7 deg | 6.15 MHz |
+| 2.3 pF | 62.7 deg | 63.0 deg | 62.4 deg | not run | not run | 6.01 MHz |
+| 2.5 pF | 64.4 deg | 64.6 deg | 64.0 deg | 61.6 deg | 60.6 deg | 5.74 MHz |
+| 3.0 pF | 67.7 deg | 68.0 deg | 67.4 deg | 65.2 deg | 64.3 deg | not run |
 
-We kept 2.5 pF (w = l = 35.2 um), the smallest step that holds 60 degrees at the three corners
-and at the crossings. With it OTA 1 crosses over at 11.4 MHz in the gap at ff_hot, and its
-margin in the phases is 74.0 degrees there. The design file's capacitance goes
-from 42.64 to 43.14 pF, and the whole filter's MIM total from 49.80 to 50.30 pF, which stays
-a listed miss against the 40 pF budget.
+The load trades the margin in the gap, worst at ff_hot and at the fast or cold crossings,
+against the unity-gain frequency, lowest at ss_cold where ib1 of the constant-gm bias is 0.7
+times typical. 2.5 pF held both crossings but left OTA 1 5.74 MHz at ss_cold. We kept 2.18 pF,
+which holds both rows at the three corners with 1.4 degrees and 2.4% to spare. At the
+ff_cold_high and ss_cold_passives_low crossings the gap margin stays below 60 degrees, listed in
+`signoff/pending` with its figures. Holding both at the crossings needs OTA 1's non-dominant
+pole higher, not a load; that was not tried.
+
+The design file's capacitance goes from 42.64 to 42.82 pF, and the whole filter's MIM total
+from 49.80 to 49.98 pF, which stays a listed miss against the 40 pF budget.
