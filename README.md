@@ -100,6 +100,22 @@ of that run except the slew rate above; the switch on-resistance is at most 1.45
 only. `doc/response_tt.png` (written by `doc/plots.py` from the typical-corner run) shows the
 measured response over the fitted one.
 
+## Capacitor mismatch
+
+The kit draws a mismatch for each cap_mim_m3_1 instance, with a sigma of 2.8% times the unit
+over the square root of its area in um² (sky130_fd_pr__cap_mim_m3_1.model.spice). `make
+cap-mismatch` (design/cap_mismatch.py) draws every unit of the whole-unit network 2000 times
+with seed 1 and evaluates the charge model of the filter for each draw. Its run of 2026-12-23
+printed:
+
+| Figure | Mean | 3 sigma | Worst of 2000 |
+|---|---|---|---|
+| -3 dB frequency against its design value | -0.003% | 0.415% | 0.581% |
+| Largest passband error against the fitted H(z), 0 to 40 kHz | 0.023 dB | 0.059 dB (mean plus 3 sigma) | 0.083 dB |
+
+Both stay well inside the 3% and 0.3 dB of the specification. The estimate covers the arrays
+alone: the switches, the OTAs' finite gain and the layout are not in the charge model.
+
 ## Running
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`),
@@ -113,7 +129,10 @@ On a fresh machine, from a clone:
 | Command | What it does |
 |---|---|
 | `make main` | the whole filter on transistors at the typical corner: its rows, and the response plot in `build/response_tt.png` |
-| `bash .ci/run` | the tests as CI runs them: rebuilds the design file and checks it against the committed one, runs pytest, then `signoff run signoff/lecsa.toml` whole and prints `signoff/pending` |
+| `bash .ci/run` | the tests as CI runs them: rebuilds the design file and checks it against the committed one, runs pytest, draws integrator 3, then runs `signoff run` whole on `signoff/lecsa.toml` and `signoff/lecsa_int3.toml` and prints `signoff/pending` |
+| `make layout` | draws integrator 3 into `build/gds/lecsa_int3.gds`; `make layout-png` writes `doc/layout_int3.png` |
+| `make cap-mismatch` | the spread of the response over the kit's MIM mismatch, from the charge model |
+| `make crossings` | each block's shortest bench at the five crossings, outside CI (`doc/crossings.md`) |
 
 While working, one bench at one corner is run with `signoff sim signoff/lecsa.toml BENCH --corner tt`.
 

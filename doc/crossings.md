@@ -13,7 +13,7 @@ and is kept out of `signoff/` so that CI does not run it.
 | ff_hot_passives_high | ff | 1.98 V | 125 C | high |
 
 The figures are printed by `make crossings` into `build/crossings/` and tabled by
-`python3 crossings/summary.py`. Every figure is from the schematic.
+`python3 crossings/summary.py`. In the first run every figure is from the schematic.
 
 ## First run, before the bias and OTA mends
 
@@ -91,6 +91,104 @@ the delayed-phase delay fell to 0.53 ns at ff_cold_high against 0.5 ns. Both wer
 
 ## Run on the final design
 
-Not recorded yet. The bias block (temperature-flat ib2 and ib3), the wider OTA and the 3 pF
-load at the output of OTA 2 came after the first run, so the table above is not the design
-that CI signs.
+This is the design that CI signs: the flat-share ib2 and ib3, the wider OTA, the 3 pF load at
+OTA 2 and the 2.18 pF load at OTA 1. `make crossings` ran on 2026-12-23; `bias`, `switch`,
+`clock` and `startup` on commit ceef025, and `ota`, `stability` and `settling` again on commit
+f7f4caf after OTA 1's load changed. None of the first four benches holds integrator 1, and
+their netlists are the same on both commits. `settling` simulates the extracted integrator 3
+inside the schematic filter; every other figure is from the schematic (`stability` splits the
+OTAs from their networks and so simulates integrator 3's schematic).
+
+Commands: `make -j7 crossings`, then `make build/crossings/ota.log build/crossings/stability.log
+build/crossings/settling.log` after the change, and `python3 crossings/summary.py` for the
+tables below.
+
+### Misses
+
+- `settling_int3`: 0.90% at ss_hot_low, 0.20% at ss_cold_passives_low and 0.23% at
+  ff_hot_passives_high (at most 0.1%). The first run gave 0.20%, 0.0% and 0.013%. At the hot
+  crossings the flat share of ib2 and ib3 falls while the weak-inversion gm per current falls
+  with temperature; `doc/failures/int3-settling-hot-crossing.md` has the waveforms and one
+  attempt. Listed in `signoff/pending`.
+- `ota_slew`: 4.26 V/us at ss_hot_low and 3.94 V/us at ff_hot_passives_high (at least 5), and
+  `ota_ugf` 5.86 MHz at ff_hot_passives_high (at least 6), from the same fall of ib3. Listed.
+- `ota_gain` 67.0 dB at ss_hot_low and 63.5 dB at ff_hot_low, and `ota_gain_hot_low` (which
+  runs at 125 C and 1.62 V at every crossing) 62.7 to 67.0 dB, against 70 dB: finding T2 of
+  the design review, listed as `lecsa:spec:ota_gain_hot_low`.
+- `pm_gap_int1`: 58.8 deg at ff_cold_high and 57.7 deg at ss_cold_passives_low (at least 60);
+  `doc/failures/int1-gap-margin.md`. Listed.
+- The bias rows: `bias_ib2` and `bias_ib3` lie outside 13.5 to 16.5 uA at four crossings (11.8,
+  17.8, 19.6 and 10.7 uA), `bias_ib1` is 7.15 uA at ff_hot_low (the constant-gm core follows
+  absolute temperature, and its window is the typical one), and `bias_supply` is 45.5 to 52.2
+  uA at three crossings against 42. Listed.
+
+The clock generator, the switches and the start-up held at every crossing. `pm_gap_int2`,
+`pm_gap_int3` and the margins in the phases are 62.8 degrees or more.
+
+
+#### bias
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| bias_ib1 | uA | 5.44961 | 7.14927 | 4.9493 | 4.89171 | 5.42372 |
+| bias_ib2 | uA | 11.8059 | 14.4491 | 17.7697 | 19.5676 | 10.6634 |
+| bias_ib3 | uA | 11.8059 | 14.4491 | 17.7697 | 19.5676 | 10.6634 |
+| bias_spread | % | 1.12503 | 1.04706 | 1.31206 | 1.31191 | 1.0974 |
+| bias_supply | uA | 36.3697 | 45.4521 | 48.5606 | 52.2345 | 33.9441 |
+| bias_weak_inversion |  | 1.82545 | 1.85258 | 2.00867 | 1.92863 | 1.87068 |
+
+#### clock
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| clock_delay_d | ns | 1.768 | 0.997 | 0.533 | 1.117 | 1.026 |
+| clock_edge | ns | 1.35 | 0.948 | 0.588 | 1.007 | 0.807 |
+| clock_nonoverlap_d | ns | 22.171 | 11.853 | 5.558 | 12.628 | 11.97 |
+| clock_nonoverlap_max | ns | 23.94 | 12.862 | 6.466 | 13.765 | 13.001 |
+| clock_nonoverlap_min | ns | 23.94 | 12.851 | 6.091 | 13.745 | 12.996 |
+
+#### ota
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| ota_gain | dB | 66.9536 | 63.4953 | 75.9023 | 71.9798 | 72.1688 |
+| ota_gain_hot_low | dB | 66.9536 | 63.4953 | 63.4953 | 62.7403 | 66.762 |
+| ota_noise | uV | 18.059 | 17.5654 | 14.6418 | 14.6343 | 18.3037 |
+| ota_pm | deg | 80.1623 | 77.4197 | 75.7383 | 75.5047 | 80.4659 |
+| ota_pm1 | deg | 70.3208 | 64.9787 | 62.3675 | 61.2366 | 70.7599 |
+| ota_slew | V/us | 4.25909 | 6.4781 | 8.23266 | 8.81284 | 3.93912 |
+| ota_ugf | MHz | 6.18836 | 9.39537 | 16.1463 | 16.4286 | 5.85563 |
+| ota_ugf1 | MHz | 6.45231 | 10.4202 | 10.8687 | 10.1357 | 6.67614 |
+
+#### settling
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| settling_int3 | % | 0.900024 | 0.0395654 | 0.000723043 | 0.195604 | 0.233448 |
+
+#### stability
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| pm_gap_int1 | deg | 65.3024 | 61.4505 | 58.7512 | 57.6572 | 65.6979 |
+| pm_gap_int2 | deg | 69.1921 | 65.6501 | 62.9036 | 62.8327 | 69.5713 |
+| pm_gap_int3 | deg | 69.2733 | 65.7108 | 62.9696 | 62.9 | 69.6499 |
+| pm_int1 | deg | 76.2281 | 72.7114 | 70.0898 | 69.637 | 75.8889 |
+| pm_int2 | deg | 92.7425 | 89.1382 | 86.4507 | 86.7272 | 90.5515 |
+| pm_int3 | deg | 69.2734 | 65.7109 | 62.9698 | 62.9002 | 69.65 |
+
+#### startup
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| startup |  | 1.0, 1.0 | 1.0, 1.0 | 1.0, 1.0 | 1.0, 1.0 | 1.0, 1.0 |
+
+#### switch
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| switch_ron | kohm | 1.93459 | 1.82843 | 0.658304 | 1.33765 | 1.23914 |
+
+### Whole filter at the worst crossing
+
+RESPONSE_PLACEHOLDER

@@ -22,6 +22,9 @@ ib2 was 11.8 uA at ss_hot_low and 10.7 uA at ff_hot_passives_high, against 14.7 
 The three corners of the specification (tt, ss_cold, ff_hot) move process and temperature
 together, and there the core and share units of ib2 cancel; at the crossings they do not.
 
+The miss at ss_cold_passives_low (0.20%) is not explained by current: ib2 is at its highest
+there (19.6 uA). Its waveforms were not looked at.
+
 ## Attempt
 
 | Change | ib2 at ss_hot_low | Error at ss_hot_low | Run |
