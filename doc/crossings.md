@@ -191,4 +191,19 @@ The clock generator, the switches and the start-up held at every crossing. `pm_g
 
 ### Whole filter at the worst crossing
 
-RESPONSE_PLACEHOLDER
+The worst crossing is ss_hot_low, where `settling_int3` misses by the most. `response` ran
+there once, on commit f7f4caf (`signoff sim crossings/lecsa_crossings.toml response --corner
+ss_hot_low`, 2026-12-23, 37.6 CPU minutes of one ngspice thread), with the extracted integrator 3
+in the filter. Every whole-filter row of the bench was met:
+
+| Row | Limit | ss_hot_low |
+|---|---|---|
+| Passband error against the fitted H(z), 0 to 40 kHz | at most 0.3 dB | 0.021 dB |
+| -3 dB frequency against its design value | within 3% | +0.010% (50.576 kHz) |
+| Attenuation at 200 kHz | at least 30 dB | 40.04 dB |
+| Output offset, whole-filter transient | within 20 mV | 0.14 mV |
+| Supply current (judged at tt only) | at most 800 uA | 310.4 uA |
+
+The idle drift over the window was -1.1 uV. So the settling miss at this crossing does not
+take the response out of its limits, though the passband error is larger than at the three
+corners of CI (README, Results). How much of it comes from the settling was not measured.
