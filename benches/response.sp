@@ -6,10 +6,12 @@ LECSA whole-filter impulse response
 .include $ROOT/spice/lecsa.sp
 
 * RECORD
-* 100 idle periods (over ten of the slowest pole's time constants), then 200 after the impulse
+* 100 idle periods (over ten of the slowest pole's time constants), then 100 after the impulse.
+* 70 idle periods left 45 uV of drift at ff_hot, and 100 periods of record moved no figure by
+* more than 0.0004 dB or 0.006% against 200 (doc/failures/response-solver-tolerance.md).
 .param lecsa_period = 1u
 .param lecsa_idle = 100
-.param lecsa_record = 200
+.param lecsa_record = 100
 .param lecsa_amp = 0.3
 
 .include $ROOT/benches/lecsa_impulse.inc
@@ -17,7 +19,7 @@ LECSA whole-filter impulse response
 .save v(vout) v(vcm) i(vsup)
 * the solver's default tolerance leaves about 0.5 mV of error on the sampled output
 .option reltol=1e-4
-.tran 50n 300u
+.tran 50n 200u
 .control
 run
 wrdata response.dat v(vout) v(vcm) i(vsup)
