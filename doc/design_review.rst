@@ -181,6 +181,8 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
      - minor
      - The CPU total of the whole run of both configurations is taken from its run folders and
        recorded in the README. Shorter idle windows and looser solver settings were tried at
-       tt; 70 idle periods at reltol 2e-4 voided the drift check at ff_hot (22.9 uV), so the
-       decks keep 100 periods at reltol 1e-4.
+       tt; 70 idle periods at reltol 2e-4 voided the drift check at ff_hot (22.9 uV), and 70
+       idle periods at reltol 1e-4 voided it too (45 uV), so the decks keep 100 idle periods
+       at reltol 1e-4. The record after the impulse went from 200 to 100 periods, which moves
+       no response figure by more than a tenth of its margin at the three corners.
      - README benchmark; ``doc/failures/response-solver-tolerance.md``.
