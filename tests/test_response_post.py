@@ -9,7 +9,7 @@ import response_post as post
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = json.loads((ROOT / "design" / "lecsa_design.json").read_text())
-PARAMS = {"lecsa_period": 1e-6, "lecsa_idle": 100, "lecsa_record": 100, "lecsa_amp": 0.3}
+PARAMS = {"lecsa_period": 1e-6, "lecsa_idle": 100, "lecsa_record": 200, "lecsa_amp": 0.3}
 VCM = 0.9
 
 
