@@ -64,41 +64,57 @@ integrator 3's schematic with its estimates added in the deck.
 Integrator 3 is drawn flat by `make layout` (gdstk). Its 194 units sit in a 14 by 14
 common-centroid array inside a ring of dummies, with top plates on met4 straps to g3 and r3 and
 bottom plates on met3 and met2 to the switches. The input pair is common-centroid (ABBA) and
-the mirror pair interdigitated. The design failures of the drawing are in
-`doc/failures/int3-layout-settling.md`.
+the mirror pair interdigitated. The drawn cell is 62,722 um², with 2,879 fF of extracted
+wiring capacitance (`signoff run signoff/lecsa_int3.toml`, 2026-12-23). The design failures of
+the drawing are in `doc/failures/int3-layout-settling.md`.
 
 ## Results
 
-The figures below come from the last whole sign-off run, `signoff run signoff/lecsa.toml`
-started by `.ci/run` on a clean clone of commit d7787c0 on 2026-12-23 (8 cores, 26.8 minutes).
-It ended SIGNOFF OPEN: every row not met is in `signoff/pending`. Every figure is from the
-schematic (no block is drawn yet); none is from the model, which is not built yet.
+The figures below come from the last whole run of CI: `.ci/run` on a clean clone of commit
+18a2243 on 2026-12-23, with HOME empty, on an 8-core machine (36.8 minutes of wall time).
+`signoff run signoff/lecsa.toml` ended SIGNOFF OPEN: every row that failed is in
+`signoff/pending`. `signoff run signoff/lecsa_int3.toml` ended SIGNOFF PASS. Neither is signed
+off as a whole: only a run whose last line is SIGNOFF PASS for every configuration is.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Passband error against the fitted H(z), 0 to 40 kHz | at most 0.3 dB | 0.0055 | 0.0064 | 0.0080 | met |
-| -3 dB frequency against its design value (50.57 kHz) | within 3% | -0.006 | -0.009 | -0.023 | met |
-| Attenuation at 200 kHz | at least 30 dB | 40.16 | 40.19 | 40.23 | met |
-| Output offset, whole-filter transient | within 20 mV | 0.38 | 0.12 | 0.66 | met |
-| Supply current | at most 800 uA | 304.8 | (205.3) | (467.4) | met at tt |
-| Output offset at 3 sigma, 30 mismatch samples, with the 5 mV injection share | within 20 mV | 15.1 and -13.8 | | | met at tt |
-| Output noise 0 to 40 kHz, estimate from .noise and kT/C | at most 200 uVrms | 115.3 | 99.4 | 137.5 | met |
-| Phase margin, OTA 1 in its integrator, worse phase | at least 60 deg | 75.6 | 76.1 | 74.8 | met |
-| Phase margin, OTA 2 in its integrator, worse phase | at least 60 deg | 87.6 | 90.5 | 84.4 | met |
-| Phase margin, OTA 3 in its integrator, worse phase | at least 60 deg | 68.5 | 70.5 | 66.2 | met |
-| Start-up ratio after a 100 us supply ramp, at -40 and 125 C | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | met |
-| THD at 0.5 Vpp and 5 kHz, model | at most -60 dBc | | | | pending, no model |
-| Model against transistors, -3 dB frequency | within 2% | | | | pending, no model |
-| Passband change, bottom-plate estimates 5% to 20% (own row) | at most 0.05 dB | 0.0007 | | | met |
-| Integrator 3 error at 470 ns into phase 1 (own row) | at most 0.1% | 0.007 | 0.179 | 0.053 | pending at ss_cold |
-| OTA slew rate into 8 pF at 15 uA (own row) | at least 5 V/us | 5.25 | 4.62 | 5.83 | pending at ss_cold |
+View: *extracted* means that the deck holds integrator 3 as extracted from its layout, with its
+OTA, switches and arrays, inside the schematic filter (signoff's table still names such rows
+"schematic", because the other blocks have no layout). *schematic* means that every block is
+its schematic; `stability` and `noise` split the OTAs from their networks and so simulate
+integrator 3's schematic with its estimates. No figure comes from a model, which is not built.
 
-The block rows of the OTA, bias, switch and clock generator (own rows) are met at every corner
-of that run except the slew rate above; the switch on-resistance is at most 1.45 kohm against
-4 kohm, and the non-overlap lies between 10.1 and 17.5 ns. The planted fault
-`tests/faults/no_startup.patch` was caught. Figures in brackets are printed but judged at tt
-only. `doc/response_tt.png` (written by `doc/plots.py` from the typical-corner run) shows the
-measured response over the fitted one.
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| Passband error against the fitted H(z), 0 to 40 kHz | at most 0.3 dB | 0.0124 | 0.0126 | 0.0150 | extracted | met |
+| -3 dB frequency against its design value (50.57 kHz) | within 3% | -0.007 | -0.014 | -0.036 | extracted | met |
+| Attenuation at 200 kHz | at least 30 dB | 39.97 | 39.93 | 39.97 | extracted | met |
+| Output offset, whole-filter transient | within 20 mV | 0.26 | 0.06 | 0.48 | extracted | met |
+| Supply current | at most 800 uA | 361.7 | (324.4) | (409.4) | extracted | met at tt |
+| Output offset at 3 sigma, 30 mismatch samples, with the injection share | within 20 mV | 14.0 and -15.4 | | | schematic | met at tt |
+| Output noise 0 to 40 kHz, estimate from .noise and kT/C | at most 200 uVrms | 112.1 | 96.3 | 134.1 | schematic | met |
+| Phase margin, OTA 1 / 2 / 3 in its integrator, worse phase | at least 60 deg | 72.8 / 89.7 / 65.8 | 73.1 / 90.8 / 66.7 | 72.5 / 88.9 / 65.6 | schematic | met |
+| Start-up ratio after a 100 us supply ramp, at -40 and 125 C | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic | met |
+| THD at 0.5 Vpp and 5 kHz, model | at most -60 dBc | | | | | pending, no model |
+| Model against transistors, -3 dB frequency | within 2% | | | | | pending, no model |
+| Passband change, bottom-plate estimates 5% to 20% (own row) | at most 0.05 dB | 0.0006 | | | extracted | met |
+| Integrator 3 error at 470 ns into phase 1 (own row) | at most 0.1% | 0.0041 | 0.0676 | 0.0653 | extracted | met |
+| The same, `signoff/lecsa_int3.toml` (locked row of the drawn integrator) | at most 0.1% | 0.0041 | 0.0676 | 0.0653 | extracted | met |
+| Phase margin in the non-overlap gap, OTA 1 / 2 / 3 (own rows) | at least 60 deg | 61.7 / 65.7 / 65.8 | 61.9 / 66.6 / 66.7 | 61.4 / 65.5 / 65.6 | schematic | met |
+| Offset referral against the whole-filter transient, two mismatch samples (own row) | within 1 mV | 0.38 and 0.49 | | | extracted | met |
+| OTA gain over vcm ± 0.35 V on ib2 into 8.73 pF (own row) | at least 70 dB | 74.3 | 72.2 | 72.9 | schematic | met |
+| OTA gain at 125 C and 1.62 V (own row) | at least 70 dB | 65.7 | 67.0 | 63.5 | schematic | pending |
+| OTA slew rate on ib3 into 8.73 pF (own row) | at least 5 V/us | 5.99 | 5.23 | 6.69 | schematic | met |
+| OTA 1 unity-gain frequency on ib1 into 4.02 pF (own row) | at least 6 MHz | | 6.15 | | schematic | met (worst shown) |
+
+The other block rows of the OTA, bias, switch and clock generator (own rows) are met at every
+corner of that run: the switch on-resistance is at most 1.27 kohm against 4 kohm, the
+non-overlap lies between 10.2 and 17.6 ns, and ib2 and ib3 lie between 14.42 and 14.64 uA. The
+planted faults `tests/faults/no_startup.patch` (whole filter) and
+`tests/faults/c0_plates_swapped.patch` (layout of integrator 3, caught by LVS) were caught. In
+the drawn integrator's run DRC showed no error in KLayout and Magic and LVS matched. Figures in
+brackets are printed but judged at tt only. `doc/response_tt.png` (written by `doc/plots.py`
+from an earlier typical-corner run) shows the measured response over the fitted one.
+
+The crossings of the ranges, outside CI, are in `doc/crossings.md`; their misses are listed.
 
 ## Capacitor mismatch
 
@@ -138,13 +154,16 @@ While working, one bench at one corner is run with `signoff sim signoff/lecsa.to
 
 ## Benchmark
 
-The `response` bench at tt (300 clock periods of the whole filter, 302 MOSFETs,
-50 ns largest step at reltol 1e-4) took about 26 minutes of CPU on one ngspice thread, measured
-once with `signoff sim` while three other ngspice runs shared the machine. At the default
-reltol of 1e-3 it took 4.6 minutes, but the solver then left about 0.5 mV of error and 40 uV
-of period-to-period noise on the sampled output, enough to void the idle-drift check at
-ff_hot. A whole `signoff run` takes 27 minutes on 8 cores; its time on 2 cores has not been
-measured yet.
+The `response` bench at tt (200 clock periods of the whole filter with the extracted
+integrator 3, 50 ns largest step at reltol 1e-4) took 2108 CPU seconds of one ngspice thread
+with 300 periods, measured with `/usr/bin/time` on 2026-12-23 while five other ngspice runs
+shared the 8-core machine, so not on an idle one; the bench now runs 200 periods, two thirds
+of that (`doc/failures/response-solver-tolerance.md`).
+
+The whole CI run above (both configurations, pytest and the layout) took 36.8 minutes of wall
+time on 8 cores and 143.4 CPU minutes in all (8559 s user and 42 s system, from `/usr/bin/time
+-v` on `.ci/run`). Its CPU total over two cores is 72 minutes; it was not run on 2 cores. The
+longest single run is `strays` at tt, 32 minutes of wall time for one thread.
 
 ## Files
 
