@@ -7,8 +7,9 @@ LECSA whole-filter impulse response
 
 * RECORD
 * 100 idle periods (over ten of the slowest pole's time constants), then 100 after the impulse.
-* 70 idle periods left 45 uV of drift at ff_hot, and 100 periods of record moved no figure by
-* more than 0.0004 dB or 0.006% against 200 (doc/failures/response-solver-tolerance.md).
+* 70 idle periods left 45 uV of drift at ff_hot. Against 200 periods of record, 100 moved the
+* passband error by at most 0.0003 dB, the f-3dB error by 0.006% and the attenuation at 200 kHz
+* by 0.02 dB (doc/failures/response-solver-tolerance.md).
 .param lecsa_period = 1u
 .param lecsa_idle = 100
 .param lecsa_record = 100
