@@ -113,8 +113,9 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
        0.67 times that at ss_cold; OTA 3 then slews near 3 V/us into its 9.7 pF phase-1 load.
      - blocking for the model
      - ``ota`` and ``ota_offset`` take ib1, ib2 and ib3 from an instance of ``lecsa_bias`` and
-       load each OTA with its worst design-file phase (OTA 3 in phase 1, 8.73 pF; OTA 1 in
-       phase 2, 4.02 pF with its 2.18 pF load). ib2 and ib3 now come mostly from a temperature-flat share (a
+       load each OTA with a design-file phase (OTA 3 in its worst, phase 1, 8.73 pF; OTA 1 in
+       its unity-feedback phase 2, 4.02 pF with its 2.18 pF load, within 1% of phase 1 in loop
+       bandwidth). ib2 and ib3 now come mostly from a temperature-flat share (a
        gate-source voltage over a res_high_po resistor), and the OTA is 1.27 times wider.
      - ``ota_slew`` and ``settling_int3`` at ss_cold; the bias rows ``bias_ib2`` and
        ``bias_ib3`` at every corner; ``tests/test_bench_netlists.py`` checks the bench loads
