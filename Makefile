@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all venv design check-design cap-mismatch pytest layout layout-png signoff test main crossings clean
+.PHONY: all venv design check-design cap-mismatch pytest layout layout-png signoff test main crossings thd-transistors clean
 
 all: test
 
@@ -56,6 +56,11 @@ main: venv
 	signoff sim signoff/lecsa.toml response --corner tt
 	$(PYTHON) doc/plots.py build/signoff/lecsa.sim.response/spec/response/tt build/response_tt.png
 	@echo "plot written to build/response_tt.png"
+
+# TRANSISTOR THD
+# the whole filter on a 5 kHz, 0.5 Vpp sine at tt, outside CI, to set beside the model's THD
+thd-transistors: venv layout
+	signoff sim benches/lecsa_thd.toml thd_transistors --corner tt
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI.

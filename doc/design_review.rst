@@ -187,3 +187,35 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
        at reltol 1e-4. The record after the impulse went from 200 to 100 periods, which moves
        no response figure by more than a tenth of its margin at the three corners.
      - README benchmark; ``doc/failures/response-solver-tolerance.md``.
+   * - M1
+     - The model bench's own transistor impulse, 20 idle periods at the default reltol with a
+       mean baseline, read the tt f-3dB 0.21% under the ``response`` bench, because the
+       filter's start-up settling lies under the record.
+     - major
+     - A constant and the modes of the three design poles are fitted over the idle periods
+       and taken off the record, at reltol 3e-4 (0.004% from the ``response`` bench at tt).
+     - ``tests/test_model.py`` (settling taken off a known record, a drift of another kind
+       refused); ``doc/failures/model-impulse-tolerance.md``.
+   * - M2
+     - The model carried an OTA's fitted transfer straight past the edge of its output range,
+       so an OTA whose range had collapsed to 0.12 V still read -72.5 dBc.
+     - major
+     - Beyond its range the OTA has no gain left in the model.
+     - ``tests/test_model.py`` (a range under the swing fails the THD row); planted fault
+       ``tests/faults/ota_cascode_bias_length.patch`` against ``spec:thd``;
+       ``doc/failures/model-ota-range.md``.
+   * - M3
+     - A slew limit that still lets every step finish within its phase leaves no trace in
+       THD, so a model test of slew that only lowers the current well under the typical one
+       proves nothing.
+     - minor
+     - The test sets the current on either side of the rate that the largest step of a phase
+       needs (about 11 mV in 470 ns at 0.5 Vpp).
+     - ``test_slew_limit_below_the_needed_rate_shows_in_thd``.
+   * - M4
+     - The OTA DC sweep took 9 minutes a corner inside ``signoff sim``, where ngspice's
+       start-up file makes it step gmin at every point, and the fault reruns it at every corner.
+     - major
+     - The DC transfer has its own deck with one bias block and a single sweep for the three
+       OTAs, 20 mV steps and default abstol (25 s for both OTA decks at tt).
+     - Model bench time in the README; ``doc/failures/model-ota-dc-sweep.md``.

@@ -1,0 +1,32 @@
+LECSA whole-filter impulse response for the model bench
+* model/model_bench.py writes this deck into its run folder with the corner's header and
+* cells in place of SIGNOFF_HEADER and SIGNOFF_NETLIST, and $ROOT as the project's root.
+.include SIGNOFF_HEADER
+.include SIGNOFF_NETLIST
+.include $ROOT/spice/lecsa_caps.sp
+.include $ROOT/spice/lecsa_int1.sp
+.include $ROOT/spice/lecsa_int2.sp
+.include $ROOT/spice/lecsa.sp
+
+* RECORD
+* The response falls below 1e-5 of its peak after about 110 periods. The integrators start at
+* vcm and settle to the offset over the 20 idle periods, and model/model_bench.py takes that
+* settling off the record by a fit of the filter's free response.
+.param lecsa_period = 1u
+.param lecsa_idle = 20
+.param lecsa_record = 110
+.param lecsa_amp = 0.3
+
+.include $ROOT/benches/lecsa_impulse.inc
+
+.save v(vout) v(vcm)
+* reltol 3e-4 gives the f-3dB of the response bench within 0.01% in a fifth of its time
+* (doc/failures/model-impulse-tolerance.md)
+.option reltol=3e-4
+.tran 50n 130u
+.control
+set num_threads=1
+run
+wrdata impulse.dat v(vout) v(vcm)
+.endc
+.end

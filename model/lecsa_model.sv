@@ -1,0 +1,258 @@
+// LECSA real-number model: the SDG2 network of the three integrators as charge conservation at
+// each virtual ground, one clock phase at a time.
+//
+// Voltages inside are about vcm. Phase 1 is clk high: the falling edge ends phase 1 and the
+// rising edge ends phase 2, and at each edge every integrator moves to its state at the end of
+// that phase. vin is read at the falling edge alone. The output is integrator 3's, which the
+// next stage samples at the end of phase 2.
+//
+// In each phase an integrator k with the plates of its virtual ground gk holds
+//     Ctot*gk - Cfb*vk = R
+// where Ctot is every capacitor on gk, Cfb those whose other plate is vk, and R the charge
+// carried over from the previous phase and brought by the switched branches. The OTA sets
+// gk = -G(vk), G being the input difference it needs for output vk (its fitted DC transfer),
+// which gives the static output. The output moves there from its previous value within the
+// phase's settling time: it slews at the OTA's current over the phase's load while the error
+// is beyond what the loop carries linearly, then settles as a two-pole loop with the crossover
+// and phase margin of that OTA in that phase. gk then follows from the charge, as in the
+// circuit, so an unsettled output carries its error into the next phase.
+//
+// Branch kinds are those of the design file (C1, C3, Ca, C12, C23 direct; C2, C21, C32
+// delayed; C0 on the floating node); model/model_bench.py refuses a design file with others.
+//
+// The parameters come from the file named by the plusarg +lecsa_params=FILE, one "name value"
+// a line in SI units. A missing, unknown, repeated or garbled entry stops the simulation.
+
+module lecsa_model (
+  input  wire clk,
+  input  real vin,
+  input  real vcm,
+  output real vout
+);
+  localparam real PI = 3.14159265358979;
+  localparam integer NCAP = 12;
+  localparam integer NPOLY = 8;        // DC transfer polynomial, powers 0 to 7
+  localparam integer NOTA = NPOLY + 3 + 3 * 2;
+  localparam integer NPAR = NCAP + 3 * NOTA + 1;
+  localparam integer NEWTON_STEPS = 8;
+
+  string names [0:NPAR-1];
+  real   par   [0:NPAR-1];
+  bit    given [0:NPAR-1];
+
+  // capacitor counts
+  real CA1, C1, C21, CA2, C2, C12, C32, CA3, C3, C0, C23, Ca;
+  // OTA k (1 to 3): G(v) = sum of gpoly[k][j] v^j over |v| <= vmax[k]
+  real gpoly [1:3][0:NPOLY-1];
+  real vmax [1:3];
+  real islew_up [1:3], islew_down [1:3];     // A, output current at full input drive
+  // OTA k in phase p (1 or 2): loop crossover, phase margin, load
+  real fc [1:3][1:2], pm [1:3][1:2], cload [1:3][1:2];
+  real phase_time;                           // s, settling time within a phase
+
+  // state at the end of the last phase
+  real vo [1:3];      // OTA outputs
+  real vg [1:3];      // virtual grounds
+  real s2, s32, s21;  // delayed branches: vin and v3 taken in phase 1, v2 in phase 2
+  real q0;            // charge on C0's floating plate, kept through phase 2
+
+  function automatic integer index_of(input string name);
+    integer i;
+    index_of = -1;
+    for (i = 0; i < NPAR; i = i + 1)
+      if (names[i] == name) index_of = i;
+  endfunction
+
+  task automatic name_parameters;
+    string cap_names [0:NCAP-1];
+    string phase_keys [0:5];
+    integer i, k, j, n;
+    cap_names = '{"CA1", "C1", "C21", "CA2", "C2", "C12", "C32", "CA3", "C3", "C0", "C23", "Ca"};
+    phase_keys = '{"fc_p1", "fc_p2", "pm_p1", "pm_p2", "cload_p1", "cload_p2"};
+    for (i = 0; i < NCAP; i = i + 1) names[i] = cap_names[i];
+    n = NCAP;
+    for (k = 1; k <= 3; k = k + 1) begin
+      for (j = 0; j < NPOLY; j = j + 1) begin
+        names[n] = $sformatf("ota%0d_g%0d", k, j);
+        n = n + 1;
+      end
+      names[n] = $sformatf("ota%0d_vmax", k);
+      names[n + 1] = $sformatf("ota%0d_islew_up", k);
+      names[n + 2] = $sformatf("ota%0d_islew_down", k);
+      n = n + 3;
+      for (j = 0; j < 6; j = j + 1) begin
+        names[n] = $sformatf("ota%0d_%s", k, phase_keys[j]);
+        n = n + 1;
+      end
+    end
+    names[n] = "phase_time";
+  endtask
+
+  function automatic real value_of(input string name);
+    value_of = par[index_of(name)];
+  endfunction
+
+  task automatic read_parameters;
+    string path, line, name, extra;
+    integer fd, count, i, k, j, p;
+    real value;
+    if (!$value$plusargs("lecsa_params=%s", path)) $fatal(1, "lecsa_model: no +lecsa_params=FILE");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "lecsa_model: cannot open %s", path);
+    while ($fgets(line, fd)) begin
+      count = $sscanf(line, "%s %f %s", name, value, extra);
+      if (count <= 0) continue;
+      if (count != 2) $fatal(1, "lecsa_model: garbled line in %s: %s", path, line);
+      i = index_of(name);
+      if (i < 0) $fatal(1, "lecsa_model: unknown parameter %s", name);
+      if (given[i]) $fatal(1, "lecsa_model: %s given twice", name);
+      if (value != value || value > 1e300 || value < -1e300) $fatal(1, "lecsa_model: %s is not finite", name);
+      par[i] = value;
+      given[i] = 1;
+    end
+    $fclose(fd);
+    for (i = 0; i < NPAR; i = i + 1)
+      if (!given[i]) $fatal(1, "lecsa_model: %s missing from %s", names[i], path);
+
+    CA1 = value_of("CA1"); C1 = value_of("C1"); C21 = value_of("C21");
+    CA2 = value_of("CA2"); C2 = value_of("C2"); C12 = value_of("C12"); C32 = value_of("C32");
+    CA3 = value_of("CA3"); C3 = value_of("C3"); C0 = value_of("C0"); C23 = value_of("C23");
+    Ca = value_of("Ca");
+    for (i = 0; i < NCAP; i = i + 1)
+      if (par[i] <= 0) $fatal(1, "lecsa_model: capacitor %s must be positive", names[i]);
+    for (k = 1; k <= 3; k = k + 1) begin
+      for (j = 0; j < NPOLY; j = j + 1) gpoly[k][j] = value_of($sformatf("ota%0d_g%0d", k, j));
+      vmax[k] = value_of($sformatf("ota%0d_vmax", k));
+      islew_up[k] = value_of($sformatf("ota%0d_islew_up", k));
+      islew_down[k] = value_of($sformatf("ota%0d_islew_down", k));
+      if (vmax[k] <= 0 || islew_up[k] <= 0 || islew_down[k] <= 0)
+        $fatal(1, "lecsa_model: OTA %0d range and slew currents must be positive", k);
+      for (p = 1; p <= 2; p = p + 1) begin
+        fc[k][p] = value_of($sformatf("ota%0d_fc_p%0d", k, p));
+        pm[k][p] = value_of($sformatf("ota%0d_pm_p%0d", k, p));
+        cload[k][p] = value_of($sformatf("ota%0d_cload_p%0d", k, p));
+        if (fc[k][p] <= 0 || cload[k][p] <= 0 || pm[k][p] <= 0 || pm[k][p] >= 90)
+          $fatal(1, "lecsa_model: OTA %0d phase %0d needs fc and cload above 0 and pm between 0 and 90", k, p);
+      end
+    end
+    phase_time = value_of("phase_time");
+    if (phase_time <= 0) $fatal(1, "lecsa_model: phase_time must be positive");
+  endtask
+
+  // input difference that OTA k needs for output v, and its slope; beyond its range the OTA
+  // has no gain left, so the output moves no further than its input difference
+  function automatic real need(input integer k, input real v);
+    real x, sum;
+    integer j;
+    x = (v > vmax[k]) ? vmax[k] : ((v < -vmax[k]) ? -vmax[k] : v);
+    sum = 0.0;
+    for (j = NPOLY - 1; j >= 0; j = j - 1) sum = sum * x + gpoly[k][j];
+    need = sum + (v - x);
+  endfunction
+
+  function automatic real need_slope(input integer k, input real v);
+    real slope;
+    integer j;
+    if (v > vmax[k] || v < -vmax[k]) begin
+      need_slope = 1.0;
+      return need_slope;
+    end
+    slope = 0.0;
+    for (j = NPOLY - 1; j >= 1; j = j - 1) slope = slope * v + j * gpoly[k][j];
+    need_slope = slope;
+  endfunction
+
+  // static output: Ctot*G(v) + Cfb*v + R = 0, Newton's method from the previous output
+  function automatic real static_output(input integer k, input real ctot, input real cfb,
+                                        input real r, input real start);
+    real v;
+    integer i;
+    v = start;
+    for (i = 0; i < NEWTON_STEPS; i = i + 1)
+      v = v - (ctot * need(k, v) + cfb * v + r) / (ctot * need_slope(k, v) + cfb);
+    static_output = v;
+  endfunction
+
+  // output at the end of the phase, from v0 towards target
+  function automatic real settle(input integer k, input integer p, input real v0, input real target);
+    real wc, phi, rate, reach, t, v, d, wu, w2, wn, zeta, wd, s1, s2, e, slewing;
+    wc = 2.0 * PI * fc[k][p];
+    phi = pm[k][p] * PI / 180.0;
+    rate = ((target > v0) ? islew_up[k] : islew_down[k]) / cload[k][p];
+    reach = rate / wc;            // the largest error that the loop moves linearly
+    v = v0;
+    t = phase_time;
+    d = target - v0;
+    if (d > reach || d < -reach) begin
+      slewing = ((d > 0) ? d : -d) - reach;
+      if (slewing / rate >= t) begin
+        settle = v0 + ((d > 0) ? rate : -rate) * t;
+        return settle;
+      end
+      t = t - slewing / rate;
+      v = v0 + ((d > 0) ? slewing : -slewing);
+    end
+    // closed loop of wu/(s (1 + s/w2)), whose crossover is wc at phase margin phi
+    wu = wc / $sin(phi);
+    w2 = wc * $tan(phi);
+    wn = $sqrt(wu * w2);
+    zeta = 0.5 * $sqrt($tan(phi) * $sin(phi));
+    if (zeta < 0.999) begin
+      wd = wn * $sqrt(1.0 - zeta * zeta);
+      e = $exp(-zeta * wn * t) * ($cos(wd * t) + zeta / $sqrt(1.0 - zeta * zeta) * $sin(wd * t));
+    end else if (zeta > 1.001) begin
+      s1 = -wn * (zeta - $sqrt(zeta * zeta - 1.0));
+      s2 = -wn * (zeta + $sqrt(zeta * zeta - 1.0));
+      e = (s2 * $exp(s1 * t) - s1 * $exp(s2 * t)) / (s2 - s1);
+    end else begin
+      e = (1.0 + wn * t) * $exp(-wn * t);
+    end
+    settle = target - (target - v) * e;
+  endfunction
+
+  // one integrator through one phase
+  task automatic integrate(input integer k, input integer p, input real ctot, input real cfb, input real r);
+    real target;
+    target = static_output(k, ctot, cfb, r, vo[k]);
+    vo[k] = settle(k, p, vo[k], target);
+    vg[k] = (r + cfb * vo[k]) / ctot;
+  endtask
+
+  initial begin
+    integer k;
+    name_parameters();
+    read_parameters();
+    for (k = 1; k <= 3; k = k + 1) begin
+      vo[k] = 0.0;
+      vg[k] = 0.0;
+    end
+    s2 = 0.0;
+    s32 = 0.0;
+    s21 = 0.0;
+    q0 = 0.0;
+    vout = vcm;
+  end
+
+  // END OF PHASE 1: integrators 1 and 3 take charge, integrator 2 holds
+  always @(negedge clk) begin
+    real u;
+    u = vin - vcm;
+    integrate(2, 1, CA2, CA2, CA2 * (vg[2] - vo[2]));
+    integrate(1, 1, CA1 + C1 + C21, CA1, CA1 * (vg[1] - vo[1]) + C1 * u - C21 * s21);
+    integrate(3, 1, CA3 + C3 + C0 + C23 + Ca, CA3 + Ca,
+              CA3 * (vg[3] - vo[3]) - q0 + (C3 + C0) * u + C23 * vo[2]);
+    s2 = u;
+    s32 = vo[3];
+    q0 = C0 * (u - vg[3]);
+    vout = vcm + vo[3];
+  end
+
+  // END OF PHASE 2: integrator 2 takes charge; 1 and 3 hold, C0's plate floats
+  always @(posedge clk) begin
+    integrate(1, 2, CA1, CA1, CA1 * (vg[1] - vo[1]));
+    integrate(3, 2, CA3, CA3, CA3 * (vg[3] - vo[3]));
+    integrate(2, 2, CA2 + C2 + C12 + C32, CA2, CA2 * (vg[2] - vo[2]) - C2 * s2 - C32 * s32 + C12 * vo[1]);
+    s21 = vo[2];
+    vout = vcm + vo[3];
+  end
+endmodule

@@ -1,0 +1,308 @@
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "design"))
+import model_bench  # noqa: E402
+import sdg2  # noqa: E402
+from lecsa_post import Refused  # noqa: E402
+from response_post import f3db, frequency_response  # noqa: E402
+
+DESIGN = json.loads((ROOT / "design" / "lecsa_design.json").read_text())
+FS = DESIGN["fs_hz"]
+VCM = 0.9
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    return model_bench.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def ota(gain=1e9, fc=1e12, pm=60.0, islew=1.0, cubic=0.0, vmax=10.0):
+    params = {}
+    for k in (1, 2, 3):
+        for j in range(model_bench.POLY_DEGREE + 1):
+            params[f"ota{k}_g{j}"] = {1: 1.0 / gain, 3: cubic}.get(j, 0.0)
+        params[f"ota{k}_vmax"] = vmax
+        params[f"ota{k}_islew_up"] = islew
+        params[f"ota{k}_islew_down"] = islew
+        for p in (1, 2):
+            params[f"ota{k}_fc_p{p}"] = fc
+            params[f"ota{k}_pm_p{p}"] = pm
+            params[f"ota{k}_cload_p{p}"] = DESIGN["phases"][f"ota{k}_phase{p}"]["load_pf"] * 1e-12
+    return params
+
+
+def write(tmp_path, params, name="params.txt"):
+    path = tmp_path / name
+    model_bench.write_parameters(path, model_bench.design_capacitors(DESIGN), params)
+    return path
+
+
+def impulse(image, params, tmp_path, *extra):
+    return model_bench.run_model(image, params, tmp_path / "h.txt", "+stim=impulse", "+periods=400",
+                                 "+amp=1", f"+vcm={VCM}", *extra)
+
+
+def sine(image, params, tmp_path):
+    return model_bench.run_model(image, params, tmp_path / "sine.txt", "+stim=sine", "+periods=2000",
+                                 "+amp=0.25", "+freq=5000", f"+vcm={VCM}", "+start=400")
+
+
+def fitted(freqs):
+    x = np.exp(-2j * np.pi * np.asarray(freqs) / FS)
+    poly = np.polynomial.polynomial.polyval
+    return poly(x, DESIGN["numerator"]) / poly(x, DESIGN["denominator"])
+
+
+# IDEAL AND FINITE-GAIN OTAS
+
+def test_ideal_otas_give_the_fitted_response(image, tmp_path):
+    h = impulse(image, write(tmp_path, ota()), tmp_path)
+    band = np.linspace(0.0, 40e3, 161)
+    error = 20 * np.log10(np.abs(frequency_response(h, band, FS)) / np.abs(fitted(band)))
+    assert np.max(np.abs(error)) < 0.001
+    f3 = model_bench.model_f3db(h, FS)
+    assert abs(f3 - DESIGN["f3db_hz"]) / DESIGN["f3db_hz"] < 1e-4
+
+
+def hand_f3db(gain):
+    """The charge equations of the network with a virtual ground of -v/A at each OTA."""
+    c = model_bench.design_capacitors(DESIGN)
+    freqs = np.linspace(0.0, 4e5, 8001)
+    m, p = sdg2.system_matrix(c, DESIGN["signs"], freqs, FS)
+    a = 1.0 / gain
+    m[:, 0, 0] = c["CA1"] * (1 + a) * p + (c["C1"] + c["C21"]) * a
+    m[:, 1, 1] = c["CA2"] * (1 + a) * p + (c["C2"] + c["C12"] + c["C32"]) * a
+    m[:, 2, 2] = c["CA3"] * (1 + a) * p + c["Ca"] + (c["C3"] + c["C23"] + c["Ca"]) * a + c["C0"] * p * a
+    b = np.stack([np.full(len(p), -c["C1"]), np.full(len(p), c["C2"]), -c["C3"] - c["C0"] * p], axis=1)
+    v3 = np.linalg.solve(m, b[..., None])[:, 2, 0]
+    return f3db(freqs, np.abs(v3))
+
+
+def test_finite_gain_shifts_f3db_as_the_hand_calculation(image, tmp_path):
+    h = impulse(image, write(tmp_path, ota(gain=100.0)), tmp_path)
+    model, hand, ideal = model_bench.model_f3db(h, FS), hand_f3db(100.0), DESIGN["f3db_hz"]
+    assert (ideal - hand) / ideal > 0.01
+    assert abs(model - hand) / (ideal - hand) < 0.01
+
+
+# SLEW, SETTLING AND NONLINEARITY
+
+def test_slew_limit_below_the_needed_rate_shows_in_thd(image, tmp_path):
+    # At 0.5 Vpp and 5 kHz the largest step of an output within a phase is about 11 mV. 1 uA
+    # carries it in under 100 ns into every phase load, while 0.1 uA into OTA 3's 8.7 pF moves
+    # 5.4 mV in the 470 ns of a phase.
+    fast = model_bench.thd_dbc(sine(image, write(tmp_path, ota(fc=20e6, pm=70, islew=1e-6)), tmp_path), FS, 5e3)
+    slow = model_bench.thd_dbc(sine(image, write(tmp_path, ota(fc=20e6, pm=70, islew=1e-7)), tmp_path), FS, 5e3)
+    assert fast < -100
+    assert slow > -60
+
+
+def test_cubic_transfer_gives_odd_harmonics(image, tmp_path):
+    samples = sine(image, write(tmp_path, ota(gain=3000.0, cubic=0.02)), tmp_path)
+    spectrum = np.abs(np.fft.rfft(samples))
+    assert spectrum[30] > 30 * spectrum[20]
+    assert -100 < model_bench.thd_dbc(samples, FS, 5e3) < -50
+
+
+def test_phase_two_input_is_not_read(image, tmp_path):
+    params = write(tmp_path, ota(gain=1e4, fc=20e6, pm=65))
+    plain = impulse(image, params, tmp_path)
+    garbage = impulse(image, params, tmp_path, "+phase2_vin=1.7")
+    assert np.array_equal(plain, garbage)
+
+
+# PARAMETER FILE
+
+def vvp(image, params, tmp_path):
+    return subprocess.run(["vvp", "-n", str(image), f"+lecsa_params={params}", "+stim=impulse",
+                           f"+out={tmp_path / 'h.txt'}", "+periods=10", "+amp=1", f"+vcm={VCM}"],
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("damage", ["missing_file", "garbled", "missing_entry", "unknown", "repeated", "nan"])
+def test_bad_parameter_file_stops_the_model(image, tmp_path, damage):
+    path = write(tmp_path, ota())
+    lines = path.read_text().splitlines()
+    if damage == "missing_file":
+        path = tmp_path / "absent.txt"
+    elif damage == "garbled":
+        lines[3] = lines[3].replace("e-", "x-")
+    elif damage == "missing_entry":
+        del lines[20]
+    elif damage == "unknown":
+        lines.append("ota4_g0 0")
+    elif damage == "repeated":
+        lines.append(lines[5])
+    elif damage == "nan":
+        lines[5] = lines[5].split()[0] + " nan"
+    if damage != "missing_file":
+        path.write_text("\n".join(lines) + "\n")
+    result = vvp(image, path, tmp_path)
+    assert result.returncode != 0
+    with pytest.raises(Refused):
+        model_bench.run_model(image, path, tmp_path / "h.txt", "+stim=impulse", "+periods=10",
+                              "+amp=1", f"+vcm={VCM}")
+
+
+def test_design_file_with_another_branch_kind_is_refused():
+    design = json.loads(json.dumps(DESIGN))
+    design["kinds"]["C2"] = "direct"
+    with pytest.raises(Refused):
+        model_bench.design_capacitors(design)
+
+
+# MEASUREMENTS
+
+def tone(amplitudes, n=2000, cycles=10):
+    k = np.arange(n)
+    return sum(a * np.sin(2 * np.pi * h * cycles * k / n + 0.3 * h) for h, a in amplitudes.items())
+
+
+def test_thd_known_answer():
+    assert model_bench.thd_dbc(tone({1: 0.25, 3: 0.25e-3}), FS, 5e3) == pytest.approx(-60.0, abs=0.01)
+    assert model_bench.thd_dbc(tone({1: 0.25, 3: 0.5e-3}), FS, 5e3) == pytest.approx(-53.98, abs=0.01)
+    both = model_bench.thd_dbc(tone({1: 0.25, 2: 0.25e-3, 5: 0.25e-3}), FS, 5e3)
+    assert both == pytest.approx(-60 + 10 * math.log10(2), abs=0.01)
+    assert model_bench.thd_dbc(tone({1: 0.25, 11: 0.25e-2}), FS, 5e3) < -200
+
+
+def test_thd_refuses_a_record_that_is_not_coherent():
+    with pytest.raises(Refused):
+        model_bench.thd_dbc(tone({1: 0.25})[:1990], FS, 5e3)
+
+
+def synthetic_sweep(gain, cubic, low, high, offset=50e-6):
+    forced = np.linspace(-model_bench.SWEEP_LIMIT, model_bench.SWEEP_LIMIT, 101)
+    vout = forced.copy()
+    vid = offset + forced / gain + cubic * forced ** 3
+    # outside the range the output stops and the input difference grows
+    vid = np.where(forced > high, vid + (forced - high) * 0.5, vid)
+    vid = np.where(forced < -low, vid + (forced + low) * 0.5, vid)
+    vout = np.where(forced > high, high + (forced - high) * 1e-3, vout)
+    vout = np.where(forced < -low, -low + (forced + low) * 1e-3, vout)
+    return np.column_stack([forced, vout, forced, vid]), forced
+
+
+@pytest.mark.parametrize("low, high", [(0.3, 0.4), (0.4, 0.3)])
+def test_transfer_fit_known_answer(low, high):
+    data, forced = synthetic_sweep(5000.0, 1e-3, low, high)
+    coefficients, vmax, residual = model_bench.transfer_fit(data, forced)
+    assert vmax == pytest.approx(0.3, abs=0.011)
+    assert coefficients[0] == pytest.approx(50e-6, rel=1e-3)
+    assert coefficients[1] == pytest.approx(1 / 5000.0, rel=1e-3)
+    assert coefficients[3] == pytest.approx(1e-3, rel=1e-2)
+    assert residual < 1e-9
+
+
+def loads():
+    return model_bench.phase_loads(DESIGN)
+
+
+def write_ota_results(folder, phase=-110.0, swap_slew=False):
+    lines = []
+    for k in (1, 2, 3):
+        for p in (1, 2):
+            lines += [f"fc_{k}{p} = {k * 1e6 + p * 1e5:.6e}", f"phase_at_fc_{k}{p} = {phase - k}"]
+        data, _ = synthetic_sweep(3000.0, 0.0, 0.45, 0.45)
+        np.savetxt(folder / f"transfer{k}.dat", data)
+        current = [-20e-6, 0.0, 25e-6] if swap_slew else [20e-6, 0.0, -25e-6]
+        np.savetxt(folder / f"slew{k}.dat", np.column_stack([[-0.25, 0.0, 0.25], current]))
+    return "\n".join(lines) + "\n"
+
+
+def test_ota_results_known_answer(tmp_path):
+    params, fit = model_bench.read_ota_results(tmp_path, write_ota_results(tmp_path), loads())
+    assert params["ota2_fc_p1"] == pytest.approx(2.1e6)
+    assert params["ota3_pm_p2"] == pytest.approx(67.0)
+    assert params["ota1_islew_up"] == pytest.approx(20e-6)
+    assert params["ota1_islew_down"] == pytest.approx(25e-6)
+    assert params["ota3_cload_p1"] == pytest.approx(8.733e-12)
+    assert fit[1]["gain_db"] == pytest.approx(20 * math.log10(3000.0), abs=0.01)
+
+
+def test_ota_results_refuse_wrong_slew_sign(tmp_path):
+    with pytest.raises(Refused):
+        model_bench.read_ota_results(tmp_path, write_ota_results(tmp_path, swap_slew=True), loads())
+
+
+def test_ota_results_refuse_a_margin_the_model_cannot_take(tmp_path):
+    with pytest.raises(Refused):
+        model_bench.read_ota_results(tmp_path, write_ota_results(tmp_path, phase=-60.0), loads())
+
+
+@pytest.mark.parametrize("damage", ["no_crossover", "garbled_transfer", "missing_slew", "short_transfer"])
+def test_ota_results_refuse_missing_or_garbled_input(tmp_path, damage):
+    log = write_ota_results(tmp_path)
+    if damage == "no_crossover":
+        log = log.replace("fc_21 = ", "fc_21 = -1e30 #")
+    elif damage == "garbled_transfer":
+        text = (tmp_path / "transfer2.dat").read_text().splitlines()
+        text[40] = text[40][:10] + " x" + text[40][12:]
+        (tmp_path / "transfer2.dat").write_text("\n".join(text) + "\n")
+    elif damage == "missing_slew":
+        (tmp_path / "slew3.dat").unlink()
+    elif damage == "short_transfer":
+        data = np.loadtxt(tmp_path / "transfer1.dat")
+        np.savetxt(tmp_path / "transfer1.dat", data[:30])
+    with pytest.raises(Refused):
+        model_bench.read_ota_results(tmp_path, log, loads())
+
+
+def filter_impulse(count):
+    num, den = DESIGN["numerator"], DESIGN["denominator"]
+    h = np.zeros(count)
+    for n in range(count):
+        acc = num[n] if n < len(num) else 0.0
+        for j in range(1, min(n, len(den) - 1) + 1):
+            acc -= den[j] * h[n - j]
+        h[n] = acc / den[0]
+    return h
+
+
+def test_impulse_from_samples_takes_the_settling_off(tmp_path):
+    poles = [complex(*p) for p in DESIGN["poles"]]
+    idle, record = 20, 110
+    basis = model_bench.free_response_basis(poles, idle + record)
+    settling = basis @ np.array([0.4e-3, -2e-3, 1e-3, 0.5e-3])
+    h = filter_impulse(record)
+    samples = settling.copy()
+    samples[idle:] += 0.3 * h
+    recovered = model_bench.impulse_from_samples(samples, idle, 0.3, poles)
+    assert np.max(np.abs(recovered - h)) < 1e-9
+    # a plain mean of the idle periods would leave the settling in the record
+    mean_only = (samples[idle:] - samples[idle - 10: idle].mean()) / 0.3
+    assert np.max(np.abs(mean_only - h)) > 1e-3
+
+
+def test_impulse_from_samples_refuses_a_drift_of_another_kind():
+    poles = [complex(*p) for p in DESIGN["poles"]]
+    samples = np.zeros(130)
+    samples[:20] = np.where(np.arange(20) % 2, 1e-4, -1e-4)
+    with pytest.raises(Refused):
+        model_bench.impulse_from_samples(samples, 20, 0.3, poles)
+
+
+def test_transistor_impulse_refuses_missing_waveform(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "run_ngspice", lambda folder, name, text: "")
+    with pytest.raises(Refused):
+        model_bench.transistor_impulse(tmp_path, "header.spice", "cells.spice", DESIGN)
+    (tmp_path / "impulse.dat").write_text("0 0.9 0 0.9\n1e-6 garbled 1e-6 0.9\n" * 20)
+    with pytest.raises(Refused):
+        model_bench.transistor_impulse(tmp_path, "header.spice", "cells.spice", DESIGN)
+
+
+def test_output_range_below_the_swing_shows_in_thd(image, tmp_path):
+    wide = model_bench.thd_dbc(sine(image, write(tmp_path, ota(gain=3000.0, vmax=0.5)), tmp_path), FS, 5e3)
+    narrow = model_bench.thd_dbc(sine(image, write(tmp_path, ota(gain=3000.0, vmax=0.15)), tmp_path), FS, 5e3)
+    assert wide < -100
+    assert narrow > -60

@@ -1,0 +1,296 @@
+# LECSA third-order switched-capacitor lowpass
+
+LECSA is a third-order switched-capacitor lowpass filter on SKY130 for the readout channel of a
+sensor chip. It passes 0 to 40 kHz with 0.5 dB ripple at a 1 MHz clock and holds its response
+within 3% over 1.62 to 1.98 V and -40 to 125 C. The input is single-ended about a mid-supply
+reference `vcm` that is supplied from outside.
+
+The three integrators realise a strays-insensitive design graph of form 2 (SDG2) from "Synthesis
+of strays-insensitive switched-capacitor filters with a biphase clock" (doctoral thesis,
+Eindhoven University of Technology, section 5.1). The input is sampled in phase 1 alone and
+reaches integrator 3 through the floating-node branch C0, whose bottom-plate stray keeps its
+charge. No sample-and-hold amplifier is needed ahead of the filter. H(z) is fitted in the
+z-domain on the whole-unit capacitor network, so the fitted H(z) below is exactly what the unit
+counts realise. The filter contains its own bias and clock generator and needs only `clk`,
+`vcm` and the supply.
+
+```
+            C1 (phase 1)      C2 (sampled in phase 1)    C3 (phase 1)
+vin --o-----------+------------------+-------------------------+
+      |           v                  v                         v
+      |       [ INT1 ] --C12-->  [ INT2 ] ------C23------>  [ INT3 ] --+--> vout
+      |           ^                | ^                        ^  ^  |  |
+      |           +------C21-------+ +---------C32------------+  +-Ca+ |
+      +---------------- C0, floating-node branch ------------>+        |
+                                                                       v
+                                                               next stage, 2 pF
+clk --> [ CLKGEN ] --> p1 p1d p2 p2d and complements
+        [ BOOST ] ---> lifted phases for the switches at vcm and the virtual grounds
+        [ BIAS ] ----> ib1 ib2 ib3, one reference current per OTA
+vcm --> OTA non-inverting inputs, vcm side of every branch, boost cells
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `vin` | input | signal, single-ended about `vcm`, sampled at the end of phase 1 |
+| `vout` | output | filter output about `vcm`, held by integrator 3 through phase 2 |
+| `vcm` | input | mid-supply reference, driven from outside |
+| `clk` | input | bench clock, phase 1 while high |
+| `vdd` | supply | 1.62 to 1.98 V |
+| `vss` | supply | ground |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply `vdd` | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Reference `vcm` | | vdd/2 | | V |
+| Clock frequency | | 1 | | MHz |
+| Clock duty cycle | | 50 | | % |
+| Clock rise and fall time | | 2 | | ns |
+| Input amplitude (THD condition) | | 0.5 | | Vpp |
+| Load on `vout`, to `vss` | | 2 | | pF |
+
+Only the 1 MHz clock has been simulated. The testbenches drive `clk` through 50 ohm, `vin`
+through 100 ohm and `vcm` through 20 ohm, and load `vout` with a 2 pF cap_mim_m3_1 that stays
+connected. The three corners are:
+
+| Corner | Process | vdd | Temperature | res and cap | vcm |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical | 0.9 V |
+| ss_cold | ss | 1.62 V | -40 C | high | 0.81 V |
+| ff_hot | ff | 1.98 V | 125 C | low | 0.99 V |
+
+## Transfer function
+
+The design values below belong to the fitted H(z), in ascending powers of z^-1 at fs = 1 MHz.
+The filter inverts: at DC, vout - vcm is -1.106 times vin - vcm.
+
+| Coefficient | z^0 | z^-1 | z^-2 | z^-3 |
+|---|---|---|---|---|
+| Numerator | -0.021428571 | 0.014172932 | -0.020714286 | 0.014285714 |
+| Denominator | 1.0 | -2.560338346 | 2.236992481 | -0.664285714 |
+
+| Design value | Value | Unit |
+|---|---|---|
+| DC gain | -1.106 | V/V |
+| Passband ripple, 0 to 40 kHz | 0.489 | dB |
+| -3 dB frequency | 50.57 | kHz |
+| Attenuation at 200 kHz | 40.29 | dB |
+| Slowest pole time constant | 9.34 | clock periods |
+
+## Electrical characteristics
+
+We take min, typical and max over the corners tt, ss_cold and ff_hot, and typical is tt. The
+figures in this table come from the last whole CI run, `.ci/run` on a clean clone of commit
+18a2243 on 2026-12-23. In it `signoff run signoff/lecsa.toml` ended SIGNOFF OPEN and `signoff
+run signoff/lecsa_int3.toml` ended SIGNOFF PASS, so LECSA is not signed off. Limits are the
+specification's, and those marked (own) are the project's own rows.
+
+The view says what was simulated. *Extracted* means integrator 3 extracted from its layout,
+with its OTA, switches and arrays, inside the schematic filter (signoff's report names these
+rows schematic, because the other blocks have no layout). *Schematic* means every block is its
+schematic with estimated wire and bottom-plate loads. The `stability` and `noise` testbenches
+split each OTA from its network, so they simulate integrator 3's schematic.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
+|---|---|---|---|---|---|---|---|
+| Passband error against the fitted H(z) | 0 to 40 kHz | 0.0124 | 0.0124 | 0.0150 | dB | at most 0.3 | extracted |
+| -3 dB frequency against 50.57 kHz | | -0.036 | -0.007 | -0.007 | % | within 3 | extracted |
+| Attenuation at 200 kHz | | 39.93 | 39.97 | 39.97 | dB | at least 30 | extracted |
+| Output offset | whole-filter transient, nominal devices | 0.06 | 0.26 | 0.48 | mV | within 20 | extracted |
+| Output offset at 3 sigma | tt, 30 mismatch samples, 5 mV injection share on each side | -15.4 | | 14.0 | mV | within 20 | schematic |
+| Supply current | clocked, input at `vcm` | 324.4 | 361.7 | 409.4 | uA | at most 800 at tt | extracted |
+| Output noise, 0 to 40 kHz | estimate from .noise and kT/C | 96.3 | 112.1 | 134.1 | uVrms | at most 200 | schematic |
+| Phase margin, OTA 1 / 2 / 3 in its integrator | worse phase | 72.5 / 88.9 / 65.6 | 72.8 / 89.7 / 65.8 | 73.1 / 90.8 / 66.7 | deg | at least 60 | schematic |
+| Phase margin, OTA 1 / 2 / 3 in the non-overlap gap | every switch open | 61.4 / 65.5 / 65.6 | 61.7 / 65.7 / 65.8 | 61.9 / 66.6 / 66.7 | deg | at least 60 (own) | schematic |
+| Integrator 3 error at 470 ns into phase 1 | OTA 2 driving C23 | 0.0041 | 0.0041 | 0.0676 | % | at most 0.1 (own) | extracted |
+| Passband change, bottom-plate estimates 5% to 20% | tt | | 0.0006 | | dB | at most 0.05 (own) | extracted |
+| Bias start-up ratio | 100 us supply ramp, -40 and 125 C | 1.00 | 1.00 | 1.00 | | 0.95 to 1.05 | schematic |
+
+Noise is an estimate because ngspice has no periodic noise analysis. The OTA noise from .noise
+in each integrator (flicker in band, white noise folded into the band) is added to the kT/C of
+every sampling capacitor through its noise transfer. The supply current is judged at tt alone.
+
+The block testbenches of the same run give these figures, all from the schematic:
+
+| Block figure | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|
+| OTA gain over vcm ± 0.35 V, on ib2 into 8.73 pF | 72.2 | 74.3 | 74.3 | dB | at least 70 (own) |
+| OTA slew rate, on ib3 into 8.73 pF | 5.23 | 5.99 | 6.69 | V/us | at least 5 (own) |
+| OTA 1 unity-gain frequency, on ib1 into 4.02 pF | 6.15 | | | MHz | at least 6 (own) |
+| Switch on-resistance over vcm ± 0.35 V | | | 1.27 | kohm | at most 4 (own) |
+| Non-overlap of p1 and p2 | 10.2 | | 17.6 | ns | 5 to 25 (own) |
+| Bias outputs ib2 and ib3 | 14.42 | | 14.64 | uA | 13.5 to 16.5 (own) |
+
+![Magnitude response at three corners](response_corners.png)
+
+![Passband error at three corners](passband.png)
+
+Both plots come from the run "signoff sim response, three corners, 2026-12-23" (`signoff sim
+signoff/lecsa.toml response` at each corner, extracted view, 100 idle periods and 100 periods of
+record). Its five response figures equal those of the CI run above. The passband error stays
+within 0.015 dB, so the 0.3 dB limit is off the scale of the second plot.
+
+## Model figures
+
+THD is taken from a real-number SystemVerilog model (`model/lecsa_model.sv`, run in Icarus)
+because a coherent 5 kHz record is too long for a transistor transient in CI. The model moves
+charge through the same branches as the circuit in each phase. Its OTA parameters (DC transfer,
+slew current, crossover and phase margin in each phase) are fitted at each corner from the OTA
+testbenches, fed by the bias block and loaded as the design file gives. The model's f-3dB is
+compared with a whole-filter transistor impulse response at the same corner.
+
+| Figure | tt | ss_cold | ff_hot | Unit | Limit | View |
+|---|---|---|---|---|---|---|
+| THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | @MODEL_THD_TT@ | @MODEL_THD_SS@ | @MODEL_THD_FF@ | dBc | at most -60 (stretch -66) | model |
+| -3 dB frequency, model against transistors | @MODEL_F3DB_TT@ | @MODEL_F3DB_SS@ | @MODEL_F3DB_FF@ | % | within 2 | model and extracted |
+| THD at 0.5 Vpp and 5 kHz, transistors | @TRANSISTOR_THD_TT@ | not run | not run | dBc | none | extracted |
+
+The model figures come from the run @MODEL_RUN@. The transistor THD at tt comes from `make
+thd-transistors`, outside CI, as a check on the model. The stretch limit of -66 dBc is printed
+and gates nothing.
+
+![Model output spectrum at tt](model_spectrum.png)
+
+![Impulse response at tt, model and transistors](impulse.png)
+
+Both plots come from the run @MODEL_RUN@, and the impulse plot adds the tt record of the
+response run above.
+
+## Clocking
+
+Phase 1 runs while `clk` is high and phase 2 while it is low. The clock generator makes the
+non-overlapping phases `p1` and `p2` and the delayed phases `p1d` and `p2d`, which fall at least
+0.5 ns after the plain ones. Switches at a virtual ground or at `vcm` use the plain phases and
+open first, so their charge injection does not depend on the signal. The four boost cells lift
+the gates of those switches to about vcm + 0.9 vdd. Every other switch bootstraps its NMOS gate
+to the switched node plus vdd while it is on.
+
+`vin` is taken at the end of phase 1, and the network reads it in phase 1 alone. The `response`
+testbench returns its input pulse to `vcm` 100 ns into phase 2, so a branch that read `vin` in
+phase 2 would show in the response.
+
+## Output sampling
+
+Integrators 1 and 3 take charge in phase 1 and integrator 2 in phase 2. `vout` therefore moves
+in phase 1 and is held by integrator 3 through phase 2. The next stage must sample `vout` at the
+end of phase 2, before `clk` rises. The `response` testbench reads `vout` 30 ns before the
+rising edge of `clk`, and the response figures and plots are taken at that instant, as is the
+transistor impulse response of the model run. Earlier instants in phase 2 have not been
+characterised.
+
+## Reference vcm
+
+`vcm` must be held at vdd/2 by a source outside the filter, because LECSA has no reference
+buffer. It drives the non-inverting inputs of the three OTAs and the `vcm` side of every switched
+branch. It also supplies the lift charge of the four boost cells, each of which carries the
+bottom plate of its 0.5 pF bootstrap capacitor to `vcm` once a period. The load is therefore
+switched, and its charge is drawn at the phase edges. The testbenches drive `vcm` from a fixed
+source through 20 ohm, and a weaker reference has not been simulated. Offsets are measured
+against `vcm`.
+
+## Start-up
+
+The bias block is a beta multiplier in weak inversion with a start-up leg that lets go once the
+loop runs. ib2 and ib3 come mostly from a temperature-flat share, which has a start-up leg of its
+own. The `startup` testbench ramps the supply from 0 over 100 us and compares ib1 20 us later with
+a copy started at its running point. It prints no ratio if that copy is below half the design
+current or if the start-up leg still carries more than 1% of ib1. The row was met at the three
+corners and held at the five crossings. The planted fault that removes the start-up leg was
+caught in CI. The row covers ib1 alone. A transient of the bias block on a 20 us ramp,
+recorded in the design note "Flat share of the bias block started tens of microseconds after the
+core", had ib2 at its final value by 40 us at tt, ss_cold and ff_hot.
+
+The whole filter has not been simulated from a supply ramp. The whole-filter testbenches start
+the virtual grounds and the OTA outputs at `vcm` and idle for 100 clock periods, over ten time
+constants of the slowest pole. In the response run of the plots above, the output drifted by at
+most 0.62 uV over the last 20 idle periods at the three corners.
+
+## Corner crossings
+
+Each block's shortest testbench was run once, outside CI, at five crossings of the ranges
+(`make crossings`, 2026-12-23, commits ceef025 and f7f4caf). `settling` is from the extracted
+view and every other block figure from the schematic. The misses are listed under Not met.
+
+| Crossing | Process | vdd | Temperature | res and cap |
+|---|---|---|---|---|
+| ss_hot_low | ss | 1.62 V | 125 C | high |
+| ff_hot_low | ff | 1.62 V | 125 C | low |
+| ff_cold_high | ff | 1.98 V | -40 C | low |
+| ss_cold_passives_low | ss | 1.62 V | -40 C | low |
+| ff_hot_passives_high | ff | 1.98 V | 125 C | high |
+
+The clock generator, the switches and the start-up held at every crossing. The non-overlap
+reached 23.9 ns at ss_hot_low and the delayed-phase delay fell to 0.53 ns at ff_cold_high. The
+whole filter ran once at ss_hot_low, the worst crossing for settling (`signoff sim
+crossings/lecsa_crossings.toml response --corner ss_hot_low`, commit f7f4caf, extracted view).
+Every whole-filter row was met there:
+
+| Figure | ss_hot_low | Limit |
+|---|---|---|
+| Passband error against the fitted H(z) | 0.021 dB | at most 0.3 dB |
+| -3 dB frequency against its design value | +0.010% | within 3% |
+| Attenuation at 200 kHz | 40.04 dB | at least 30 dB |
+| Output offset | 0.14 mV | within 20 mV |
+| Supply current | 310.4 uA | at most 800 uA at tt |
+
+How much of the larger passband error comes from the settling miss was not measured.
+
+## Capacitor mismatch
+
+The kit draws a mismatch for each cap_mim_m3_1 instance, with a sigma of 2.8% times the unit
+over the square root of its area in um². `make cap-mismatch` draws every unit of the whole-unit
+network 2000 times with seed 1 and evaluates the charge model of the filter for each draw. Its
+run of 2026-12-23 gave:
+
+| Figure | Mean | 3 sigma | Worst of 2000 |
+|---|---|---|---|
+| -3 dB frequency against its design value | -0.003% | 0.415% | 0.581% |
+| Largest passband error against the fitted H(z), 0 to 40 kHz | 0.023 dB | 0.059 dB (mean plus 3 sigma) | 0.083 dB |
+
+The estimate covers the arrays alone. The switches, the finite OTA gain and the layout are not in
+the charge model.
+
+## Capacitance and area
+
+Each virtual ground has its own unit capacitor (0.5 pF at integrator 1, 0.25 pF at integrator 2,
+0.1 pF at integrator 3). Counted from the netlists, every MIM of the filter adds up to 49.98 pF:
+
+| Group | Capacitance (pF) |
+|---|---|
+| Unit arrays and OTA load capacitors | 42.82 |
+| Bias compensation | 4.08 |
+| Boost cells | 2.00 |
+| Clock generator | 0.60 |
+| Switch bootstrap capacitors | 0.48 |
+| Total | 49.98 |
+
+![Integrator 3 layout](layout_int3.png)
+
+Integrator 3 alone is drawn (`make layout-png`). Its 194 units sit in a 14 by 14 common-centroid
+array inside a ring of dummies. The cell is 62,722 um² with 2,879 fF of extracted wiring
+capacitance (`signoff run signoff/lecsa_int3.toml` in the CI run, DRC clean in KLayout and Magic,
+LVS matched). Integrators 1 and 2, the bias, the clock generator and the boost cells are not
+drawn, so no area is given for the whole filter.
+
+## Not met
+
+Every item below stands in the pending list, and no release is cut while one does.
+
+| Item | Figure or state | Reason |
+|---|---|---|
+| THD, model (`thd`) | not in the CI run | the model and its testbench were not built |
+| Model against transistors (`model_f3db`) | not in the CI run | the model and its testbench were not built |
+| Real-number model (`model`) | not in the CI run | the model, its parameter fit and its Icarus testbench were not built |
+| Planted fault that moves a model figure (`fault_model`) | not built | it comes with the model |
+| Datasheet (`datasheet`) | this document | its model figures are still open |
+| OTA gain at 125 C and 1.62 V (`ota_gain_hot_low`) | 65.7 at tt, 67.0 at ss, 63.5 at ff against 70 dB, and `ota_gain` 67.0 at ss_hot_low and 63.5 at ff_hot_low | the PMOS cascode leaves saturation at the top of vcm + 0.35 V when hot, and six sizing attempts did not hold both temperature ends |
+| Capacitance total (`capacitance_total`) | 49.98 pF against the 40 pF design budget | bias compensation, boost, clock generator and bootstrap capacitors come on top of the arrays |
+| Settling at the crossings (`crossing_settling_int3`) | 0.90% at ss_hot_low, 0.20% at ss_cold_passives_low, 0.23% at ff_hot_passives_high against 0.1% | at the hot crossings ib2 and ib3 fall while gm per current falls with temperature, and 38% more current gave 0.26% at ss_hot_low. The cause at ss_cold_passives_low, where ib2 is highest, is not known |
+| OTA on ib3 at the crossings (`crossing_ota_ib3`) | slew 4.26 V/us at ss_hot_low and 3.94 at ff_hot_passives_high against 5, unity-gain frequency 5.86 MHz at ff_hot_passives_high against 6 | the same fall of ib3 when hot |
+| Gap margin of OTA 1 at the crossings (`crossing_pm_gap_int1`) | 58.8 deg at ff_cold_high, 57.7 at ss_cold_passives_low against 60 | a larger OTA 1 load would cost OTA 1 its unity-gain frequency at ss_cold |
+| Bias at the crossings (`crossing_bias`) | ib2 and ib3 at 11.8, 17.8, 19.6 and 10.7 uA against 13.5 to 16.5, ib1 7.15 uA at ff_hot_low against 4.5 to 5.5, bias supply 45.5 to 52.2 uA against 42 | the windows are those of the three corners. ib1 follows absolute temperature, and ib2 and ib3 fall at the hot crossings and rise at the cold ones |
