@@ -9,21 +9,23 @@ LECSA whole-filter impulse response for the model bench
 .include $ROOT/spice/lecsa.sp
 
 * RECORD
-* The response falls below 1e-5 of its peak after about 110 periods. The integrators start at
-* vcm and settle to the offset over the 20 idle periods, and model/model_bench.py takes that
-* settling off the record by a fit of the filter's free response.
+* The integrators start at vcm and settle to the offset over the 20 idle periods, and
+* model/model_bench.py takes that settling off the record by a fit of the filter's free
+* response. From the fourth period on the response is the poles' modes alone, so 50 periods
+* (to about 1% of its peak) are recorded and the bench carries them on from a fit of the
+* modes over periods 25 to 49.
 .param lecsa_period = 1u
 .param lecsa_idle = 20
-.param lecsa_record = 110
+.param lecsa_record = 50
 .param lecsa_amp = 0.3
 
 .include $ROOT/benches/lecsa_impulse.inc
 
 .save v(vout) v(vcm)
-* reltol 3e-4 gives the f-3dB of the response bench within 0.01% in a fifth of its time
+* at tt, reltol 3e-4 gave the f-3dB of the response bench within 0.1% in a tenth of its time
 * (doc/failures/model-impulse-tolerance.md)
 .option reltol=3e-4
-.tran 50n 130u
+.tran 50n 70u
 .control
 set num_threads=1
 run

@@ -305,6 +305,7 @@ def model_f3db(h, fs):
 
 FIT_FROM = 3                   # first idle period of the fit
 FIT_RESIDUAL_LIMIT = 50e-6     # V rms; beyond it the idle output is not the filter's own settling
+TAIL_FROM = 25                 # first recorded period of the tail fit
 
 
 def free_response_basis(poles, count):
@@ -330,6 +331,16 @@ def impulse_from_samples(samples, idle, amp, poles):
     return (samples[idle:] - basis[idle:] @ coefficients) / amp
 
 
+def extend_tail(h, poles, length):
+    """After the numerator has passed, the response is the poles' modes alone, so the record
+    is carried on from a fit of them over its last periods."""
+    if len(h) - TAIL_FROM < 3 * len(poles):
+        raise Refused("transistor record too short for its tail fit")
+    basis = free_response_basis(poles, length)[:, 1:]
+    coefficients, *_ = np.linalg.lstsq(basis[TAIL_FROM:len(h)], h[TAIL_FROM:], rcond=None)
+    return np.concatenate([h, (basis @ coefficients)[len(h):]])
+
+
 def transistor_impulse(folder, header, netlist, design):
     text = IMPULSE_DECK.read_text()
     text = text.replace("SIGNOFF_HEADER", header).replace("SIGNOFF_NETLIST", netlist)
@@ -344,7 +355,8 @@ def transistor_impulse(folder, header, netlist, design):
         raise Refused("transistor waveform does not cover the record")
     samples = np.interp(instants, time, vout - vcm)
     poles = [complex(*pole) for pole in design["poles"]]
-    return impulse_from_samples(samples, idle, params["lecsa_amp"], poles)
+    h = impulse_from_samples(samples, idle, params["lecsa_amp"], poles)
+    return h, extend_tail(h, poles, IMPULSE_PERIODS)
 
 
 def measure(folder):
@@ -375,8 +387,8 @@ def measure(folder):
                      f"+periods={SINE_RECORD}", f"+amp={SINE_AMP}", f"+freq={SINE_FREQ}",
                      f"+vcm={vcm}", f"+start={SINE_SETTLE}", f"+period={1.0 / fs}")
 
-    h_transistor = transistor_impulse(folder, header, netlist, design)
-    np.savetxt(folder / "transistor_impulse.txt", h_transistor)
+    recorded, h_transistor = transistor_impulse(folder, header, netlist, design)
+    np.savetxt(folder / "transistor_impulse.txt", recorded)
     f_model = model_f3db(h_model, fs)
     f_transistor = model_f3db(h_transistor, fs)
 

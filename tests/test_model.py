@@ -306,3 +306,12 @@ def test_output_range_below_the_swing_shows_in_thd(image, tmp_path):
     narrow = model_bench.thd_dbc(sine(image, write(tmp_path, ota(gain=3000.0, vmax=0.15)), tmp_path), FS, 5e3)
     assert wide < -100
     assert narrow > -60
+
+
+def test_extend_tail_known_answer():
+    poles = [complex(*p) for p in DESIGN["poles"]]
+    h = filter_impulse(200)
+    extended = model_bench.extend_tail(h[:50], poles, 200)
+    assert np.max(np.abs(extended - h)) < 1e-9
+    with pytest.raises(Refused):
+        model_bench.extend_tail(h[:30], poles, 200)

@@ -17,12 +17,15 @@ directly in the z-domain on the whole-unit capacitor network.
 vin --o-----------+------------------+-------------------------+
       |           v                  v                         v
       |       [ INT1 ] --C12-->  [ INT2 ] ------C23------>  [ INT3 ] --+--> vout
-      |           ^                | ^                        ^  ^  |   |
-      |           +------C21-------+ +---------C32------------+  +-Ca+   |
-      +---------------- C0, floating-node branch ------------>+          |
-clk --> [ CLKGEN ] --> p1 p1d p2 p2d and complements                      2 pF next stage
+      |           ^                | ^                        ^  ^  |  |
+      |           +------C21-------+ +---------C32------------+  +-Ca+ |
+      +---------------- C0, floating-node branch ------------>+        |
+                                                                       v
+                                                               next stage, 2 pF
+clk --> [ CLKGEN ] --> p1 p1d p2 p2d and complements
         [ BOOST ] ---> lifted phases for the switches at vcm and the virtual grounds
         [ BIAS ] ----> ib1 ib2 ib3, one reference current per OTA
+vcm --> OTA non-inverting inputs, vcm side of every branch, boost cells
 ```
 
 ## Blocks
@@ -50,12 +53,34 @@ and every resistor a res_high_po.
 
 | Block | Schematic | Layout | Extracted | Model |
 |---|---|---|---|---|
-| `lecsa_int3` (with its OTA, switches and arrays) | yes | `layout/lecsa_int3.py` | simulated in every whole-filter bench | not built |
-| `lecsa_int1`, `lecsa_int2` | yes | no | no | not built |
-| `lecsa_bias`, `lecsa_clkgen`, `lecsa_boost` | yes | no | no | not built |
+| `lecsa_int3` (with its OTA, switches and arrays) | yes | `layout/lecsa_int3.py` | simulated in every whole-filter bench | integrator 3 in `model/lecsa_model.sv` |
+| `lecsa_int1`, `lecsa_int2` | yes | no | no | integrators 1 and 2 in `model/lecsa_model.sv` |
+| `lecsa_ota` | yes | inside integrator 3 | inside integrator 3 | fitted DC transfer, slew current, crossover and phase margin in each phase |
+| `lecsa_bias`, `lecsa_clkgen`, `lecsa_boost` | yes | no | no | no (the model takes the clock edges and the OTA figures at the bias block's currents) |
 
 The `stability` and `noise` benches split each OTA from its network, so they simulate
 integrator 3's schematic with its estimates added in the deck.
+
+## Model
+
+`model/lecsa_model.sv` is a real-number SystemVerilog model of the three integrators. At each
+clock edge every branch moves its charge into its virtual ground as in the circuit, and each
+OTA output settles towards the output that its fitted DC transfer needs, first slewing at its
+current over the phase's load and then as a two-pole loop with that phase's crossover and
+phase margin within 470 ns. vin is read at the end of phase 1 only, and C0's floating plate
+keeps its charge through phase 2. It runs in Icarus (`iverilog -g2012`) with
+`model/lecsa_model_tb.sv`, and reads its parameters from a file that `model/model_bench.py`
+writes.
+
+The `model` bench is a command bench: at each corner it runs the OTAs fed by their own bias
+block into the design file's phase loads (AC loop crossover and phase margin in each phase,
+the DC transfer over vcm +- 0.5 V fitted by a degree-7 polynomial, the slew currents), then the
+model on an impulse over 200 periods and on a coherent 5 kHz, 0.5 Vpp sine (1000 periods to
+settle and 2000 recorded, harmonics 2 to 10), and its own whole-filter transistor impulse of
+130 periods at reltol 3e-4 (`benches/model_impulse.sp`). `tests/test_model.py` holds the
+model's tests (ideal OTAs against the fitted H(z), finite gain against a hand calculation of
+the network, slew and range limits in THD, bad parameter files) and the tests of the bench's
+measurements.
 
 ## Layout
 
@@ -135,7 +160,8 @@ alone: the switches, the OTAs' finite gain and the layout are not in the charge 
 ## Running
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`),
-together with ngspice 45 and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is
+together with ngspice 45, Icarus Verilog (`iverilog` and `vvp`, which `.ci/run` installs from
+Debian when they are missing) and the sky130A PDK under `$PDK_ROOT`. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is in
 `signoff/pending`. The Python packages (`requirements.txt`) are installed into `build/venv` by
 the Makefile.
@@ -149,6 +175,7 @@ On a fresh machine, from a clone:
 | `make layout` | draws integrator 3 into `build/gds/lecsa_int3.gds`; `make layout-png` writes `doc/layout_int3.png` |
 | `make cap-mismatch` | the spread of the response over the kit's MIM mismatch, from the charge model |
 | `make crossings` | each block's shortest bench at the five crossings, outside CI (`doc/crossings.md`) |
+| `make thd-transistors` | the whole filter on a 5 kHz, 0.5 Vpp sine at tt, outside CI, to set beside the model's THD |
 
 While working, one bench at one corner is run with `signoff sim signoff/lecsa.toml BENCH --corner tt`.
 
@@ -172,6 +199,7 @@ longest single run is `strays` at tt, 32 minutes of wall time for one thread.
 | `spice/` | one hand-written subcircuit a file; `lecsa_caps.sp` is generated |
 | `benches/` | ngspice decks and their Python post scripts |
 | `design/` | gm/ID and settling tables, the z-domain fit, the SDG2 synthesis and its generated file |
+| `model/` | the real-number model, its testbench and the model bench |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | pytest for the measurement and design code, and the planted faults |
 | `doc/` | design review table, design failure notes, plots |

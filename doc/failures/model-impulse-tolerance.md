@@ -14,7 +14,11 @@ sum of what is left changes the DC gain of the record.
 
 We now fit a constant and the modes of the design file's three poles to the idle samples from
 period 3, and take their extension off the record (`impulse_from_samples` in
-`model/model_bench.py`). The deck runs 20 idle and 110 recorded periods at reltol 3e-4.
+`model/model_bench.py`). The deck runs 20 idle periods at reltol 3e-4. The record was then cut
+from 110 to 50 periods, because the fault reruns the bench at every corner and the CI time on
+2 cores was short of room: from the fourth period on the response is the poles' modes alone,
+so the bench carries the record on to 200 periods from a fit of them over periods 25 to 49
+(`extend_tail`).
 
 ## Runs
 
@@ -36,3 +40,18 @@ At the default reltol the period-to-period solver noise (about 40 uV) spoils the
 extension, so the fit needs reltol 3e-4 or tighter. The first row ran inside `signoff sim`.
 The other corners were not run in this comparison; the bench's own figures at every corner are
 in the README.
+
+## Record cut
+
+Runs of the deck with 110 recorded periods at tt on 2026-12-23, each with signoff's ngspice
+start-up file, and the f-3dB of the same waveform read again with the record cut and carried on
+by the tail fit:
+
+| Deck | CPU s | 110 periods | 70 | 60 | 50 (the bench) | 40 |
+|---|---|---|---|---|---|---|
+| 50 ns step, reltol 3e-4, inside `signoff sim` | about 280 | 50528.1 Hz | 50538.2 | 50539.7 | 50547.2 | 50547.9 |
+| 100 ns step, reltol 3e-4 | 304 | 50563.5 Hz | 50568.4 | 50564.9 | 50549.0 | 50549.4 |
+| 100 ns step, reltol 2e-4 | 346 | 50552.1 Hz | 50557.7 | 50558.6 | 50561.8 | 50561.9 |
+
+The cut moves the f-3dB by at most 0.04%, within the 0.07% that the three solver settings
+spread over, against the row's 2%. The 100 ns step saved no time and is not used.
