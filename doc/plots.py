@@ -145,11 +145,15 @@ def response_corners_plot(design, impulses, label, output):
                   label=f"transistors, {corner}")
     axis.set_xlim(0, fs / 2e3)
     axis.set_ylim(-90, 5)
-    axis.set_xlabel("frequency (kHz)")
     axis.set_ylabel("gain (dB)")
+    frequency_axis(axis)
+    finish(figure, axis, "Magnitude response", label, output)
+
+
+def frequency_axis(axis):
+    axis.set_xlabel("frequency (kHz)")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    finish(figure, axis, "Magnitude response", label, output)
 
 
 def passband_plot(design, impulses, label, output):
@@ -173,9 +177,7 @@ def passband_plot(design, impulses, label, output):
     else:
         axis.set_ylabel(f"error against fitted H(z) (dB)\nlimit ±{PASSBAND_LIMIT_DB} dB, off scale", fontsize=9)
     axis.set_xlim(0, 45)
-    axis.set_xlabel("frequency (kHz)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    frequency_axis(axis)
     finish(figure, axis, "Passband error, 0 to 45 kHz", label, output)
 
 
