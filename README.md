@@ -77,7 +77,9 @@ block into the design file's phase loads (AC loop crossover and phase margin in 
 the DC transfer over vcm +- 0.5 V fitted by a degree-7 polynomial, the slew currents), then the
 model on an impulse over 200 periods and on a coherent 5 kHz, 0.5 Vpp sine (1000 periods to
 settle and 2000 recorded, harmonics 2 to 10), and its own whole-filter transistor impulse of
-130 periods at reltol 3e-4 (`benches/model_impulse.sp`). `tests/test_model.py` holds the
+70 periods at reltol 3e-4 (`benches/model_impulse.sp`), whose start-up settling and tail are
+taken from fits of the poles' modes (`doc/failures/model-impulse-tolerance.md`). The model
+carries the OTAs alone, so its THD leaves out the switches and the clock generator. `tests/test_model.py` holds the
 model's tests (ideal OTAs against the fitted H(z), finite gain against a hand calculation of
 the network, slew and range limits in THD, bad parameter files) and the tests of the bench's
 measurements.
