@@ -1,27 +1,4 @@
-// LECSA real-number model: the SDG2 network of the three integrators as charge conservation at
-// each virtual ground, one clock phase at a time.
-//
-// Voltages inside are about vcm. Phase 1 is clk high: the falling edge ends phase 1 and the
-// rising edge ends phase 2, and at each edge every integrator moves to its state at the end of
-// that phase. vin is read at the falling edge alone. The output is integrator 3's, which the
-// next stage samples at the end of phase 2.
-//
-// In each phase an integrator k with the plates of its virtual ground gk holds
-//     Ctot*gk - Cfb*vk = R
-// where Ctot is every capacitor on gk, Cfb those whose other plate is vk, and R the charge
-// carried over from the previous phase and brought by the switched branches. The OTA sets
-// gk = -G(vk), G being the input difference it needs for output vk (its fitted DC transfer),
-// which gives the static output. The output moves there from its previous value within the
-// phase's settling time: it slews at the OTA's current over the phase's load while the error
-// is beyond what the loop carries linearly, then settles as a two-pole loop with the crossover
-// and phase margin of that OTA in that phase. gk then follows from the charge, as in the
-// circuit, so an unsettled output carries its error into the next phase.
-//
-// Branch kinds are those of the design file (C1, C3, Ca, C12, C23 direct; C2, C21, C32
-// delayed; C0 on the floating node); model/model_bench.py refuses a design file with others.
-//
-// The parameters come from the file named by the plusarg +lecsa_params=FILE, one "name value"
-// a line in SI units. A missing, unknown, repeated or garbled entry stops the simulation.
+// Charge model of the LECSA SDG2 network, one clock phase at a time.
 
 module lecsa_model (
   input  wire clk,
@@ -56,6 +33,9 @@ module lecsa_model (
   real s2, s32, s21;  // delayed branches: vin and v3 taken in phase 1, v2 in phase 2
   real q0;            // charge on C0's floating plate, kept through phase 2
 
+  // PARAMETER FILE
+  // +lecsa_params=FILE holds one name and value a line, in SI units. A missing, unknown,
+  // repeated or garbled entry stops the simulation.
   function automatic integer index_of(input string name);
     integer i;
     index_of = -1;
@@ -139,6 +119,7 @@ module lecsa_model (
     if (phase_time <= 0) $fatal(1, "lecsa_model: phase_time must be positive");
   endtask
 
+  // OTA
   // input difference that OTA k needs for output v, and its slope; beyond its range the OTA
   // has no gain left, so the output moves no further than its input difference
   function automatic real need(input integer k, input real v);
@@ -210,7 +191,11 @@ module lecsa_model (
     settle = target - (target - v) * e;
   endfunction
 
-  // one integrator through one phase
+  // ONE INTEGRATOR THROUGH ONE PHASE
+  // Ctot*g - Cfb*v = R holds on the virtual ground g, with R the charge carried over and
+  // brought by the branches, and the OTA sets g = -G(v). The output then moves from its
+  // previous value towards that static one, and g follows from the charge, so an unsettled
+  // output carries its error into the next phase.
   task automatic integrate(input integer k, input integer p, input real ctot, input real cfb, input real r);
     real target;
     target = static_output(k, ctot, cfb, r, vo[k]);
@@ -233,7 +218,10 @@ module lecsa_model (
     vout = vcm;
   end
 
-  // END OF PHASE 1: integrators 1 and 3 take charge, integrator 2 holds
+  // END OF PHASE 1
+  // Voltages are about vcm, and phase 1 runs while clk is high. Integrators 1 and 3 take
+  // charge and integrator 2 holds. vin is read here alone, and C0's floating plate keeps the
+  // charge left on it for the next phase 1.
   always @(negedge clk) begin
     real u;
     u = vin - vcm;
@@ -247,7 +235,7 @@ module lecsa_model (
     vout = vcm + vo[3];
   end
 
-  // END OF PHASE 2: integrator 2 takes charge; 1 and 3 hold, C0's plate floats
+  // END OF PHASE 2
   always @(posedge clk) begin
     integrate(1, 2, CA1, CA1, CA1 * (vg[1] - vo[1]));
     integrate(3, 2, CA3, CA3, CA3 * (vg[3] - vo[3]));
