@@ -198,12 +198,15 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
        refused); ``doc/failures/model-impulse-tolerance.md``.
    * - M2
      - The model carried an OTA's fitted transfer straight past the edge of its output range,
-       so an OTA whose range had collapsed to 0.12 V still read -72.5 dBc.
+       and the bench took the OTA's offset for a loss of range, which refused a corner of the
+       first planted fault and failed the whole CI run.
      - major
-     - Beyond its range the OTA has no gain left in the model.
-     - ``tests/test_model.py`` (a range under the swing fails the THD row); planted fault
-       ``tests/faults/ota_cascode_bias_length.patch`` against ``spec:thd``;
-       ``doc/failures/model-ota-range.md``.
+     - Beyond its range the OTA has no gain left in the model; the range is taken against the
+       error at vcm. The planted fault moved to a cascode bias leg drawn at l=16, because the
+       first one keeps 0.34 V of range and -72 dBc.
+     - ``tests/test_model.py`` (a range under the swing fails the THD row, an offset of either
+       sign leaves the range); planted fault ``tests/faults/ota_cascode_bias_current.patch``
+       against ``spec:thd``; ``doc/failures/model-ota-range.md``.
    * - M3
      - A slew limit that still lets every step finish within its phase leaves no trace in
        THD, so a model test of slew that only lowers the current well under the typical one
@@ -217,5 +220,5 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
        start-up file makes it step gmin at every point, and the fault reruns it at every corner.
      - major
      - The DC transfer has its own deck with one bias block and a single sweep for the three
-       OTAs, 20 mV steps and default abstol (25 s for both OTA decks at tt).
+       OTAs, 10 mV steps and default abstol (about 20 s for both OTA decks at tt).
      - Model bench time in the README; ``doc/failures/model-ota-dc-sweep.md``.

@@ -31,8 +31,8 @@ BIAS_OUTPUT = {1: "ib1", 2: "ib2", 3: "ib3"}
 PHASE_TIME = 470e-9            # settling time within a phase, as the settling row takes it
 POLY_DEGREE = 7
 SWEEP_LIMIT = 0.5              # V about vcm, DC transfer sweep
-SWEEP_STEP = 0.02
-TRACK_ERROR = 1e-3             # V, output off its forced value: beyond the OTA's range
+SWEEP_STEP = 0.01
+TRACK_ERROR = 1e-3             # V, output further off its forced value than at vcm: beyond the range
 SLEW_DRIVE = 0.25              # V on the inverting input for the slew current
 MIM_PF_PER_UM2 = 2e-3          # cap_mim_m3_1 area capacitance, for the load squares
 
@@ -181,10 +181,11 @@ def crossover(figures, tag):
 def transfer_fit(data, forced):
     """Polynomial for the input difference needed against output, over the tracked range."""
     vout, vid = data[:, 1], data[:, 3]
-    tracked = np.abs(vout - forced) < TRACK_ERROR
-    if not tracked[np.argmin(np.abs(forced))]:
-        raise Refused("OTA output does not reach vcm in the DC sweep")
+    # the error is taken against the one at vcm, so that the OTA's offset does not read as
+    # a loss of range
     centre = int(np.argmin(np.abs(forced)))
+    error = vout - forced
+    tracked = np.abs(error - error[centre]) < TRACK_ERROR
     low = centre
     while low > 0 and tracked[low - 1]:
         low -= 1
@@ -192,9 +193,9 @@ def transfer_fit(data, forced):
     while high < len(forced) - 1 and tracked[high + 1]:
         high += 1
     vmax = min(-vout[low], vout[high])
-    if vmax < 0.1:
-        raise Refused(f"OTA output range only {vmax:.3f} V about vcm")
-    inside = np.abs(vout) <= vmax
+    if high - low < POLY_DEGREE + 2 or vmax <= 0:
+        raise Refused(f"OTA output range of {vout[low]:.3f} to {vout[high]:.3f} V about vcm is too narrow to fit")
+    inside = slice(low, high + 1)
     scaled = np.polynomial.polynomial.polyfit(vout[inside] / vmax, vid[inside], POLY_DEGREE)
     coefficients = scaled / vmax ** np.arange(POLY_DEGREE + 1)
     residual = vid[inside] - np.polynomial.polynomial.polyval(vout[inside], coefficients)
@@ -230,7 +231,7 @@ def read_ota_results(folder, log, loads):
             params[f"ota{k}_fc_p{p}"] = fc
             params[f"ota{k}_pm_p{p}"] = pm
             params[f"ota{k}_cload_p{p}"] = loads[k, p][1]
-        data = load_table(folder / f"transfer{k}.dat", 4, min_rows=40)
+        data = load_table(folder / f"transfer{k}.dat", 4, min_rows=80)
         forced = np.linspace(-SWEEP_LIMIT, SWEEP_LIMIT, len(data))
         if not np.allclose(data[:, 0], forced, atol=1e-6):
             raise Refused(f"transfer{k}.dat does not hold the sweep")

@@ -183,14 +183,21 @@ def test_thd_refuses_a_record_that_is_not_coherent():
 
 def synthetic_sweep(gain, cubic, low, high, offset=50e-6):
     forced = np.linspace(-model_bench.SWEEP_LIMIT, model_bench.SWEEP_LIMIT, 101)
-    vout = forced.copy()
-    vid = offset + forced / gain + cubic * forced ** 3
-    # outside the range the output stops and the input difference grows
-    vid = np.where(forced > high, vid + (forced - high) * 0.5, vid)
-    vid = np.where(forced < -low, vid + (forced + low) * 0.5, vid)
-    vout = np.where(forced > high, high + (forced - high) * 1e-3, vout)
-    vout = np.where(forced < -low, -low + (forced + low) * 1e-3, vout)
+    # the loop holds the output at the forced value less the input difference; outside the
+    # range the output stops and the input difference takes up the rest
+    vout = np.clip(forced, -low, high)
+    vid = offset + vout / gain + cubic * vout ** 3
+    vout = vout - vid
+    vid = vid + (forced - np.clip(forced, -low, high))
     return np.column_stack([forced, vout, forced, vid]), forced
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3])
+def test_transfer_fit_takes_offset_apart_from_range(offset):
+    data, forced = synthetic_sweep(5000.0, 0.0, 0.35, 0.45, offset=offset)
+    coefficients, vmax, _ = model_bench.transfer_fit(data, forced)
+    assert vmax == pytest.approx(0.35, abs=0.011)
+    assert coefficients[0] == pytest.approx(offset, rel=1e-3)
 
 
 @pytest.mark.parametrize("low, high", [(0.3, 0.4), (0.4, 0.3)])

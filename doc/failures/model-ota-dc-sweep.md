@@ -9,7 +9,8 @@ whole deck without the file). abstol 1e-15 alone took the deck to minutes even w
 
 The DC transfer now has a deck of its own with one bias block and the three OTAs, one
 bench-side controlled source moves all three forced outputs with a single sweep, the step is
-20 mV (51 points, still over 12 inside the smallest range that the fit takes) and abstol is
-the default. With the file in place the loop deck takes 11 s and the transfer deck 14 s at tt.
+10 mV (101 points, so that a range near 0.1 V still holds enough points for the fit) and abstol
+is the default. With the file in place the loop deck and the transfer deck take about 10 s
+each at tt.
 Against 5 mV steps at abstol 1e-15 the input difference changed by under 0.04 uV at reltol
 1e-6 and vntol 1e-9, and by up to 0.32 uV at reltol 1e-5, so reltol stays at 1e-6.
