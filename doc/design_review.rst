@@ -72,8 +72,9 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
    * - R9
      - Nine whole-filter transients of about 300 periods may not fit the CI time on 2 cores.
      - major
-     - Transient time measured and recorded in the README.
-     - CPU time of ``response`` at tt, recorded in the README.
+     - Transient time measured and recorded in the README; the model bench keeps its own
+       transistor impulse to 70 periods at reltol 3e-4.
+     - The whole ``.ci/run`` on two cores, timed and recorded in the README (49.6 minutes).
    * - R10
      - Integrators 1 and 3 take charge in phase 1, so vout moves in phase 1 and holds only
        through phase 2.

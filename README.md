@@ -98,8 +98,8 @@ the drawing are in `doc/failures/int3-layout-settling.md`.
 ## Results
 
 The figures below come from the last whole run of CI: `.ci/run` on a clean clone of commit
-18a2243 on 2026-12-23, with HOME empty, on an 8-core machine (36.8 minutes of wall time).
-`signoff run signoff/lecsa.toml` ended SIGNOFF OPEN: every row that failed is in
+0401406 on 2026-12-23, with HOME empty, on six cores of the 8-core machine (25.1 minutes of
+wall time). `signoff run signoff/lecsa.toml` ended SIGNOFF OPEN: every row that failed is in
 `signoff/pending`. `signoff run signoff/lecsa_int3.toml` ended SIGNOFF PASS. Neither is signed
 off as a whole: only a run whose last line is SIGNOFF PASS for every configuration is.
 
@@ -107,7 +107,9 @@ View: *extracted* means that the deck holds integrator 3 as extracted from its l
 OTA, switches and arrays, inside the schematic filter (signoff's table still names such rows
 "schematic", because the other blocks have no layout). *schematic* means that every block is
 its schematic; `stability` and `noise` split the OTAs from their networks and so simulate
-integrator 3's schematic with its estimates. No figure comes from a model, which is not built.
+integrator 3's schematic with its estimates. *model* means the real-number model with the OTA
+parameters fitted at that corner; its f-3dB is set against the bench's own transistor impulse
+with the extracted integrator 3.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
@@ -120,8 +122,8 @@ integrator 3's schematic with its estimates. No figure comes from a model, which
 | Output noise 0 to 40 kHz, estimate from .noise and kT/C | at most 200 uVrms | 112.1 | 96.3 | 134.1 | schematic | met |
 | Phase margin, OTA 1 / 2 / 3 in its integrator, worse phase | at least 60 deg | 72.8 / 89.7 / 65.8 | 73.1 / 90.8 / 66.7 | 72.5 / 88.9 / 65.6 | schematic | met |
 | Start-up ratio after a 100 us supply ramp, at -40 and 125 C | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic | met |
-| THD at 0.5 Vpp and 5 kHz, model | at most -60 dBc | | | | | pending, no model |
-| Model against transistors, -3 dB frequency | within 2% | | | | | pending, no model |
+| THD at 0.5 Vpp and 5 kHz, model (stretch -66 dBc) | at most -60 dBc | -107.0 | -98.3 | -109.5 | model | met, stretch met |
+| Model against transistors, -3 dB frequency | within 2% | +0.021 | -0.054 | +0.023 | model and extracted | met |
 | Passband change, bottom-plate estimates 5% to 20% (own row) | at most 0.05 dB | 0.0006 | | | extracted | met |
 | Integrator 3 error at 470 ns into phase 1 (own row) | at most 0.1% | 0.0041 | 0.0676 | 0.0653 | extracted | met |
 | The same, `signoff/lecsa_int3.toml` (locked row of the drawn integrator) | at most 0.1% | 0.0041 | 0.0676 | 0.0653 | extracted | met |
@@ -135,7 +137,8 @@ integrator 3's schematic with its estimates. No figure comes from a model, which
 The other block rows of the OTA, bias, switch and clock generator (own rows) are met at every
 corner of that run: the switch on-resistance is at most 1.27 kohm against 4 kohm, the
 non-overlap lies between 10.2 and 17.6 ns, and ib2 and ib3 lie between 14.42 and 14.64 uA. The
-planted faults `tests/faults/no_startup.patch` (whole filter) and
+planted faults `tests/faults/no_startup.patch` (whole filter),
+`tests/faults/ota_cascode_bias_current.patch` (the OTA read by the model, caught by `thd`) and
 `tests/faults/c0_plates_swapped.patch` (layout of integrator 3, caught by LVS) were caught. In
 the drawn integrator's run DRC showed no error in KLayout and Magic and LVS matched. Figures in
 brackets are printed but judged at tt only. `doc/response_tt.png` (written by `doc/plots.py`
@@ -189,10 +192,12 @@ with 300 periods, measured with `/usr/bin/time` on 2026-12-23 while five other n
 shared the 8-core machine, so not on an idle one; the bench now runs 200 periods, two thirds
 of that (`doc/failures/response-solver-tolerance.md`).
 
-The whole CI run above (both configurations, pytest and the layout) took 36.8 minutes of wall
-time on 8 cores and 143.4 CPU minutes in all (8559 s user and 42 s system, from `/usr/bin/time
--v` on `.ci/run`). Its CPU total over two cores is 72 minutes; it was not run on 2 cores. The
-longest single run is `strays` at tt, 32 minutes of wall time for one thread.
+The whole CI run above (both configurations, pytest and the layout) took 25.1 minutes of wall
+time on six cores (`taskset -c 2-7`) and 78.5 CPU minutes in all (4675 s user and 34 s system,
+from `/usr/bin/time -v` on `.ci/run`). The same commit, cloned afresh and run at the same time
+on two cores (`taskset -c 0,1`, so two signoff jobs), was green in 49.6 minutes of wall time
+and 77.9 CPU minutes. In the six-core run `response` took 10.0 to 10.2 minutes a corner,
+`strays` at tt 14.8 minutes and the `model` bench 2.3 to 3.2 minutes a corner, each one thread.
 
 ## Files
 

@@ -86,7 +86,7 @@ The filter inverts: at DC, vout - vcm is -1.106 times vin - vcm.
 
 We take min, typical and max over the corners tt, ss_cold and ff_hot, and typical is tt. The
 figures in this table come from the last whole CI run, `.ci/run` on a clean clone of commit
-18a2243 on 2026-12-23. In it `signoff run signoff/lecsa.toml` ended SIGNOFF OPEN and `signoff
+0401406 on 2026-12-23. In it `signoff run signoff/lecsa.toml` ended SIGNOFF OPEN and `signoff
 run signoff/lecsa_int3.toml` ended SIGNOFF PASS, so LECSA is not signed off. Limits are the
 specification's, and those marked (own) are the project's own rows.
 
@@ -146,29 +146,32 @@ compared with a whole-filter transistor impulse response at the same corner.
 
 | Figure | tt | ss_cold | ff_hot | Unit | Limit | View |
 |---|---|---|---|---|---|---|
-| THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | -106.9 | -98.2 | -109.4 | dBc | at most -60 (stretch -66) | model |
+| THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | -107.0 | -98.3 | -109.5 | dBc | at most -60 (stretch -66) | model |
 | -3 dB frequency, model against transistors | +0.021 | -0.054 | +0.023 | % | within 2 | model and extracted |
 | THD at 0.5 Vpp and 5 kHz, transistors | -104.0 | not run | not run | dBc | none | extracted |
 
-The model figures come from `signoff sim signoff/lecsa.toml model` at the three corners on
-2026-12-23 (commit 4159e51). The model carries the OTAs alone. The switches' on-resistance and
-charge injection, the clock generator and the bias block's own behaviour are left out, so its
-THD is that of the OTAs. The stretch limit of -66 dBc is printed and gates nothing.
+The model figures come from the `model` bench of the same CI run. The model carries the OTAs
+alone. The switches' on-resistance and charge injection, the clock generator and the bias
+block's own behaviour are left out, so its THD is that of the OTAs. The stretch limit of -66
+dBc is printed and gates nothing. With the planted fault of the CI run (the leg that feeds the
+NMOS cascode bias of every OTA drawn at l=16), the model read -23.6, -33.8 and -12.6 dBc at
+tt, ss_cold and ff_hot, and it still followed that run's transistors within +0.07, +0.13 and
++0.43% in f-3dB.
 
 The transistor THD at tt comes from `make thd-transistors` (`signoff sim
 benches/lecsa_thd.toml thd_transistors --corner tt`, commit bbd0cc1, 2026-12-23), outside CI,
 as a check on the model. It runs 150 periods to settle and records 400 (two cycles of 5 kHz)
 at reltol 3e-4, in 1400 CPU seconds. Its harmonics 2 to 5 read -110.2, -109.0, -119.7 and
--113.2 dBc, against -109.4, -110.7, -130.2 and -137.3 dBc in the model, so the model reads
-2.9 dB better in all. How much of the transistor figure is solver error at that tolerance was
+-113.2 dBc, against -109.4, -110.8, -130.7 and -138.7 dBc in the model, so the model reads
+3.0 dB better in all. How much of the transistor figure is solver error at that tolerance was
 not measured.
 
 ![Model output spectrum at tt](model_spectrum.png)
 
 ![Impulse response at tt, model and transistors](impulse.png)
 
-Both plots come from the same model run, and the impulse plot adds the tt record of the
-response run above.
+Both plots come from the model bench of the CI run, and the impulse plot adds the tt record
+of the response run above.
 
 ## Clocking
 
