@@ -48,6 +48,14 @@ def sample_instants(period, count):
     return (np.arange(count) + 1) * period - SAMPLE_BEFORE_EDGE
 
 
+def sample_output(time, vout, vcm, period, count):
+    """vout - vcm at the end of phase 2 of each of the first count periods."""
+    instants = sample_instants(period, count)
+    if time[0] > instants[0] or time[-1] < instants[-1]:
+        raise Refused("waveform does not cover the record")
+    return np.interp(instants, time, vout - vcm)
+
+
 def frequency_response(h, freqs, fs):
     k = np.arange(len(h))
     return np.exp(-2j * np.pi * np.outer(freqs, k) / fs) @ h
@@ -71,11 +79,7 @@ def analyse(time, vout, vcm, isup, params, design):
     fs = 1.0 / period
     if idle < OFFSET_WINDOW or record < 1:
         raise Refused("record too short")
-    instants = sample_instants(period, idle + record)
-    if time[0] > instants[0] or time[-1] < instants[-1]:
-        raise Refused("waveform does not cover the record")
-
-    samples = np.interp(instants, time, vout - vcm)
+    samples = sample_output(time, vout, vcm, period, idle + record)
     window = samples[idle - OFFSET_WINDOW: idle]
     # ends of the window, five periods each, so that the solver's sample-to-sample noise
     # (about 6 uV rms at reltol 1e-4) does not read as drift

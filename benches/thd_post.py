@@ -7,9 +7,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-from lecsa_post import Refused, report, run_dir  # noqa: E402
+from lecsa_post import report, run_dir  # noqa: E402
 from model_bench import thd_dbc  # noqa: E402
-from response_post import read_wrdata, sample_instants  # noqa: E402
+from response_post import read_wrdata, sample_output  # noqa: E402
 
 SETTLE = 150
 RECORD = 400
@@ -19,10 +19,7 @@ FREQUENCY = 5e3
 
 def measure(folder):
     time, (vout, vcm) = read_wrdata(folder / "thd.dat", 2)
-    instants = sample_instants(PERIOD, SETTLE + RECORD)
-    if time[0] > instants[0] or time[-1] < instants[-1]:
-        raise Refused("waveform does not cover the record")
-    samples = np.interp(instants, time, vout - vcm)[SETTLE:]
+    samples = sample_output(time, vout, vcm, PERIOD, SETTLE + RECORD)[SETTLE:]
     np.savetxt(folder / "thd_samples.txt", samples)
     spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
     cycles = int(round(FREQUENCY * RECORD * PERIOD))

@@ -10,13 +10,16 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+from model_bench import HARMONICS, thd_dbc  # noqa: E402
+from response_post import frequency_response  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CORNER_COLOURS = {"tt": "C1", "ss_cold": "C0", "ff_hot": "C3"}
 PASSBAND_LIMIT_DB = 0.3
 PASS_EDGE_HZ = 40e3
 SINE_HZ = 5e3
-HARMONICS = range(2, 11)
 DATASHEET_DPI = 85
 
 USAGE = ("usage: plots.py RUN_FOLDER OUTPUT.png\n"
@@ -65,10 +68,6 @@ def fitted_response(design, freqs):
     return poly.polyval(x, design["numerator"]) / poly.polyval(x, design["denominator"])
 
 
-def impulse_response(h, freqs, fs):
-    return np.exp(-2j * np.pi * np.outer(freqs, np.arange(len(h))) / fs) @ h
-
-
 def db(values):
     return 20 * np.log10(np.abs(values))
 
@@ -108,7 +107,7 @@ def response_plot(run_dir, output):
     fs = design["fs_hz"]
     freqs = np.linspace(1.0, fs / 2, 2001)
     fitted = fitted_response(design, freqs)
-    measured = impulse_response(h, freqs, fs)
+    measured = frequency_response(h, freqs, fs)
 
     figure, (full, band) = plt.subplots(1, 2, figsize=(9, 3.4))
     for axis in (full, band):
@@ -141,7 +140,7 @@ def response_corners_plot(design, impulses, label, output):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     axis.plot(freqs / 1e3, db(fitted_response(design, freqs)), "k", lw=2.5, alpha=0.35, label="fitted H(z)")
     for corner, h in impulses.items():
-        axis.plot(freqs / 1e3, db(impulse_response(h, freqs, fs)), color=CORNER_COLOURS[corner], lw=0.9,
+        axis.plot(freqs / 1e3, db(frequency_response(h, freqs, fs)), color=CORNER_COLOURS[corner], lw=0.9,
                   label=f"transistors, {corner}")
     axis.set_xlim(0, fs / 2e3)
     axis.set_ylim(-90, 5)
@@ -160,7 +159,7 @@ def passband_plot(design, impulses, label, output):
     fs = design["fs_hz"]
     freqs = np.linspace(0.0, 45e3, 451)
     fitted = fitted_response(design, freqs)
-    errors = {corner: db(impulse_response(h, freqs, fs) / fitted) for corner, h in impulses.items()}
+    errors = {corner: db(frequency_response(h, freqs, fs) / fitted) for corner, h in impulses.items()}
     largest = max(np.abs(error[freqs <= PASS_EDGE_HZ]).max() for error in errors.values())
 
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
@@ -189,7 +188,7 @@ def model_spectrum_plot(design, sine, label, output):
     with np.errstate(divide="ignore"):
         dbc = 20 * np.log10(spectrum / spectrum[cycles])
     harmonic_bins = [k * cycles for k in HARMONICS if k * cycles < len(spectrum)]
-    thd = 10 * np.log10(np.sum(spectrum[harmonic_bins] ** 2)) - 20 * np.log10(spectrum[cycles])
+    thd = thd_dbc(sine, fs, SINE_HZ)
     floor = max(-160.0, min(-100.0, np.floor(dbc[harmonic_bins].min() / 10) * 10 - 20))
     shown = freqs <= (max(HARMONICS) + 0.5) * SINE_HZ
 

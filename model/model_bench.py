@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from lecsa_post import DESIGN_FILE, Refused, load_table, read_log_figures, report  # noqa: E402
-from response_post import f3db, frequency_response, read_params, read_wrdata, sample_instants  # noqa: E402
+from response_post import f3db, frequency_response, read_params, read_wrdata, sample_output  # noqa: E402
 
 MODEL_SOURCES = [ROOT / "model" / "lecsa_model.sv", ROOT / "model" / "lecsa_model_tb.sv"]
 IMPULSE_DECK = ROOT / "benches" / "model_impulse.sp"
@@ -351,10 +351,7 @@ def transistor_impulse(folder, header, netlist, design):
     period = params["lecsa_period"]
     idle, record = int(round(params["lecsa_idle"])), int(round(params["lecsa_record"]))
     time, (vout, vcm) = read_wrdata(folder / "impulse.dat", 2)
-    instants = sample_instants(period, idle + record)
-    if time[0] > instants[0] or time[-1] < instants[-1]:
-        raise Refused("transistor waveform does not cover the record")
-    samples = np.interp(instants, time, vout - vcm)
+    samples = sample_output(time, vout, vcm, period, idle + record)
     poles = [complex(*pole) for pole in design["poles"]]
     h = impulse_from_samples(samples, idle, params["lecsa_amp"], poles)
     return h, extend_tail(h, poles, IMPULSE_PERIODS)
@@ -379,7 +376,7 @@ def measure(folder):
 
     # the model starts at zero, and the fitted OTA offsets settle in the first 200 periods;
     # ten periods ahead of the impulse give the baseline
-    record = run_model(image, params, folder / "model_impulse.txt", "+stim=impulse",
+    record = run_model(image, params, folder / "model_impulse_record.txt", "+stim=impulse",
                        f"+periods={IMPULSE_PERIODS + 10}", f"+amp={IMPULSE_AMP}", f"+vcm={vcm}",
                        "+start=200", "+impulse_at=10")
     h_model = (record[10:] - record[:10].mean()) / IMPULSE_AMP
