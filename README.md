@@ -103,6 +103,10 @@ wall time). `signoff run signoff/lecsa.toml` ended SIGNOFF OPEN: every row that 
 `signoff/pending`. `signoff run signoff/lecsa_int3.toml` ended SIGNOFF PASS. Neither is signed
 off as a whole: only a run whose last line is SIGNOFF PASS for every configuration is.
 
+A later `.ci/run` on a fresh clone of commit 34c70d2, which only moved shared code into
+place, ended the same way on all eight cores in 23.6 minutes and gave every figure of
+`values.csv` unchanged.
+
 View: *extracted* means that the deck holds integrator 3 as extracted from its layout, with its
 OTA, switches and arrays, inside the schematic filter (signoff's table still names such rows
 "schematic", because the other blocks have no layout). *schematic* means that every block is
