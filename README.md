@@ -97,7 +97,7 @@ the drawing are in `doc/failures/int3-layout-settling.md`.
 
 ## Results
 
-The figures below come from the last whole run of CI: `.ci/run` on a clean clone of commit
+The figures below come from a whole run of CI: `.ci/run` on a clean clone of commit
 0401406 on 2026-12-23, with HOME empty, on six cores of the 8-core machine (25.1 minutes of
 wall time). `signoff run signoff/lecsa.toml` ended SIGNOFF OPEN: every row that failed is in
 `signoff/pending`. `signoff run signoff/lecsa_int3.toml` ended SIGNOFF PASS. Neither is signed
