@@ -1,7 +1,7 @@
 .subckt lecsa_ota inp inn out ib vdd vss
 
 * BIAS REFERENCE
-xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 0.59 to 0.71 V at 14.7 uA over the corners
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=10.2 l=1 ad=2.958 as=2.958 pd=21.78 ps=21.78 $ 0.59 to 0.71 V at 14.7 uA over the corners
 
 * INPUT PAIR AND TAIL
 * The tail is sized for 5 V/us into OTA 3's 8.7 pF phase-1 load at ss_cold, where ib3 is 2% below
