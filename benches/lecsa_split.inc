@@ -80,16 +80,16 @@ cbottom_c0 xnet3.l0 0 {lecsa_bottom_plate*0.1999e-12}
 cbottom_c3 xnet3.l3 0 {lecsa_bottom_plate*0.09997e-12}
 cbottom_c23 xnet3.l23 0 {lecsa_bottom_plate*5.098e-12}
 cbottom_cdamp xnet3.lda 0 {lecsa_bottom_plate*4.699e-12}
-cbot_xs0in xnet3.xs0in.bot 0 3f
+cbot_xs0in xnet3.xs0in.bot 0 6f
 ctop_xs0in xnet3.xs0in.top 0 3f
 cg_xs0in xnet3.xs0in.g 0 1f
-cbot_xs3in xnet3.xs3in.bot 0 3f
+cbot_xs3in xnet3.xs3in.bot 0 6f
 ctop_xs3in xnet3.xs3in.top 0 3f
 cg_xs3in xnet3.xs3in.g 0 1f
-cbot_xs23in xnet3.xs23in.bot 0 3f
+cbot_xs23in xnet3.xs23in.bot 0 6f
 ctop_xs23in xnet3.xs23in.top 0 3f
 cg_xs23in xnet3.xs23in.g 0 1f
-cbot_xsdain xnet3.xsdain.bot 0 3f
+cbot_xsdain xnet3.xsdain.bot 0 6f
 ctop_xsdain xnet3.xsdain.top 0 3f
 cg_xsdain xnet3.xsdain.g 0 1f
 

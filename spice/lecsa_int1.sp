@@ -47,10 +47,10 @@ cwl1 l1 vss 5f
 cwl21 l21 vss 5f
 
 * BOOTSTRAP ESTIMATES OF THE SWITCHES
-cbot_xs1in xs1in.bot vss 3f     $ mim bottom plate (5% of 50 fF) and wire
+cbot_xs1in xs1in.bot vss 6f     $ mim bottom plate (5% of 100 fF) and wire
 ctop_xs1in xs1in.top vss 3f     $ n-well of xmc and xmt, and wire
 cg_xs1in xs1in.g vss 1f
-cbot_xs21in xs21in.bot vss 3f     $ mim bottom plate (5% of 50 fF) and wire
+cbot_xs21in xs21in.bot vss 6f     $ mim bottom plate (5% of 100 fF) and wire
 ctop_xs21in xs21in.top vss 3f     $ n-well of xmc and xmt, and wire
 cg_xs21in xs21in.g vss 1f
 .ends lecsa_int1_net

@@ -51,13 +51,13 @@ cwl12 l12 vss 5f
 cwl32 l32 vss 5f
 
 * BOOTSTRAP ESTIMATES OF THE SWITCHES
-cbot_xs2in xs2in.bot vss 3f     $ mim bottom plate (5% of 50 fF) and wire
+cbot_xs2in xs2in.bot vss 6f     $ mim bottom plate (5% of 100 fF) and wire
 ctop_xs2in xs2in.top vss 3f     $ n-well of xmc and xmt, and wire
 cg_xs2in xs2in.g vss 1f
-cbot_xs12in xs12in.bot vss 3f     $ mim bottom plate (5% of 50 fF) and wire
+cbot_xs12in xs12in.bot vss 6f     $ mim bottom plate (5% of 100 fF) and wire
 ctop_xs12in xs12in.top vss 3f     $ n-well of xmc and xmt, and wire
 cg_xs12in xs12in.g vss 1f
-cbot_xs32in xs32in.bot vss 3f     $ mim bottom plate (5% of 50 fF) and wire
+cbot_xs32in xs32in.bot vss 6f     $ mim bottom plate (5% of 100 fF) and wire
 ctop_xs32in xs32in.top vss 3f     $ n-well of xmc and xmt, and wire
 cg_xs32in xs32in.g vss 1f
 .ends lecsa_int2_net

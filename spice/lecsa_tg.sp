@@ -6,7 +6,7 @@ xmn a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp a onb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ minimum, its charge moves with the level
 
 * BOOTSTRAP CAPACITOR
-xcb top bot sky130_fd_pr__cap_mim_m3_1 w=5 l=5     $ 50 fF, g reaches about 0.85 vdd above a; met3 on the driven plate
+xcb top bot sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07     $ 100 fF, g stays 0.77 vdd above a with cap low at ss, -40 C (50 fF left 0.62 vdd); met3 on the driven plate
 
 * RECHARGE, OFF PHASE
 * The n-well of xmc and xmt is tied to top, which is the highest node of the cell while on.
