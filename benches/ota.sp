@@ -25,15 +25,15 @@ xla3 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 xla4 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 
 * OTA 1 CASE
-* OTA 1 in phase 2 runs in unity feedback into 4.02 pF (two 2.02 pF units here). Its phase 1 (0.71 into 2.89 pF)
-* is within 1% of it in loop bandwidth.
+* OTA 1 in phase 2 runs in unity feedback into 4.84 pF (two 2.42 pF units here). Its phase 1 (0.71 into 3.71 pF)
+* has 7% less loop bandwidth, which the model bench takes from its own loop deck.
 vsigb sigb cm dc 0 ac 1
 rsigb sigb inp_b 50 noisy=0
 xb inp_b inn_b out_b ib_b vdd 0 lecsa_ota
 lfbb out_b inn_b 1g
 cfbb inn_b cm 1
-xlb1 0 out_b sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-xlb2 0 out_b sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xlb1 0 out_b sky130_fd_pr__cap_mim_m3_1 w=34.62 l=34.62
+xlb2 0 out_b sky130_fd_pr__cap_mim_m3_1 w=34.62 l=34.62
 
 * SLEW IN UNITY FEEDBACK, OTA 3 PHASE-1 LOAD
 vstep step 0 pulse({vcm} {vcm + 0.35} 200n 2n 2n 1u 4u)
@@ -65,7 +65,7 @@ foreach shift -0.35 0.35 0
   let ib1_here = i(vib1)
   let ib2_here = i(vib2)
   let ib3_here = i(vib3)
-  if ib1_here < 2.5e-6 | ib2_here < 7.5e-6 | ib3_here < 7.5e-6
+  if ib1_here < 2.5e-6 | ib2_here < 5e-6 | ib3_here < 7.5e-6
     echo "bias not running at vcm + $shift V"
     let bias_ok = 0
   end

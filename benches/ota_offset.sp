@@ -21,8 +21,8 @@ xla4 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 vddb vddb vdd dc 0
 rsigb cm inp_b 50
 xb inp_b out_b out_b ib_b vddb 0 lecsa_ota
-xlb1 0 out_b sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
-xlb2 0 out_b sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
+xlb1 0 out_b sky130_fd_pr__cap_mim_m3_1 w=34.62 l=34.62
+xlb2 0 out_b sky130_fd_pr__cap_mim_m3_1 w=34.62 l=34.62
 
 .csparam vmid = {vcm}
 

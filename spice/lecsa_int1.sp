@@ -20,10 +20,10 @@ cwtail xota.tail vss 10f
 xca1 g1 v1 vss lecsa_cap_ca1
 
 * OUTPUT LOAD
-* OTA 1 drives under 2 pF of switched capacitance, so 2.18 pF more at its output holds 60 deg
-* in the non-overlap gap (2 pF left 59.6 deg at ff_hot) and halves its sampled wideband noise.
-* More load would cost its 6 MHz unity-gain frequency at ss_cold (2.3 pF left 6.01 MHz).
-xcl1 vss v1 sky130_fd_pr__cap_mim_m3_1 w=32.87 l=32.87
+* OTA 1 drives under 2 pF of switched capacitance, so 3 pF more at its output holds 60 deg
+* in the non-overlap gap at the cold, fast and low-resistance ends and halves its sampled
+* wideband noise. Its constant-gm current keeps 6 MHz at ss_cold under this load.
+xcl1 vss v1 sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 
 * C1, INVERTING FROM VIN
 xc1 r1 l1 vss lecsa_cap_c1

@@ -159,16 +159,16 @@ def test_arrays_and_loads_match_design_file():
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="every MIM of the whole filter adds up to 49.98 pF against 40 pF: arrays 36.64, "
-                   "OTA loads 6.18, bias compensation 4.08, boost 2.00, bootstrap 0.48, clock generator 0.60 pF")
+                   reason="every MIM of the whole filter adds up to 46.72 pF against 40 pF: arrays 36.64, "
+                   "OTA loads 7.00, boost 2.00, bootstrap 0.48, clock generator 0.60 pF")
 def test_whole_filter_capacitance():
     total = sum(mim_pf(w, l) for w, l in mim_areas(subcircuits(), "lecsa"))
     assert total < TOTAL_LIMIT_PF, f"{total:.2f} pF"
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the arrays and OTA loads of the design file add up to 42.82 pF against 40 pF, "
-                   "since OTAs 1 and 2 carry 2.18 and 3 pF loads for their margins in the non-overlap gap")
+                   reason="the arrays and OTA loads of the design file add up to 43.64 pF against 40 pF, "
+                   "since OTAs 1 and 2 carry 3 pF loads for their margins in the non-overlap gap")
 def test_design_file_capacitance():
     design = json.loads((ROOT / "design" / "lecsa_design.json").read_text())
     assert design["total_pf"] < TOTAL_LIMIT_PF, f"{design['total_pf']} pF"
