@@ -15,8 +15,7 @@ xrd3 rd3 rd3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * REFERENCE COPY
 * Steady supply, started by .ic near its running point, so it runs even without a start-up leg.
 * The supply node is set in .ic too. Left out, it steps from 0 under uic and kicks the copy into its
-* zero-current state at -40 C. Only the core nodes and the loads are set, so that the rest of the
-* block (today the flat share) starts from zero and has the whole run to settle.
+* zero-current state at -40 C. Only the core nodes and the loads are set.
 vsteady vs 0 {vdd}
 xref s1 s2 s3 vs 0 lecsa_bias
 vms1 s1 sd1 0
@@ -46,10 +45,10 @@ let leg_ua = abs(legcurrent)*1e6
 echo "leg_ua = $&leg_ua"
 
 * VOID RULES
-* A reference output under half its design current (5 uA on ib1, 14.6 uA on ib2 and ib3), or
+* A reference output under half its design current (5 uA on ib1, 10 uA on ib2, 15 uA on ib3), or
 * a start-up leg still on, voids all three ratios, because one ratio left out would let the row
 * pass on the others.
-let running = (reference1 >= 2.5e-6) & (reference2 >= 7.3e-6) & (reference3 >= 7.3e-6)
+let running = (reference1 >= 2.5e-6) & (reference2 >= 5e-6) & (reference3 >= 7.5e-6)
 let released = abs(legcurrent) <= 0.01*abs(ramped1)
 if running & released
   let ratio1 = ramped1/reference1
