@@ -38,7 +38,8 @@ xst vp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=
 * OUTPUTS
 * Every output is a number of core mirror units, so each follows absolute temperature over the
 * resistor and every OTA input pair keeps its gm. Repeated units, because one 96/4 device gave
-* 1.5% less current than six 16/4 units. ib1 takes two units and ib2, ib3 six each (15 uA at tt).
+* 1.5% less current than six 16/4 units. ib1 takes two units, ib2 four and ib3 six (5, 10 and
+* 15 uA at tt). OTA 2 settles into C23 at a feedback factor near one, so it needs less gm than OTA 3.
 xo1a ib1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo1b ib1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xo2a ib2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
