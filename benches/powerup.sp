@@ -44,8 +44,8 @@ set num_threads=1
 
 * OUTPUT DEVICES OF EACH BIAS CURRENT
 set ib1_units = ( xo1a xo1b )
-set ib2_units = ( xo2a xf2a xf2b xf2c xf2d xf2e xf2f xf2g xf2h xf2i xf2j xf2k xf2l xf2m xf2n xf2o xf2p xf2q xf2r xf2s xf2t )
-set ib3_units = ( xo3a xf3a xf3b xf3c xf3d xf3e xf3f xf3g xf3h xf3i xf3j xf3k xf3l xf3m xf3n xf3o xf3p xf3q xf3r xf3s xf3t )
+set ib2_units = ( xo2a xo2b xo2c xo2d )
+set ib3_units = ( xo3a xo3b xo3c xo3d xo3e xo3f )
 
 save v(vout) v(vcm) v(vdd) v(xdut.p1h) v(xdut.p1dh) v(xdut.p2h) v(xdut.p2dh)
 
