@@ -580,7 +580,7 @@ def build():
     # The input pair is common-centroid (ABBA) and the mirror pair interdigitated, each
     # between taps so that both halves see the same surroundings.
     tallest = lambda names: max(ota(name)["w"] / len(fingers(ota(name))) for name in names)
-    height = tallest(["xmref", "xmtail", "xmin1", "xmcn1", "xmmr1", "xmlg1", "xmlg2", "xmdnc"])
+    height = tallest(["xmref", "xmtail", "xmin1", "xmcn1", "xmmr1", "xmlg1", "xmlg2", "xmdnc", "xmtnc"])
     pair = len(fingers(ota("xmin1")))
     mirror = len(fingers(ota("xmmr1")))
     cascode = len(fingers(ota("xmcn1")))
@@ -589,7 +589,7 @@ def build():
         nmos_group([interleave(common_centroid(pair), ota("xmin1"), ota("xmin2"))], height),
         nmos_group([interleave(interdigitated(cascode), ota("xmcn1"), ota("xmcn2")),
                     interleave(interdigitated(mirror), ota("xmmr1"), ota("xmmr2"))], height),
-        nmos_group([fingers(ota("xmlg1")), fingers(ota("xmlg2")), fingers(ota("xmdnc"))], height),
+        nmos_group([fingers(ota(name)) for name in ("xmlg1", "xmlg2", "xmdnc", "xmtnc")], height),
     ]
 
     # OTA PMOS ROW

@@ -11,7 +11,7 @@ xmin1 fold1 inp tail vss sky130_fd_pr__nfet_01v8 w=102 l=1.5 ad=29.58 as=29.58 p
 xmin2 fold2 inn tail vss sky130_fd_pr__nfet_01v8 w=102 l=1.5 ad=29.58 as=29.58 pd=204.58 ps=204.58
 
 * FOLDING SOURCES
-xmsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 61 uA, 4 to 8% above the tail so that both slew edges reach tail/CL, gm/ID 9 to 14
+xmsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 61 uA, 4 to 9% above the tail so that both slew edges reach tail/CL, gm/ID 9 to 14
 xmsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * CASCODES AND MIRROR
@@ -25,12 +25,20 @@ xmmr2 sn2 mir vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps
 
 * CASCODE BIAS LEGS
 * Ratioed devices are all at least 7 um wide. Narrower ones fall in another model bin, where a 3 um device carries 25% more current per um than a 36 um one.
-xmlg1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=1 ad=2.494 as=2.494 pd=17.78 ps=17.78 $ 0.6 ib
-xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=22.4 l=2 ad=6.496 as=6.496 pd=45.38 ps=45.38 $ 1/7 of a folding source
+xmlg1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.5 ib
+xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1/8.9 of a folding source
 xmlg2 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.9 uA, weak inversion so that 0.15 V holds it in saturation at ss_cold
 xmdpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=3.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Vsg above a cascode's by the folding source's saturation plus 0.06 to 0.13 V
-xmlg3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
-xmdnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ Vgs above a cascode's by the mirror's saturation plus 0.07 to 0.08 V
+
+* The NMOS cascode gate comes from a self-cascode. xmdnc copies a cascode at its own current
+* density over a triode device of the mirror's length, which holds sn_replica and the mirror's
+* drains at 0.21 to 0.27 V at the three corners and at 125 C and 1.62 V.
+* The PMOS cascode keeps its diode, because a self-cascode there drifted as much with
+* temperature and left OTA 1's folding sources 10 mV lower at ss_cold, which cost 3% of its
+* crossover.
+xmlg3 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.16 ib
+xmdnc vbnc vbnc sn_replica vss sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ a cascode's 0.5 to 0.8 uA/um, gm/ID 16 to 22
+xmtnc sn_replica vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, 0.3 to 0.45 V above threshold
 
 * This cell is drawn inside integrator 3, so it holds no plain capacitor. The schematic
 * integrators and the split benches add its wire estimates by hierarchical name.

@@ -23,6 +23,55 @@ Each attempt below was run as `ota` at the three corners and at the three crossi
 
 We kept a 30/2 mirror, a 1/6 NMOS cascode diode, 160/2 folding sources fed 4 to 8% above the tail, 150/1 PMOS cascodes and a 2/3.2 PMOS cascode diode. The bottom of the range, set by the NMOS end, now reads 67.4 to 69.6 dB at the crossings.
 
+## Third round: cascode bias
+
+The NMOS cascode gate now comes from a self-cascode. The diode xmdnc (3.6/1) copies a cascode at its own current density (0.5 to 0.8 uA/um, gm/ID 16 to 22) and sits on the triode device xmtnc (0.42/2, the mirror's length), fed by xmlg3 (5/2, 0.16 ib). The mirror's drains sit at 0.21 to 0.27 V at tt, ss_cold, ff_hot and 125 C with 1.62 V, where the 1/6 diode held them at 0.18 to 0.23 V. The vbp leg is smaller (xmlg1 7/1 and xmdp 18/2 in place of 8.6/1 and 22.4/2, 0.49 ib), and the folding sources stay within 0.6% of their former ratio to the tail at every corner and crossing. The two cascode bias legs draw 0.28 ib at tt and at most 0.31 ib at the crossings, and all three legs 0.78 ib where they drew 0.87 ib. The PMOS cascode keeps its 2/3.2 diode.
+
+The figures below are the worst gain over the range from `signoff sim signoff/lecsa.toml ota --corner X` and `signoff sim crossings/lecsa_crossings.toml ota --corner C` (2026-12-24), before and after the change.
+
+| Run | Before (dB) | After (dB) |
+|---|---|---|
+| tt | 74.3 | 75.2 |
+| ss_cold | 72.2 | 73.1 |
+| ff_hot | 72.9 | 73.6 |
+| 125 C, 1.62 V at tt (`ota_gain_hot_low`) | 65.7 | 66.2 |
+| 125 C, 1.62 V at ss, which is ss_hot_low | 67.0 | 67.6 |
+| 125 C, 1.62 V at ff, which is ff_hot_low | 63.5 | 63.7 |
+| ff_cold_high | 75.9 | 76.6 |
+| ss_cold_passives_low | 72.0 | 72.7 |
+| ff_hot_passives_high | 72.2 | 73.2 |
+
+The other rows of the same runs hold. ugf1 at ss_cold stays at 6.15 MHz, the lowest pm1 rose from 61.2 to 61.8 degrees (ss_cold_passives_low), and the noise rose by about 1.5% to at most 18.6 uVrms (ff_hot_passives_high). The slew rate is unchanged. `signoff sim signoff/lecsa.toml ota_offset --corner tt --samples 30` gave 0.96 and 0.83 mV of offset sigma (0.95 and 0.90 mV before).
+
+### What bounds the gain
+
+Ideal sources on both cascode gates of `lecsa_ota`, stepped by 20 mV in copies of the `ota` deck with the bias block in place, gave at best 67.1, 67.9 and 65.7 dB over the range at 125 C and 1.62 V (tt, ss, ff). No cascode bias can reach 70 dB there with the present main devices. At the top of the range the folding source and the PMOS cascode share 0.46 V, and the gain is best with about 0.25 V on the folding source at every corner at 1.62 V, cold or hot, because the saturation voltages of both devices change alike with temperature. A bias that follows the saturation voltage (a diode or a self-cascode) moves the folding source by about 0.1 V from -40 to 125 C, so the 2/3.2 diode leaves the folding source 0.01 to 0.03 V above the best split when hot and 0.07 V below it at ss_cold.
+
+We also resized the main PMOS devices, each size with an ideal source on the PMOS cascode gate at its best value, and read the gain at the top of the range at ff with 125 C and 1.62 V. We dropped every size:
+
+- Folding sources of 240/2 to 480/4 with cascodes of 150/1 to 225/1.5 gave 66.1 to 69.9 dB. With the old cascode bias, 240/2 sources alone took the OTA 1 margin to 58.8 degrees at ss_cold_passives_low, and 320/2 sources with 225/1 cascodes to 54.2 degrees at ff_cold_high.
+- Sources of 120/1.5 to 200/2.5 with cascodes of 100/1 to 200/1.2 gave 63.3 to 67.7 dB.
+
+### PMOS self-cascode
+
+An 8/1 replica of the PMOS cascode in its own n-well over a 1.15/2 triode device in place of the diode gave the folding sources the same 0.175 V at ss_cold and 0.28 V at ff with 125 C and 1.62 V as the diode. At OTA 1's 5 uA the folding sources sat at 0.117 V instead of 0.127 V, and ugf1 at ss_cold fell from 6.15 to 5.98 MHz. The sizes that came within 3 mV of 0.127 V there left the folding source 0.01 to 0.02 V higher than the diode does at the hot crossing, so the diode stays.
+
+### Bias block with constant gm
+
+A constant-gm bias block makes each OTA's current follow absolute temperature over the poly resistor. We took that current as 14.6 to 23.4 uA at tt, 0.67 times as much at ss and -40 C, 1.5 times at ff and 125 C, and in proportion to absolute temperature at the other corners, and ran the OTA with the changes above on an ideal current in copies of the `ota` deck (2026-12-24).
+
+| Corner | Current (uA) | Worst gain (dB) |
+|---|---|---|
+| ss, -40 C, 1.62 V | 9 and 15.7 | 73.0 and 73.1 |
+| tt, 27 C, 1.8 V | 14.6 and 23.4 | 75.2 and 74.4 |
+| ff, 125 C, 1.98 V | 22 and 36 | 73.2 and 67.2 |
+| ff, -40 C, 1.98 V | 12.9 and 20.6 | 75.8 and 76.9 |
+| tt, 125 C, 1.62 V | 19.4 and 31 | 57.7 and 43.4 |
+| ss, 125 C, 1.62 V | 16.7 and 26.7 | 62.5 and 48.0 |
+| ff, 125 C, 1.62 V | 22 and 35 | 52.6 and 40.7 |
+
+More current when hot raises both saturation voltages at the top of the range. With an ideal source on the PMOS cascode gate, the best gain at the top of the range at 125 C and 1.62 V was 59.6 dB at 22 uA and 49.4 dB at 36 uA, and at ff, 125 C and 1.98 V it was 69.1 dB at 36 uA, below the 70 dB of `ota_gain` at ff_hot.
+
 ## Status
 
-Not closed. The crossing reads 65.6, 66.9 and 63.3 dB at tt, ss and ff (`ota`, 2026-12-23), against 70 dB, and the locked corners hold 72.2 dB or more. The limit is the PMOS end at the top of the range. The folding source's gate-source voltage falls by about 0.17 V from -40 to 125 C while the cascode's falls by about 0.28 V, so no single size of the cascode bias diode keeps both devices in saturation at both temperature ends. Closing this needs a cascode bias that follows the cascode over temperature or gain boosting, which both add devices to `lecsa_ota`, or less swing at 1.62 V from the synthesis.
+Not closed. `ota_gain_hot_low` reads 66.2, 67.6 and 63.7 dB at tt, ss and ff against 70 dB, and the bound above shows that no cascode bias can close it. `ota_gain` is met at the three corners and at ff_cold_high, ss_cold_passives_low and ff_hot_passives_high. The slew and crossover misses at the hot crossings come from ib3 (`crossing_ota_ib3`). Closing the row needs less swing at 1.62 V from the synthesis or gain boosting of the PMOS cascodes. A bias block whose current rises by 1.5 times when hot would also take `ota_gain` at ff_hot below 70 dB.
