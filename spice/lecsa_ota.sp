@@ -1,17 +1,17 @@
 .subckt lecsa_ota inp inn out ib vdd vss
 
 * BIAS REFERENCE
-xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=10.2 l=1 ad=2.958 as=2.958 pd=21.78 ps=21.78 $ 0.59 to 0.71 V at 14.7 uA over the corners
+xmref ib ib vss vss sky130_fd_pr__nfet_01v8 w=10.2 l=1 ad=2.958 as=2.958 pd=21.78 ps=21.78 $ the tail carries 5.6 ib
 
 * INPUT PAIR AND TAIL
-* The tail is sized for 5 V/us into OTA 3's 8.7 pF phase-1 load at ss_cold, where ib3 is 2% below
-* its typical value.
-xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=57 l=1 ad=16.53 as=16.53 pd=114.58 ps=114.58 $ 57 uA, gm/ID 14 to 20, 0.13 V at ss_cold
-xmin1 fold1 inp tail vss sky130_fd_pr__nfet_01v8 w=102 l=1.5 ad=29.58 as=29.58 pd=204.58 ps=204.58 $ gm/ID 21 for 590 uS, 153 um2 for flicker and offset
+* The tail is sized for 5 V/us into OTA 3's 8.7 pF phase-1 load at ss_cold, where the constant-gm
+* ib3 is 0.72 times its typical value.
+xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=57 l=1 ad=16.53 as=16.53 pd=114.58 ps=114.58 $ 84 uA on ib3 at tt, 60 uA at ss_cold
+xmin1 fold1 inp tail vss sky130_fd_pr__nfet_01v8 w=102 l=1.5 ad=29.58 as=29.58 pd=204.58 ps=204.58 $ near weak inversion, 153 um2 for flicker and offset
 xmin2 fold2 inn tail vss sky130_fd_pr__nfet_01v8 w=102 l=1.5 ad=29.58 as=29.58 pd=204.58 ps=204.58
 
 * FOLDING SOURCES
-xmsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 61 uA, 4 to 9% above the tail so that both slew edges reach tail/CL, gm/ID 9 to 14
+xmsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 4 to 9% above the tail so that both slew edges reach tail/CL, gm/ID 9 to 14
 xmsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * CASCODES AND MIRROR
