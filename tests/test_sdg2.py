@@ -140,7 +140,7 @@ def mim_pf(w, l):
 def test_counter_expands_the_hierarchy():
     cells = subcircuits()
     tg = list(mim_areas(cells, "lecsa_tg"))
-    assert tg == [(5.0, 5.0)]
+    assert tg == [(7.07, 7.07)]
     boost = sum(mim_pf(w, l) for w, l in mim_areas(cells, "lecsa_boost"))
     assert boost == pytest.approx(0.5, abs=0.001)
     assert len(list(mim_areas(cells, "lecsa_cap_c23"))) == 51
@@ -159,8 +159,8 @@ def test_arrays_and_loads_match_design_file():
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="every MIM of the whole filter adds up to 46.72 pF against 40 pF: arrays 36.64, "
-                   "OTA loads 7.00, boost 2.00, bootstrap 0.48, clock generator 0.60 pF")
+                   reason="every MIM of the whole filter adds up to 47.18 pF against 40 pF: arrays 36.64, "
+                   "OTA loads 7.00, boost 2.00, bootstrap 0.94, clock generator 0.60 pF")
 def test_whole_filter_capacitance():
     total = sum(mim_pf(w, l) for w, l in mim_areas(subcircuits(), "lecsa"))
     assert total < TOTAL_LIMIT_PF, f"{total:.2f} pF"
