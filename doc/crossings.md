@@ -91,7 +91,131 @@ the delayed-phase delay fell to 0.53 ns at ff_cold_high against 0.5 ns. Both wer
 
 ## Run on the final design
 
-This is the design that CI signs: the flat-share ib2 and ib3, the wider OTA, the 3 pF load at
+This is the design that CI signs: ib1, ib2 and ib3 are two, four and six units of the
+constant-gm core (5, 10 and 15 uA at tt), the OTA tail runs at 5.6 times its reference with its
+NMOS cascodes biased from a self-cascode, OTA 1 has a 3 pF load and the signal switch a 100 fF
+bootstrap capacitor. `make -j4 crossings` ran every bench at every crossing on commit 56dfbab on
+2026-12-24, from an empty `build/`, and `python3 crossings/summary.py` wrote the tables below.
+`settling` simulates the extracted integrator 3 inside the schematic filter; every other figure
+is from the schematic (`stability` splits the OTAs from their networks and so simulates
+integrator 3's schematic).
+
+Each crossing also runs the rows that carry signoff's `at` (`*_hot_low` at 125 C and 1.62 V,
+`*_cold_high` at -40 C and 1.98 V) with its own process and passives, so their columns repeat
+the crossing that they name.
+
+### Misses
+
+- `ota_gain` 64.5 dB at ss_hot_low and 56.3 dB at ff_hot_low, and `ota_gain_hot_low` 56.3 to
+  64.5 dB at every crossing, against 70 dB: finding U4 of the design review, listed as
+  `lecsa:spec:ota_gain_hot_low` (`doc/failures/ota-hot-low-supply.md`).
+- The bias rows judged at tt alone lie outside their typical windows at ff_hot_low (ib1 7.15,
+  ib2 14.29, ib3 21.43 uA, bias supply 50.1 uA), as the current of a constant-gm core that
+  follows absolute temperature must. They are recorded and are not requirements there; every
+  OTA row that they feed holds.
+
+Every other row held at every crossing: the lowest `ota_slew` is 7.81 V/us, `ota_ugf` 7.46 MHz
+and `ota_ugf1` 7.13 MHz (ff_hot_passives_high with its `hot_low` rows), `settling_int3` is at
+most 0.052% (ss_hot_low), the lowest gap margin is 62.6 degrees (`pm_gap_int3_cold_high` at
+ss_cold_passives_low) and the clock generator's delayed-phase delay is 0.512 ns at ff_cold_high
+against its 0.5 ns bound.
+
+
+#### bias
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| bias_ib1 | uA | 5.44961 | 7.14927 | 4.9493 | 4.89171 | 5.42372 |
+| bias_ib2 | uA | 10.8943 | 14.2919 | 9.8962 | 9.78006 | 10.8441 |
+| bias_ib3 | uA | 16.3359 | 21.4299 | 14.8417 | 14.6664 | 16.2624 |
+| bias_spread | % | 0.361045 | 0.351004 | 0.278337 | 0.37037 | 0.262076 |
+| bias_supply | uA | 38.2096 | 50.1279 | 34.8743 | 34.3164 | 38.1543 |
+| bias_weak_inversion |  | 1.82545 | 1.85258 | 2.00867 | 1.92863 | 1.87068 |
+
+#### clock
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| clock_delay_d | ns | 1.769 | 0.997 | 0.512 | 1.117 | 1.029 |
+| clock_edge | ns | 1.351 | 0.943 | 0.59 | 1.007 | 0.812 |
+| clock_nonoverlap_d | ns | 22.055 | 11.654 | 5.967 | 12.53 | 12.17 |
+| clock_nonoverlap_max | ns | 23.831 | 12.738 | 6.488 | 13.666 | 13.235 |
+| clock_nonoverlap_min | ns | 23.828 | 12.652 | 6.479 | 13.65 | 13.199 |
+
+#### ota
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| ota_gain | dB | 64.5053 | 56.332 | 75.9309 | 73.1447 | 73.6565 |
+| ota_gain_hot_low | dB | 64.5053 | 56.332 | 56.332 | 57.057 | 63.6745 |
+| ota_noise | uV | 17.7964 | 17.126 | 15.2088 | 15.2176 | 17.6605 |
+| ota_pm | deg | 80.1644 | 77.297 | 76.3197 | 75.9931 | 80.3178 |
+| ota_pm1 | deg | 73.4327 | 68.7318 | 66.6516 | 65.8348 | 73.6839 |
+| ota_pm1_cold_high | deg | 71.25 | 66.6516 | 66.6516 | 66.1182 | 71.7826 |
+| ota_pm_cold_high | deg | 79.1353 | 76.3197 | 76.3197 | 75.9236 | 79.4745 |
+| ota_slew | V/us | 8.04457 | 13.0565 | 9.45414 | 9.13228 | 8.13019 |
+| ota_slew_hot_low | V/us | 8.04457 | 13.0565 | 13.0565 | 13.3924 | 7.8124 |
+| ota_ugf | MHz | 7.64667 | 12.1947 | 12.8266 | 12.102 | 7.85723 |
+| ota_ugf1 | MHz | 7.33087 | 11.7736 | 12.2677 | 11.568 | 7.53167 |
+| ota_ugf1_hot_low | MHz | 7.33087 | 11.7736 | 11.7736 | 12.0852 | 7.12696 |
+| ota_ugf_hot_low | MHz | 7.64667 | 12.1947 | 12.1947 | 12.4395 | 7.46228 |
+
+#### settling
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| settling_int3 | % | 0.0522406 | 0.0393925 | 0.000723158 | 0.000482262 | 0.0352428 |
+| settling_int3_cold_high | % | 0.00169111 | 0.000723158 | 0.000723158 | 0.000723094 | 0.00048317 |
+| settling_int3_hot_low | % | 0.0522406 | 0.0393925 | 0.0393925 | 0.00900527 | 0.0135539 |
+
+#### stability
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| pm_gap_int1 | deg | 70.821 | 67.3704 | 65.3115 | 64.5599 | 70.9891 |
+| pm_gap_int1_cold_high | deg | 68.4525 | 65.3115 | 65.3115 | 64.7116 | 69.0462 |
+| pm_gap_int2 | deg | 69.3759 | 65.5844 | 63.7252 | 63.4012 | 69.4075 |
+| pm_gap_int2_cold_high | deg | 67.2802 | 63.7252 | 63.7252 | 63.1414 | 67.8147 |
+| pm_gap_int3 | deg | 68.8368 | 64.9743 | 63.1554 | 63.4051 | 68.6509 |
+| pm_gap_int3_cold_high | deg | 66.8653 | 63.1554 | 63.1554 | 62.5511 | 67.3949 |
+| pm_int1 | deg | 79.3173 | 76.3138 | 74.141 | 73.9409 | 78.8262 |
+| pm_int2 | deg | 95.0227 | 91.2152 | 86.5625 | 88.8144 | 91.4609 |
+| pm_int3 | deg | 68.8369 | 64.9746 | 63.1557 | 63.4053 | 68.6511 |
+
+#### startup
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| startup |  | 1.0, 1.0 | 1.0, 0.999999, 1.0 | 1.0, 1.0 | 1.0, 1.0 | 1.0, 1.0 |
+
+#### switch
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| switch_ron | kohm | 1.7327 | 1.41612 | 0.608632 | 1.12464 | 1.02133 |
+
+### Whole filter at the hot crossings
+
+`settling_int3` is largest at ss_hot_low and the OTA currents highest at ff_hot_low, so
+`response` ran once at each, on commit 56dfbab (`signoff sim crossings/lecsa_crossings.toml
+response --corner ss_hot_low`, and `--corner ff_hot_low` in a copy of the checkout, 2026-12-24,
+about 29 minutes of wall time each on one ngspice thread, with other runs sharing the machine),
+with the extracted integrator 3 in the filter. Every whole-filter row of the bench was met:
+
+| Row | Limit | ss_hot_low | ff_hot_low |
+|---|---|---|---|
+| Passband error against the fitted H(z), 0 to 40 kHz | at most 0.3 dB | 0.0114 dB | 0.0149 dB |
+| -3 dB frequency against its design value | within 3% | -0.016% (50.563 kHz) | -0.031% |
+| Attenuation at 200 kHz | at least 30 dB | 40.02 dB | 39.93 dB |
+| Output offset, whole-filter transient | within 20 mV | 0.21 mV | 0.22 mV |
+| Supply current (judged at tt only) | at most 800 uA | 465.9 uA | 612.8 uA |
+
+The idle drift over the window was -1.0 uV at ss_hot_low. The passband error at ss_hot_low
+fell from 0.021 dB on the flat-share bias to 0.011 dB.
+
+## Second run, on the flat-share bias
+
+This was the design of 2026-12-23: the flat-share ib2 and ib3, the wider OTA, the 3 pF load at
 OTA 2 and the 2.18 pF load at OTA 1. `make crossings` ran on 2026-12-23; `bias`, `switch`,
 `clock` and `startup` on commit ceef025, and `ota`, `stability` and `settling` again on commit
 f7f4caf after OTA 1's load changed. None of the first four benches holds integrator 1, and
