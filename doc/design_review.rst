@@ -3,8 +3,9 @@ Design review of the LECSA plan
 
 The plan was reviewed before design work by hand calculation and small Python fits of the
 target H(z); no circuit was simulated in that round. A second set of cases came from a later
-reading of the plan. Each finding is listed with the case that fails, its severity, the fix
-taken (or the reason for none) and the test or run that now covers it. No limit was eased.
+reading of the plan, and the T, M and U rows from readings of the landed design. Each finding
+is listed with the case that fails, its severity, the fix taken (or the reason for none) and
+the test or run that now covers it. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +224,57 @@ taken (or the reason for none) and the test or run that now covers it. No limit 
      - The DC transfer has its own deck with one bias block and a single sweep for the three
        OTAs, 10 mV steps and default abstol (about 20 s for both OTA decks at tt).
      - Model bench time in the README; ``doc/failures/model-ota-dc-sweep.md``.
+   * - U1
+     - The flat share of ib2 and ib3 was flat only where process and temperature move together.
+       At the crossings ib2 ran from 10.7 to 19.6 uA, ``settling_int3`` read 0.90% at
+       ss_hot_low and ``ota_slew`` 3.94 V/us at ff_hot_passives_high.
+     - blocking for the range
+     - Every output of ``lecsa_bias`` is a number of units of the constant-gm core (5, 10 and
+       15 uA at tt), so each input pair keeps its gm over temperature. The OTA tail runs at 5.6
+       times its reference, sized for 5 V/us at ss_cold where the core gives 0.72 times its
+       typical current. OTA 2 takes two thirds of OTA 3's current, because it settles at a
+       feedback factor of one. The traced cause at ss_cold_passives_low was the signal switch,
+       whose bootstrapped gate stood 0.62 vdd above the node with cap low, so its bootstrap
+       capacitor is now 100 fF. OTA 1's load went to 3 pF for its margin in the gap on its
+       larger current. The bias windows are judged at tt alone, as for ib1.
+     - Own rows ``ota_slew_hot_low``, ``ota_ugf_hot_low``, ``ota_ugf1_hot_low`` and
+       ``settling_int3_hot_low`` at 125 C and 1.62 V, and ``ota_pm_cold_high``,
+       ``ota_pm1_cold_high``, ``pm_gap_int1_cold_high`` to ``pm_gap_int3_cold_high`` and
+       ``settling_int3_cold_high`` at -40 C and 1.98 V, each at the three process corners;
+       ``make crossings`` for the crossings with the passives swapped (``doc/crossings.md``);
+       ``doc/failures/int3-settling-hot-crossing.md``, ``doc/failures/int1-gap-margin.md``.
+   * - U4
+     - One PMOS diode biased the PMOS cascodes, and no diode size kept the folding source and
+       the cascode saturated at both temperature ends, so ``ota_gain_hot_low`` read 63.5 to
+       67.0 dB against 70 after six attempts.
+     - blocking for the range
+     - Not closed. The NMOS cascode gate now comes from a self-cascode (a replica of the
+       cascode at its own current density over a triode device of the mirror's length), which
+       holds the mirror drains at 0.21 to 0.27 V, and the PMOS side keeps its diode. Ideal
+       sources on both cascode gates reach only 65.7 to 67.9 dB at 125 C and 1.62 V with the
+       main devices as they are, so no cascode bias closes the row, and a PMOS self-cascode
+       drifted with temperature as much as the diode. On the constant-gm currents of U1, 1.2
+       to 1.5 times higher when hot, the row reads 61.4, 64.5 and 56.3 dB at tt, ss and ff.
+       Closing it needs gain boosting of the PMOS cascodes or less swing at 1.62 V; listed in
+       ``signoff/pending`` with its figures.
+     - ``ota_gain_hot_low`` at the three corners and ``ota_gain`` at every crossing;
+       ``doc/failures/ota-hot-low-supply.md``.
+   * - U2
+     - The model settles each OTA alone on its own phase load, without the charge that OTA 2
+       drives through C23 into integrator 3 or OTA 1 through C12, and its one tie to the
+       transistors (the -3 dB frequency) hardly moves with an OTA fault.
+     - serious
+     - Not built yet.
+     - Listed in ``signoff/pending`` (``model_cascade``).
+   * - U3
+     - ``strays`` raises the bottom-plate estimates of integrators 1 and 2 alone, so the
+       floating node of C0 in the drawn integrator 3 keeps its drawn stray at every step.
+     - serious
+     - Not built yet.
+     - Listed in ``signoff/pending`` (``strays_floating_node``).
+   * - U5
+     - The transistor THD of -104 dBc at reltol 3e-4 is harmonics of about 1.6 uV, which may be
+       the solver's own error.
+     - serious
+     - Not built yet.
+     - Listed in ``signoff/pending`` (``thd_transistor_floor``).

@@ -32,10 +32,10 @@ vcm --> OTA non-inverting inputs, vcm side of every branch, boost cells
 
 | Cell | File | Ports | Contents |
 |---|---|---|---|
-| `lecsa_ota` | `spice/lecsa_ota.sp` | `inp inn out ib vdd vss` | folded cascode, NMOS input pair in weak inversion, current set by `ib` |
-| `lecsa_bias` | `spice/lecsa_bias.sp` | `ib1 ib2 ib3 vdd vss` | beta multiplier in weak inversion on res_high_po with start-up leg (ib1, 5 uA); ib2 and ib3 (14.6 uA) mostly from a temperature-flat share, a gate-source voltage over res_high_po |
+| `lecsa_ota` | `spice/lecsa_ota.sp` | `inp inn out ib vdd vss` | folded cascode, NMOS input pair near weak inversion, tail at 5.6 times `ib`, NMOS cascode bias from a self-cascode replica |
+| `lecsa_bias` | `spice/lecsa_bias.sp` | `ib1 ib2 ib3 vdd vss` | beta multiplier in weak inversion on res_high_po with start-up leg; ib1, ib2 and ib3 are two, four and six units of its mirror (5, 10 and 15 uA at tt), each proportional to absolute temperature over the resistor, so every OTA keeps its gm |
 | `lecsa_clkgen` | `spice/lecsa_clkgen.sp` | `clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss` | NAND and inverter gates, non-overlap 10 to 18 ns, delayed phases |
-| `lecsa_tg` | `spice/lecsa_tg.sp` | `a b on onb vdd vss` | transmission gate whose NMOS gate is bootstrapped to `a` plus vdd while on |
+| `lecsa_tg` | `spice/lecsa_tg.sp` | `a b on onb vdd vss` | transmission gate whose NMOS gate is bootstrapped to `a` plus vdd while on, from a 100 fF capacitor |
 | `lecsa_boost` | `spice/lecsa_boost.sp` | `ref on onb boost vdd vss` | one lifted phase (vcm plus about 0.9 vdd) shared by the constant-level switches |
 | `lecsa_tgc` | `spice/lecsa_tgc.sp` | `a b onh onb vdd vss` | transmission gate driven by a lifted phase, for nodes at vcm |
 | `lecsa_int1` to `lecsa_int3` | `spice/lecsa_int*.sp` | per network | OTA, switches and cap_mim_m3_1 unit arrays; integrator 3 is drawn by `layout/lecsa_int3.py` |

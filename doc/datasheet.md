@@ -208,19 +208,19 @@ against `vcm`.
 ## Start-up
 
 The bias block is a beta multiplier in weak inversion with a start-up leg that lets go once the
-loop runs. ib2 and ib3 come mostly from a temperature-flat share, which has a start-up leg of its
-own. The `startup` testbench ramps the supply from 0 over 100 us and compares ib1 20 us later with
-a copy started at its running point. It prints no ratio if that copy is below half the design
-current or if the start-up leg still carries more than 1% of ib1. The row was met at the three
-corners and held at the five crossings. The planted fault that removes the start-up leg was
-caught in CI. The row covers ib1 alone. A transient of the bias block on a 20 us ramp,
-recorded in the design note "Flat share of the bias block started tens of microseconds after the
-core", had ib2 at its final value by 40 us at tt, ss_cold and ff_hot.
+loop runs. ib1, ib2 and ib3 are two, four and six units of its output mirror, so all three start
+with the core. The `startup` testbench ramps the supply from 0 over 100 us and compares ib1, ib2
+and ib3 20 us later, each with a copy of the same block started at its running point, at -40 and
+125 C. It prints no ratio if a copy is below half its design current or if the start-up leg still
+carries more than 1% of ib1. The planted fault that removes the start-up leg fails it.
 
-The whole filter has not been simulated from a supply ramp. The whole-filter testbenches start
-the virtual grounds and the OTA outputs at `vcm` and idle for 100 clock periods, over ten time
-constants of the slowest pole. In the response run of the plots above, the output drifted by at
-most 0.62 uV over the last 20 idle periods at the three corners.
+The `powerup` testbench starts the whole filter from zero: vdd, vcm and the clock's amplitude
+rise together over 20 us and no node has an initial condition. After 100 periods, 8.6 time
+constants of the slowest pole past the end of the ramp, it reads the output's clock-sampled
+distance from `vcm`, its drift over the last ten periods, the three bias currents in the filter
+and the lift of each boosted phase line. Its rows would fail for an output held at a rail, a
+bias that has not started and a boost cell that has not charged. Its figures are in the table
+of results above.
 
 ## Corner crossings
 
@@ -270,16 +270,18 @@ the charge model.
 ## Capacitance and area
 
 Each virtual ground has its own unit capacitor (0.5 pF at integrator 1, 0.25 pF at integrator 2,
-0.1 pF at integrator 3). Counted from the netlists, every MIM of the filter adds up to 49.98 pF:
+0.1 pF at integrator 3). Counted from the netlists, every MIM of the filter adds up to 47.18 pF
+(`tests/test_sdg2.py`, whose sums are listed misses against the 40 pF design budget):
 
 | Group | Capacitance (pF) |
 |---|---|
-| Unit arrays and OTA load capacitors | 42.82 |
-| Bias compensation | 4.08 |
+| Unit arrays and OTA load capacitors | 43.64 |
 | Boost cells | 2.00 |
+| Switch bootstrap capacitors (100 fF each) | 0.94 |
 | Clock generator | 0.60 |
-| Switch bootstrap capacitors | 0.48 |
-| Total | 49.98 |
+| Total | 47.18 |
+
+The bias block has no capacitor.
 
 ![Integrator 3 layout](layout_int3.png)
 
@@ -295,10 +297,10 @@ Every item below stands in the pending list (`signoff/pending`), and no release 
 
 | Item | Figure or state | Reason |
 |---|---|---|
-| OTA gain at 125 C and 1.62 V (`ota_gain_hot_low`) | 65.7 at tt, 67.0 at ss, 63.5 at ff against 70 dB, and `ota_gain` 67.0 at ss_hot_low and 63.5 at ff_hot_low | the PMOS cascode leaves saturation at the top of vcm + 0.35 V when hot, and six sizing attempts did not hold both temperature ends |
-| Capacitance total (`capacitance_total`) | 49.98 pF against the 40 pF design budget | bias compensation, boost, clock generator and bootstrap capacitors come on top of the arrays |
-| Settling at the crossings (`crossing_settling_int3`) | 0.90% at ss_hot_low, 0.20% at ss_cold_passives_low, 0.23% at ff_hot_passives_high against 0.1% | at the hot crossings ib2 and ib3 fall while gm per current falls with temperature, and 38% more current gave 0.26% at ss_hot_low. The cause at ss_cold_passives_low, where ib2 is highest, is not known |
-| OTA on ib3 at the crossings (`crossing_ota_ib3`) | slew 4.26 V/us at ss_hot_low and 3.94 at ff_hot_passives_high against 5, unity-gain frequency 5.86 MHz at ff_hot_passives_high against 6 | the same fall of ib3 when hot |
-| Gap margin of OTA 1 at the crossings (`crossing_pm_gap_int1`) | 58.8 deg at ff_cold_high, 57.7 at ss_cold_passives_low against 60 | a larger OTA 1 load would cost OTA 1 its unity-gain frequency at ss_cold |
-| Bias at the crossings (`crossing_bias`) | ib2 and ib3 at 11.8, 17.8, 19.6 and 10.7 uA against 13.5 to 16.5, ib1 7.15 uA at ff_hot_low against 4.5 to 5.5, bias supply 45.5 to 52.2 uA against 42 | the windows are those of the three corners. ib1 follows absolute temperature, and ib2 and ib3 fall at the hot crossings and rise at the cold ones |
-| Start-up of ib2 and ib3 (`startup_flat_share`) | judged by no row | the `startup` testbench compares ib1 alone; a bias-block transient on a 20 us ramp had ib2 at its final value by 40 us at the three corners |
+| OTA gain at 125 C and 1.62 V (`ota_gain_hot_low`) | 61.4 at tt, 64.5 at ss, 56.3 at ff against 70 dB, and `ota_gain` 64.5 at ss_hot_low and 56.3 at ff_hot_low | at the top of vcm + 0.35 V the folding source and the PMOS cascode share 0.46 V; ideal sources on both cascode gates reached only 65.7 to 67.9 dB there on the earlier, smaller currents, and the constant-gm current is 1.2 to 1.5 times higher when hot |
+| Capacitance total (`capacitance_total`) | 47.18 pF against the 40 pF design budget | the arrays and OTA loads alone add up to 43.64 pF |
+| Supply current against its 400 uA design budget (`supply_budget`) | 431.8 uA at tt (`signoff sim response`, 2026-12-24) | the slew rate at ss_cold sets each OTA's tail, and a class-A folded cascode draws a little more than twice its tail; the specification's 800 uA is met |
+| Drawing of integrators 1 and 2 (`layout_int1`, `layout_int2`) | not drawn | their locked rows are judged by no configuration yet |
+| Model of the OTA cascade (`model_cascade`) | not built | the model settles each OTA alone on its phase load |
+| Strays at the floating node (`strays_floating_node`) | not built | the strays testbench steps the bottom-plate estimates of integrators 1 and 2 only |
+| Transistor THD against the solver's floor (`thd_transistor_floor`) | not run | the transistor THD has not been set against the same deck's floor |

@@ -28,3 +28,20 @@ pole higher, not a load; that was not tried.
 
 The design file's capacitance goes from 42.64 to 42.82 pF, and the whole filter's MIM total
 from 49.80 to 49.98 pF, which stays a listed miss against the 40 pF budget.
+
+## On the constant-gm currents
+
+Once the OTA tail ran at 5.6 times its reference (for OTA 3's slew at ss_cold), OTA 1 took 28 uA
+of tail current at tt in place of 20 uA. With the 2.18 pF load its gap margin hardly moved (61.2
+deg at tt and 57.4 deg at ss_cold_passives_low, `stability`), because the cascode current and the
+non-dominant pole rose with the crossover. Its unity-gain frequency at ss_cold rose to 8.29 MHz,
+so the load could grow. At 3 pF (`xcl1` 38.58 by 38.58 um, 4.84 pF in phase 2) the runs of
+2026-12-24 gave:
+
+| Figure | tt | ss_cold | ff_hot | ff_cold_high | ss_cold_passives_low |
+|---|---|---|---|---|---|
+| `pm_gap_int1` | 67.3 deg | 67.8 deg | 66.8 deg | 64.9 deg | 64.0 deg |
+| `ota_ugf1` | not run | 6.99 MHz | not run | not run | not run |
+
+Both crossings now hold. These figures are from the OTA with its earlier cascode bias; the
+final ones are in `doc/crossings.md`.

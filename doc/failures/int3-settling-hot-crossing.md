@@ -40,3 +40,47 @@ ways are an OTA with more gm per current at the same output swing, or a bias who
 follow absolute temperature at fixed process (more core units, fewer share units) together with
 more OTA current. Neither is built; the crossing misses are listed in `signoff/pending` with
 their figures.
+
+## Second round
+
+The crossing was traced further on the extracted deck of `signoff sim
+crossings/lecsa_crossings.toml settling --corner ss_hot_low` (commit fe00bba, 0.900%). Each line
+below is a hand run of that deck or of its schematic twin (`--schematic`), with the bias block
+edited in a copy of `cells.spice` and not committed. Extra units are flat-share units of 0.455 uA
+each at that crossing.
+
+| Change | Extracted | Schematic |
+|---|---|---|
+| none (ib2 and ib3 11.8 uA) | 0.900% | 0.322% |
+| ib2 alone 50% higher | 0.628% | not run |
+| ib3 alone 50% higher | 0.431% | not run |
+| ib2 and ib3 16.4 uA | 0.265% | not run |
+| ib2 and ib3 20.9 uA | 0.103% | 0.0141% |
+| bootstrap capacitor and switch NMOS of `lecsa_tg` doubled | not run | 0.186% |
+| both of the last two | not run | 0.0012% |
+
+So the OTA current and the signal switches both set the error, and the drawn integrator adds
+most of it. OTA 3 limits more than OTA 2, because OTA 2 settles at a feedback factor of one while
+OTA 3 runs at 0.72.
+
+The miss at ss_cold_passives_low came from the switches. With the constant-gm currents below
+(ib2 and ib3 14.7 uA there) the extracted deck still read 0.173%. Its waveforms showed the
+bootstrapped gate of `xs23in` only 1.008 V above `v2` (1.02 V), 0.62 vdd, because the 50 fF
+bootstrap capacitor is 10% smaller with cap low while the junctions and wires on `g` are not.
+The NMOS of the switch has about 1 V of threshold there with its body effect, and the PMOS is off,
+so C23 charged through a nearly open switch. The same deck with every bootstrap capacitor of the
+extracted netlist at 100 fF lifted the gate to 1.245 V above `v2` and read 0.00072%.
+
+## Fix
+
+- `lecsa_bias` takes ib1, ib2 and ib3 from the constant-gm core alone (two, four and six mirror
+  units, 5, 10 and 15 uA at tt). Every input pair then keeps its gm at both temperature ends, and
+  the OTA tail runs at 5.6 times its reference current, so that OTA 3 slews 5.4 V/us at ss_cold
+  where the current is 0.72 times typical.
+- The bootstrap capacitor of `lecsa_tg` is 100 fF (7.07 by 7.07 um).
+
+With both, and before the cascode bias of the OTA was changed, `settling_int3` read 0.019% at
+ss_cold, 0.052% at 125 C and 1.62 V on ss (the ss_hot_low crossing) and 0.049% at ff_hot
+(`signoff sim signoff/lecsa.toml settling --corner ss_cold`, and `--corner ff_hot` with ib2 at
+six units, 2026-12-24). The figures of the final design at every corner and crossing are in
+`doc/crossings.md`.

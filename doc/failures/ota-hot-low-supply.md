@@ -72,6 +72,33 @@ A constant-gm bias block makes each OTA's current follow absolute temperature ov
 
 More current when hot raises both saturation voltages at the top of the range. With an ideal source on the PMOS cascode gate, the best gain at the top of the range at 125 C and 1.62 V was 59.6 dB at 22 uA and 49.4 dB at 36 uA, and at ff, 125 C and 1.98 V it was 69.1 dB at 36 uA, below the 70 dB of `ota_gain` at ff_hot.
 
+## Fourth round: on the constant-gm bias
+
+`lecsa_bias` now gives ib1, ib2 and ib3 from its constant-gm core, and the tail runs at 5.6
+times its reference current (the slew at ss_cold), so each OTA draws about 1.2 to 1.5 times
+its typical current when hot. With the NMOS self-cascode and the 2/3.2 PMOS cascode diode,
+`signoff sim signoff/lecsa.toml ota --corner X` (2026-12-24) gave `ota_gain_hot_low` 61.4,
+64.5 and 56.3 dB at tt, ss and ff, with `ota_gain` met at the three corners (74 to 75 dB at
+tt, 72 to 73 at ss_cold and ff_hot).
+
+We stepped the length of the PMOS cascode diode xmdpc in copies of the `ota` deck with the
+bias block in place (ngspice operating points and a 1 Hz AC point, 2026-12-24):
+
+| xmdpc | 125 C, 1.62 V (tt, ss, ff) | ss_cold | Outcome |
+|---|---|---|---|
+| 2/3.2 (kept) | 61.4, 64.5, 56.3 dB | met | kept |
+| 2/2.4 | 63.4, 64.7, 61.2 dB | 68.2 dB against 70 | dropped: fails a met row |
+| 2/4.2 and 2/5.5 | lower than 2/3.2 at each corner | | dropped |
+
+A shorter diode moves the folding source towards its best split when hot, and away from it
+at ss_cold, where the margin of `ota_gain` goes. The ideal sources above bound the gain at
+65.7 to 67.9 dB on the earlier, smaller currents, and with an ideal source on the PMOS cascode
+gate the best gain fell to 59.6 dB at 22 uA (previous section), so more current when hot
+lowers the bound.
+
 ## Status
 
-Not closed. `ota_gain_hot_low` reads 66.2, 67.6 and 63.7 dB at tt, ss and ff against 70 dB, and the bound above shows that no cascode bias can close it. `ota_gain` is met at the three corners and at ff_cold_high, ss_cold_passives_low and ff_hot_passives_high. The slew and crossover misses at the hot crossings come from ib3 (`crossing_ota_ib3`). Closing the row needs less swing at 1.62 V from the synthesis or gain boosting of the PMOS cascodes. A bias block whose current rises by 1.5 times when hot would also take `ota_gain` at ff_hot below 70 dB.
+Not closed, and out of reach by the bound above. `ota_gain_hot_low` reads 61.4, 64.5 and
+56.3 dB at tt, ss and ff against 70 dB on the constant-gm bias; the same figures are `ota_gain`
+at the ss_hot_low and ff_hot_low crossings. `ota_gain` is met at the three corners. Closing
+the row needs less swing at 1.62 V from the synthesis, or gain boosting of the PMOS cascodes.

@@ -18,3 +18,28 @@ Widening the OTA alone on the constant-gm bias needs about 1.57 times the tail a
 - The OTA is 1.27 times wider in the tail, the input pair, the folding sources, the cascodes and their bias mirror, with the cascode bias legs unchanged.
 
 Slew is 6.00, 5.20 and 6.79 V/us at tt, ss_cold and ff_hot (`ota`), and the integrator 3 error at 470 ns is 0.0002%, 0.0019% and 0.057% (`settling`, all 2026-12-23). OTA 1 reaches 6.44 MHz at ss_cold.
+
+## On the constant-gm bias
+
+The flat share did not hold at the crossings of the ranges (design review, U1), so `lecsa_bias`
+now gives ib1, ib2 and ib3 from its constant-gm core alone, and the route dropped above is the
+one built: the tail runs at 5.6 times its reference, so that OTA 3 slews 5.41 V/us at ss_cold
+(`ota`, 2026-12-24) where the core gives 0.72 times its typical current.
+
+That sets the supply current. Each folding source carries a few percent more than the whole
+tail, so that neither edge of a slew starves, and a class-A folded cascode draws
+2 I_fold + I_legs, a little over twice its tail. With tails of 5.6 (ib1 + ib2 + ib3) = 168 uA
+at tt, the OTAs alone draw about 380 uA, and the bias block (40.3 uA including its outputs),
+the clock generator and the boost cells come on top.
+
+| ib1, ib2, ib3 at tt | Supply current at tt | Run |
+|---|---|---|
+| 5, 15, 15 uA (two, six and six units) | about 500 uA | first 9 us of the `settling` deck at tt by hand, 2026-12-24 |
+| 5, 10, 15 uA (two, four and six units, built) | 431.8 uA | `signoff sim signoff/lecsa.toml response --corner tt`, 2026-12-24 |
+
+OTA 2 runs on four units because it settles at a feedback factor of one; three units would
+take its unity-gain frequency at ss_cold from 7.35 MHz to below the 6 MHz of `ota_ugf`, by
+gm in proportion to current in weak inversion (estimate, not simulated). The slew at ss_cold
+has 8% of margin, so the tail ratio can come down by no more than that, about 14 uA at tt.
+The 400 uA design budget is therefore not met; the specification's 800 uA is. Listed in
+`signoff/pending` as `supply_budget`.
