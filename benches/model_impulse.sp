@@ -24,7 +24,9 @@ LECSA whole-filter impulse response for the model bench
 .save v(vout) v(vcm)
 * at tt, reltol 3e-4 gave the f-3dB of the response bench within 0.1% in a tenth of its time
 * (doc/failures/model-impulse-tolerance.md)
-.option reltol=3e-4
+* KLU, ngspice's other direct solver, moved the sampled output of a 20-period response run at tt
+* by under 5 uV and took 18% less CPU (doc/failures/ci-time-two-cores.md)
+.option reltol=3e-4 klu
 .tran 50n 70u
 .control
 set num_threads=1

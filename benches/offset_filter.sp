@@ -36,7 +36,9 @@ xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .save v(vout) v(vcm) v(xdut.xint1.g1) v(xdut.xint2.g2) v(xdut.xint3.g3)
 * the solver's default tolerance leaves about 0.5 mV of error on the sampled output
-.option reltol=1e-4
+* KLU, ngspice's other direct solver, moved the sampled output of a 20-period response run at tt
+* by under 5 uV and took 18% less CPU (doc/failures/ci-time-two-cores.md)
+.option reltol=1e-4 klu
 .tran 10n 60u
 .control
 run

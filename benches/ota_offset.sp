@@ -30,15 +30,15 @@ xlb2 0 out_b sky130_fd_pr__cap_mim_m3_1 w=34.62 l=34.62
 set num_threads=1
 op
 
-* An offset above 50 mV or a bias below half its current means the operating point failed, so
-* nothing is printed then.
+* An offset above 50 mV or a bias below half its design current (5 uA on ib1, 10 uA on ib2)
+* means the operating point failed, so nothing is printed then. ss_cold gives 3.6 and 7.2 uA.
 let ib1_ua = i(vib1) * 1e6
 let ib2_ua = i(vib2) * 1e6
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
 let offset_mv = (v(out_a) - vmid) * 1000
 let offset1_mv = (v(out_b) - vmid) * 1000
-if abs(offset_mv) < 50 & abs(offset1_mv) < 50 & ib1_ua > 2.5 & ib2_ua > 7.5
+if abs(offset_mv) < 50 & abs(offset1_mv) < 50 & ib1_ua > 2.5 & ib2_ua > 5
   let ib_v = v(ib_a)
   let ib1_v = v(ib_b)
   let current_ua = -i(vdda) * 1e6

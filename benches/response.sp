@@ -19,7 +19,9 @@ LECSA whole-filter impulse response
 
 .save v(vout) v(vcm) i(vsup)
 * the solver's default tolerance leaves about 0.5 mV of error on the sampled output
-.option reltol=1e-4
+* KLU, ngspice's other direct solver, moved the sampled output of a 20-period response run at tt
+* by under 5 uV and took 18% less CPU (doc/failures/ci-time-two-cores.md)
+.option reltol=1e-4 klu
 .tran 50n 200u
 .control
 run

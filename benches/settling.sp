@@ -32,7 +32,9 @@ xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 .save v(vout) v(xdut.v2)
 * the solver's default tolerance leaves errors near the 0.1% being measured
-.option reltol=1e-4
+* KLU, ngspice's other direct solver, moved the sampled output of a 20-period response run at tt
+* by under 5 uV and took 18% less CPU (doc/failures/ci-time-two-cores.md)
+.option reltol=1e-4 klu
 .tran 20n 11.9u
 .control
 run

@@ -6,18 +6,23 @@ LECSA whole filter with its bottom-plate estimates at 5% and at 20%
 .include $ROOT/spice/lecsa.sp
 
 * RECORD
-* 60 idle periods (over six of the slowest pole's time constants), then 100 after the impulse
+* 60 idle periods (over six of the slowest pole's time constants), then 60 after the impulse.
+* Both runs lose the same tail, so the shift between them moves little: read from the first
+* 60 periods of 100-period records, it was 0.00057 dB against 0.00108 (CI run on commit 13a9bad,
+* doc/failures/ci-time-two-cores.md), with the limit at 0.05 dB.
 .param lecsa_period = 1u
 .param lecsa_idle = 60
-.param lecsa_record = 100
+.param lecsa_record = 60
 .param lecsa_amp = 0.3
 
 .include $ROOT/benches/lecsa_impulse.inc
 
 .save v(vout) v(vcm) i(vsup)
 * the solver's default tolerance leaves about 0.5 mV of error on the sampled output
-.option reltol=1e-4
-.tran 50n 160u
+* KLU, ngspice's other direct solver, moved the sampled output of a 20-period response run at tt
+* by under 5 uV and took 18% less CPU (doc/failures/ci-time-two-cores.md)
+.option reltol=1e-4 klu
+.tran 50n 120u
 .control
 run
 wrdata response.dat v(vout) v(vcm) i(vsup)

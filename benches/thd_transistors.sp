@@ -36,7 +36,9 @@ xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 + v(xdut.v1)={vcm} v(xdut.v2)={vcm} v(vout)={vcm}
 
 .save v(vout) v(vcm)
-.option reltol=3e-4
+* KLU, ngspice's other direct solver, moved the sampled output of a 20-period response run at tt
+* by under 5 uV and took 18% less CPU (doc/failures/ci-time-two-cores.md)
+.option reltol=3e-4 klu
 .tran 50n 550u
 .control
 run
