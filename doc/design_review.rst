@@ -68,14 +68,19 @@ the test or run that now covers it. No limit was eased.
    * - R8
      - The unity-gain frequency falls below 6 MHz at 125 C, 1.62 V with res and cap high.
      - major
-     - Weak-inversion bias core, so gm follows 1/R.
-     - Not run in CI yet: the corner crossings are listed in ``signoff/pending``.
+     - Weak-inversion bias core whose outputs are all mirror units of the core, so gm follows
+       1/R (row U1).
+     - Own rows ``ota_ugf_hot_low`` and ``ota_ugf1_hot_low`` at 125 C, 1.62 V at the three
+       process corners in CI; lowest 7.65 and 7.33 MHz at ss (CI run on commit 62ab03c).
+       ``make crossings`` adds res and cap high with ff (7.46 and 7.13 MHz).
    * - R9
      - Nine whole-filter transients of about 300 periods may not fit the CI time on 2 cores.
      - major
      - Transient time measured and recorded in the README; the model bench keeps its own
        transistor impulse to 70 periods at reltol 3e-4.
-     - The whole ``.ci/run`` on two cores, timed and recorded in the README (49.6 minutes).
+     - The whole ``.ci/run`` on two cores, timed and recorded in the README: 102.0 minutes on
+       commit 62ab03c, after KLU and a shorter ``strays`` record took it down from 116.4
+       (``doc/failures/ci-time-two-cores.md``).
    * - R10
      - Integrators 1 and 3 take charge in phase 1, so vout moves in phase 1 and holds only
        through phase 2.

@@ -104,6 +104,11 @@ Each crossing also runs the rows that carry signoff's `at` (`*_hot_low` at 125 C
 `*_cold_high` at -40 C and 1.98 V) with its own process and passives, so their columns repeat
 the crossing that they name.
 
+After this run the whole-filter and integrator decks moved to ngspice's KLU solver, `strays`
+was cut to a 60-period record and the `ota_offset` deck's bias guard was set to the new ib2
+(`doc/failures/ci-time-two-cores.md`, `doc/failures/ota-offset-bias-guard.md`). The circuits
+did not change, and the crossings were not run again.
+
 ### Misses
 
 - `ota_gain` 64.5 dB at ss_hot_low and 56.3 dB at ff_hot_low, and `ota_gain_hot_low` 56.3 to

@@ -86,7 +86,7 @@ The filter inverts: at DC, vout - vcm is -1.106 times vin - vcm.
 
 We take min, typical and max over the corners tt, ss_cold and ff_hot, and typical is tt. The
 figures in this table come from the last whole CI run, `.ci/run` on a clean clone of commit
-0401406 on 2026-12-23. In it `signoff run signoff/lecsa.toml` ended SIGNOFF OPEN and `signoff
+62ab03c on 2026-12-24. In it `signoff run signoff/lecsa.toml` ended SIGNOFF OPEN and `signoff
 run signoff/lecsa_int3.toml` ended SIGNOFF PASS, so LECSA is not signed off. Limits are the
 specification's, and those marked (own) are the project's own rows.
 
@@ -98,18 +98,22 @@ split each OTA from its network, so they simulate integrator 3's schematic.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|---|
-| Passband error against the fitted H(z) | 0 to 40 kHz | 0.0124 | 0.0124 | 0.0150 | dB | at most 0.3 | extracted |
-| -3 dB frequency against 50.57 kHz | | -0.036 | -0.007 | -0.007 | % | within 3 | extracted |
-| Attenuation at 200 kHz | | 39.93 | 39.97 | 39.97 | dB | at least 30 | extracted |
-| Output offset | whole-filter transient, nominal devices | 0.06 | 0.26 | 0.48 | mV | within 20 | extracted |
-| Output offset at 3 sigma | tt, 30 mismatch samples, 5 mV injection share on each side | -15.4 | | 14.0 | mV | within 20 | schematic |
-| Supply current | clocked, input at `vcm` | 324.4 | 361.7 | 409.4 | uA | at most 800 at tt | extracted |
-| Output noise, 0 to 40 kHz | estimate from .noise and kT/C | 96.3 | 112.1 | 134.1 | uVrms | at most 200 | schematic |
-| Phase margin, OTA 1 / 2 / 3 in its integrator | worse phase | 72.5 / 88.9 / 65.6 | 72.8 / 89.7 / 65.8 | 73.1 / 90.8 / 66.7 | deg | at least 60 | schematic |
-| Phase margin, OTA 1 / 2 / 3 in the non-overlap gap | every switch open | 61.4 / 65.5 / 65.6 | 61.7 / 65.7 / 65.8 | 61.9 / 66.6 / 66.7 | deg | at least 60 (own) | schematic |
-| Integrator 3 error at 470 ns into phase 1 | OTA 2 driving C23 | 0.0041 | 0.0041 | 0.0676 | % | at most 0.1 (own) | extracted |
-| Passband change, bottom-plate estimates 5% to 20% | tt | | 0.0006 | | dB | at most 0.05 (own) | extracted |
-| Bias start-up ratio | 100 us supply ramp, -40 and 125 C | 1.00 | 1.00 | 1.00 | | 0.95 to 1.05 | schematic |
+| Passband error against the fitted H(z) | 0 to 40 kHz | 0.0109 | 0.0112 | 0.0138 | dB | at most 0.3 | extracted |
+| -3 dB frequency against 50.57 kHz | | -0.024 | -0.008 | -0.008 | % | within 3 | extracted |
+| Attenuation at 200 kHz | | 39.94 | 39.94 | 40.01 | dB | at least 30 | extracted |
+| Output offset | whole-filter transient, nominal devices | 0.05 | 0.31 | 0.59 | mV | within 20 | extracted |
+| Output offset at 3 sigma | tt, 30 mismatch samples, 5 mV injection share on each side | -11.7 | | 11.9 | mV | within 20 | schematic |
+| Supply current | clocked, input at `vcm` | 297.4 | 431.8 | 648.3 | uA | at most 800 at tt | extracted |
+| Output noise, 0 to 40 kHz | estimate from .noise and kT/C | 93.8 | 108.4 | 128.8 | uVrms | at most 200 | schematic |
+| Phase margin, OTA 1 / 2 / 3 in its integrator | worse phase | 76.1 / 90.0 / 64.3 | 76.4 / 90.1 / 65.7 | 76.8 / 90.3 / 67.2 | deg | at least 60 | schematic |
+| Phase margin, OTA 1 / 2 / 3 in the non-overlap gap | every switch open | 67.3 / 65.3 / 64.3 | 67.8 / 66.3 / 65.7 | 68.2 / 67.3 / 67.2 | deg | at least 60 (own) | schematic |
+| The same at -40 C, 1.98 V | every switch open | 65.3 / 63.7 / 63.2 | 67.0 / 65.6 / 65.2 | 68.5 / 67.3 / 66.9 | deg | at least 60 (own) | schematic |
+| Integrator 3 error at 470 ns into phase 1 | OTA 2 driving C23 | 0.0005 | 0.0005 | 0.0472 | % | at most 0.1 (own) | extracted |
+| The same at 125 C, 1.62 V | OTA 2 driving C23 | 0.0090 | 0.0090 | 0.0522 | % | at most 0.1 (own) | extracted |
+| Passband change, bottom-plate estimates 5% to 20% | tt | | 0.0007 | | dB | at most 0.05 (own) | extracted |
+| Bias start-up ratio, ib1, ib2 and ib3 | 100 us supply ramp, -40 and 125 C | 1.00 | 1.00 | 1.00 | | 0.95 to 1.05 | schematic |
+| Output offset after power-up from zero | 20 us ramp of vdd, vcm and clock, read after 100 periods | -0.03 | -0.03 | 0.34 | mV | within 20 (own) | extracted |
+| Output drift over the last ten periods of the power-up | | -69.5 | -50.2 | -5.4 | uV | within 1000 (own) | extracted |
 
 Noise is an estimate because ngspice has no periodic noise analysis. The OTA noise from .noise
 in each integrator (flicker in band, white noise folded into the band) is added to the kT/C of
@@ -119,21 +123,29 @@ The block testbenches of the same run give these figures, all from the schematic
 
 | Block figure | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|
-| OTA gain over vcm ± 0.35 V, on ib2 into 8.73 pF | 72.2 | 74.3 | 74.3 | dB | at least 70 (own) |
-| OTA slew rate, on ib3 into 8.73 pF | 5.23 | 5.99 | 6.69 | V/us | at least 5 (own) |
-| OTA 1 unity-gain frequency, on ib1 into 4.02 pF | 6.15 | | | MHz | at least 6 (own) |
-| Switch on-resistance over vcm ± 0.35 V | | | 1.27 | kohm | at most 4 (own) |
-| Non-overlap of p1 and p2 | 10.2 | | 17.6 | ns | 5 to 25 (own) |
-| Bias outputs ib2 and ib3 | 14.42 | | 14.64 | uA | 13.5 to 16.5 (own) |
+| OTA gain over vcm ± 0.35 V, on ib2 into 8.73 pF | 73.1 | 75.2 | 75.2 | dB | at least 70 (own) |
+| The same at 125 C, 1.62 V | 56.3 | 61.4 | 64.5 | dB | at least 70 (own), not met |
+| OTA unity-gain frequency, on ib2 into 8.73 pF, also at 125 C, 1.62 V | 7.34 | 9.92 | 12.86 | MHz | at least 6 (own) |
+| OTA 1 unity-gain frequency, on ib1 into 4.84 pF, also at 125 C, 1.62 V | 6.99 | 9.49 | 12.41 | MHz | at least 6 (own) |
+| OTA slew rate, on ib3 into 8.73 pF, also at 125 C, 1.62 V | 5.41 | 8.50 | 13.55 | V/us | at least 5 (own) |
+| OTA phase margin in unity feedback, ib2 / ib1, also at -40 C, 1.98 V | 76.3 / 66.7 | 78.2 / 70.0 | 79.1 / 71.3 | deg | at least 60 (own) |
+| Switch on-resistance over vcm ± 0.35 V | | | 1.10 | kohm | at most 4 (own) |
+| Non-overlap of p1 and p2 | 10.1 | | 17.3 | ns | 5 to 25 (own) |
+| Bias outputs ib1 / ib2 / ib3 at tt | | 5.03 / 10.05 / 15.08 | | uA | 4.5 to 5.5 / 9 to 11 / 13.5 to 16.5 (own) |
+| Bias outputs ib1 / ib2 / ib3 over the corners | 3.60 / 7.19 / 10.79 | | 7.33 / 14.66 / 21.98 | uA | judged at tt alone |
+
+The min and max of the rows marked "also at" take in the figures at 125 C and 1.62 V or at -40
+C and 1.98 V at each process corner. The bias outputs follow absolute temperature over the
+resistor, so that each OTA keeps its gm; their figures over the corners come from the `ota`
+bench's bias block.
 
 ![Magnitude response at three corners](response_corners.png)
 
 ![Passband error at three corners](passband.png)
 
-Both plots come from the run "signoff sim response, three corners, 2026-12-23" (`signoff sim
-signoff/lecsa.toml response` at each corner, extracted view, 100 idle periods and 100 periods of
-record). Its five response figures equal those of the CI run above. The passband error stays
-within 0.015 dB, so the 0.3 dB limit is off the scale of the second plot.
+Both plots come from the `response` bench of the CI run above (commit 62ab03c, extracted view,
+100 idle periods and 100 periods of record, `doc/plots.py datasheet` on its run folder). The
+passband error stays within 0.015 dB, so the 0.3 dB limit is off the scale of the second plot.
 
 ## Model figures
 
@@ -146,21 +158,22 @@ compared with a whole-filter transistor impulse response at the same corner.
 
 | Figure | tt | ss_cold | ff_hot | Unit | Limit | View |
 |---|---|---|---|---|---|---|
-| THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | -107.0 | -98.3 | -109.5 | dBc | at most -60 (stretch -66) | model |
-| -3 dB frequency, model against transistors | +0.021 | -0.054 | +0.023 | % | within 2 | model and extracted |
-| THD at 0.5 Vpp and 5 kHz, transistors | -104.0 | not run | not run | dBc | none | extracted |
+| THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | -101.6 | -96.7 | -96.5 | dBc | at most -60 (stretch -66) | model |
+| -3 dB frequency, model against transistors | -0.054 | -0.010 | +0.017 | % | within 2 | model and extracted |
+| THD at 0.5 Vpp and 5 kHz, transistors, earlier design | -104.0 | not run | not run | dBc | none | extracted |
 
 The model figures come from the `model` bench of the same CI run. The model carries the OTAs
 alone. The switches' on-resistance and charge injection, the clock generator and the bias
 block's own behaviour are left out, so its THD is that of the OTAs. The stretch limit of -66
 dBc is printed and gates nothing. With the planted fault of the CI run (the leg that feeds the
-NMOS cascode bias of every OTA drawn at l=16), the model read -23.6, -33.8 and -12.6 dBc at
-tt, ss_cold and ff_hot, and it still followed that run's transistors within +0.07, +0.13 and
-+0.43% in f-3dB.
+NMOS cascode bias of every OTA drawn at l=16), the model read -72.4, -74.8 and -15.4 dBc at
+tt, ss_cold and ff_hot, so the row failed at ff_hot, and it still followed that run's
+transistors within +0.07, +0.06 and +0.16% in f-3dB.
 
 The transistor THD at tt comes from `make thd-transistors` (`signoff sim
 benches/lecsa_thd.toml thd_transistors --corner tt`, commit bbd0cc1, 2026-12-23), outside CI,
-as a check on the model. It runs 150 periods to settle and records 400 (two cycles of 5 kHz)
+as a check on the model. It was run on the design before the constant-gm bias and has not been
+run again since, so it is set beside that design's model figures below. It runs 150 periods to settle and records 400 (two cycles of 5 kHz)
 at reltol 3e-4, in 1400 CPU seconds. Its harmonics 2 to 5 read -110.2, -109.0, -119.7 and
 -113.2 dBc, against -109.4, -110.8, -130.7 and -138.7 dBc in the model, so the model reads
 3.0 dB better in all. How much of the transistor figure is solver error at that tolerance was
@@ -170,8 +183,9 @@ not measured.
 
 ![Impulse response at tt, model and transistors](impulse.png)
 
-Both plots come from the model bench of the CI run, and the impulse plot adds the tt record
-of the response run above.
+Both plots come from the CI run on commit 62ab03c (`doc/plots.py datasheet` on its run folder):
+the spectrum from its model bench at tt, and the impulse plot from that bench's model and
+transistor impulses with the tt record of its `response` bench.
 
 ## Clocking
 
@@ -224,9 +238,14 @@ of results above.
 
 ## Corner crossings
 
-Each block's shortest testbench was run once, outside CI, at five crossings of the ranges
-(`make crossings`, 2026-12-23, commits ceef025 and f7f4caf). `settling` is from the extracted
-view and every other block figure from the schematic. The misses are listed under Not met.
+CI's corners pair slow with cold and fast with hot. The OTA, settling and stability rows are
+also held by CI at 125 C and 1.62 V and at -40 C and 1.98 V (rows named `*_hot_low` and
+`*_cold_high`, at each process corner with its own passives); their figures are in the table of
+results in the README. Each block's shortest testbench also ran once, outside CI, at the five
+crossings below (`make -j4 crossings` on commit 56dfbab, 2026-12-24, every table in
+`doc/crossings.md`). `settling` is from the extracted view and every other block figure from
+the schematic. The testbenches changed after that run only in their solver and the `strays`
+record, and the crossings were not run again on them.
 
 | Crossing | Process | vdd | Temperature | res and cap |
 |---|---|---|---|---|
@@ -236,21 +255,26 @@ view and every other block figure from the schematic. The misses are listed unde
 | ss_cold_passives_low | ss | 1.62 V | -40 C | low |
 | ff_hot_passives_high | ff | 1.98 V | 125 C | high |
 
-The clock generator, the switches and the start-up held at every crossing. The non-overlap
-reached 23.9 ns at ss_hot_low and the delayed-phase delay fell to 0.53 ns at ff_cold_high. The
-whole filter ran once at ss_hot_low, the worst crossing for settling (`signoff sim
-crossings/lecsa_crossings.toml response --corner ss_hot_low`, commit f7f4caf, extracted view).
-Every whole-filter row was met there:
+Every block row held at every crossing except the OTA gain at 125 C and 1.62 V (64.5 dB at
+ss_hot_low and 56.3 dB at ff_hot_low against 70 dB, under Not met). The lowest OTA slew rate
+was 7.81 V/us, the lowest unity-gain frequencies 7.46 MHz (OTA 2 and 3) and 7.13 MHz (OTA 1),
+the integrator 3 error at most 0.052% (ss_hot_low), the lowest gap margin 62.6 degrees, the
+largest switch on-resistance 1.73 kohm, the non-overlap 6.48 to 23.8 ns and the delayed-phase
+delay at least 0.512 ns (ff_cold_high, against 0.5 ns). The bias currents follow absolute
+temperature over the resistor: at ff_hot_low ib1, ib2 and ib3 were 7.15, 14.29 and 21.43 uA,
+outside the windows that are judged at tt alone.
 
-| Figure | ss_hot_low | Limit |
-|---|---|---|
-| Passband error against the fitted H(z) | 0.021 dB | at most 0.3 dB |
-| -3 dB frequency against its design value | +0.010% | within 3% |
-| Attenuation at 200 kHz | 40.04 dB | at least 30 dB |
-| Output offset | 0.14 mV | within 20 mV |
-| Supply current | 310.4 uA | at most 800 uA at tt |
+The whole filter ran once at ss_hot_low, where the settling is slowest, and once at ff_hot_low,
+where the currents are highest (`signoff sim crossings/lecsa_crossings.toml response`, commit
+56dfbab, extracted view). Every whole-filter row was met at both:
 
-How much of the larger passband error comes from the settling miss was not measured.
+| Figure | ss_hot_low | ff_hot_low | Limit |
+|---|---|---|---|
+| Passband error against the fitted H(z) | 0.0114 dB | 0.0149 dB | at most 0.3 dB |
+| -3 dB frequency against its design value | -0.016% | -0.031% | within 3% |
+| Attenuation at 200 kHz | 40.02 dB | 39.93 dB | at least 30 dB |
+| Output offset | 0.21 mV | 0.22 mV | within 20 mV |
+| Supply current | 465.9 uA | 612.8 uA | at most 800 uA at tt |
 
 ## Capacitor mismatch
 
@@ -286,7 +310,7 @@ The bias block has no capacitor.
 ![Integrator 3 layout](layout_int3.png)
 
 Integrator 3 alone is drawn (`make layout-png`). Its 194 units sit in a 14 by 14 common-centroid
-array inside a ring of dummies. The cell is 62,722 um² with 2,879 fF of extracted wiring
+array inside a ring of dummies. The cell is 62,183 um² with 2,882 fF of extracted wiring
 capacitance (`signoff run signoff/lecsa_int3.toml` in the CI run, DRC clean in KLayout and Magic,
 LVS matched). Integrators 1 and 2, the bias, the clock generator and the boost cells are not
 drawn, so no area is given for the whole filter.
@@ -299,7 +323,7 @@ Every item below stands in the pending list (`signoff/pending`), and no release 
 |---|---|---|
 | OTA gain at 125 C and 1.62 V (`ota_gain_hot_low`) | 61.4 at tt, 64.5 at ss, 56.3 at ff against 70 dB, and `ota_gain` 64.5 at ss_hot_low and 56.3 at ff_hot_low | at the top of vcm + 0.35 V the folding source and the PMOS cascode share 0.46 V; ideal sources on both cascode gates reached only 65.7 to 67.9 dB there on the earlier, smaller currents, and the constant-gm current is 1.2 to 1.5 times higher when hot |
 | Capacitance total (`capacitance_total`) | 47.18 pF against the 40 pF design budget | the arrays and OTA loads alone add up to 43.64 pF |
-| Supply current against its 400 uA design budget (`supply_budget`) | 431.8 uA at tt (`signoff sim response`, 2026-12-24) | the slew rate at ss_cold sets each OTA's tail, and a class-A folded cascode draws a little more than twice its tail; the specification's 800 uA is met |
+| Supply current against its 400 uA design budget (`supply_budget`) | 431.8 uA at tt (CI run on commit 62ab03c, 2026-12-24) | the slew rate at ss_cold sets each OTA's tail, and a class-A folded cascode draws a little more than twice its tail; the specification's 800 uA is met |
 | Drawing of integrators 1 and 2 (`layout_int1`, `layout_int2`) | not drawn | their locked rows are judged by no configuration yet |
 | Model of the OTA cascade (`model_cascade`) | not built | the model settles each OTA alone on its phase load |
 | Strays at the floating node (`strays_floating_node`) | not built | the strays testbench steps the bottom-plate estimates of integrators 1 and 2 only |

@@ -38,4 +38,5 @@ machine: the same 0401406 deck took about 3 s a simulated microsecond in its CI 
   0.00108, 0.00083 and 0.00057 dB for 100, 80 and 60 periods, against a limit of 0.05 dB; both
   runs lose the same tail. Each of its two runs is 120 us instead of 160.
 
-The CI run after the fix is in the README's Benchmark section.
+After the fix, `.ci/run` on a clean clone of commit 62ab03c (2026-12-24) took 102.0 minutes of
+wall time and 10,920 CPU seconds on two cores, and 56.2 minutes on six cores at the same time.
