@@ -173,9 +173,9 @@ transistors within +0.07, +0.06 and +0.16% in f-3dB.
 The transistor THD at tt comes from `make thd-transistors` (`signoff sim
 benches/lecsa_thd.toml thd_transistors --corner tt`, commit bbd0cc1, 2026-12-23), outside CI,
 as a check on the model. It was run on the design before the constant-gm bias and has not been
-run again since, so it is set beside that design's model figures below. It runs 150 periods to settle and records 400 (two cycles of 5 kHz)
-at reltol 3e-4, in 1400 CPU seconds. Its harmonics 2 to 5 read -110.2, -109.0, -119.7 and
--113.2 dBc, against -109.4, -110.8, -130.7 and -138.7 dBc in the model, so the model reads
+run again since, so it is set beside that design's model figures below. It runs 150 periods to
+settle and records 400 (two cycles of 5 kHz) at reltol 3e-4, in 1400 CPU seconds. Its
+harmonics 2 to 5 read -110.2, -109.0, -119.7 and -113.2 dBc, against -109.4, -110.8, -130.7 and -138.7 dBc in the model, so the model reads
 3.0 dB better in all. How much of the transistor figure is solver error at that tolerance was
 not measured.
 
@@ -244,8 +244,8 @@ also held by CI at 125 C and 1.62 V and at -40 C and 1.98 V (rows named `*_hot_l
 results in the README. Each block's shortest testbench also ran once, outside CI, at the five
 crossings below (`make -j4 crossings` on commit 56dfbab, 2026-12-24, every table in
 `doc/crossings.md`). `settling` is from the extracted view and every other block figure from
-the schematic. The testbenches changed after that run only in their solver and the `strays`
-record, and the crossings were not run again on them.
+the schematic. Of these testbenches only `settling` changed after that run, to ngspice's KLU
+solver, and the crossings were not run again.
 
 | Crossing | Process | vdd | Temperature | res and cap |
 |---|---|---|---|---|
