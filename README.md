@@ -157,8 +157,9 @@ and 3 lies between 0.61 and 0.69 V and that of OTA 1 between 0.57 and 0.66 V (0.
 the bias block draws 35.3 uA at tt against 42, the switch on-resistance is at most 1.10 kohm
 against 4 kohm, the non-overlap lies between 10.1 and 17.3 ns and the delayed phases fall at
 least 0.845 ns after the plain ones. The bias outputs follow absolute temperature over the
-resistor, so their windows are judged at tt alone; the figures in brackets come from the `ota`
-bench's own bias block at those corners, and every OTA row that they feed is met there. The
+resistor, so their windows are judged at tt alone; their figures in brackets come from the
+`ota` bench's own bias block at those corners, and every OTA row that they feed is met there.
+The supply currents in brackets are printed by `response` and judged at tt alone. The
 planted faults `tests/faults/no_startup.patch` (whole filter, caught by `startup`),
 `tests/faults/ota_cascode_bias_current.patch` (the OTA read by the model, caught by `thd`,
 -15.4 dBc at ff_hot) and `tests/faults/c0_plates_swapped.patch` (layout of integrator 3,
