@@ -3,6 +3,7 @@
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
+.include $ROOT/spice/lecsa_bias_currents.inc
 xbias ib1 ib2 ib3 vdd 0 lecsa_bias
 vib1 ib1 ib_b 0
 vib2 ib2 ib_a 0
@@ -30,15 +31,15 @@ xlb2 0 out_b sky130_fd_pr__cap_mim_m3_1 w=34.62 l=34.62
 set num_threads=1
 op
 
-* An offset above 50 mV or a bias below half its design current (5 uA on ib1, 10 uA on ib2)
-* means the operating point failed, so nothing is printed then. ss_cold gives 3.6 and 7.2 uA.
+* An offset above 50 mV or a bias below half its design current means the operating point
+* failed, so nothing is printed then. ss_cold gives 0.72 of the design currents.
 let ib1_ua = i(vib1) * 1e6
 let ib2_ua = i(vib2) * 1e6
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
 let offset_mv = (v(out_a) - vmid) * 1000
 let offset1_mv = (v(out_b) - vmid) * 1000
-if abs(offset_mv) < 50 & abs(offset1_mv) < 50 & ib1_ua > 2.5 & ib2_ua > 5
+if abs(offset_mv) < 50 & abs(offset1_mv) < 50 & ib1_ua > 0.5e6*ib1_design & ib2_ua > 0.5e6*ib2_design
   let ib_v = v(ib_a)
   let ib1_v = v(ib_b)
   let current_ua = -i(vdda) * 1e6

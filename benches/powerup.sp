@@ -10,6 +10,7 @@ LECSA whole-filter power-up from zero
 .include $ROOT/spice/lecsa_int2.sp
 .include $ROOT/spice/lecsa_int3.sp
 .include $ROOT/spice/lecsa.sp
+.include $ROOT/spice/lecsa_bias_currents.inc
 
 * RECORD
 * 100 periods. The output swings by up to 150 mV just after the 20 us ramp (at ss_cold), and
@@ -103,6 +104,12 @@ let ib3_ua = 1e6*abs(ib3)
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
 echo "ib3_ua = $&ib3_ua"
+let ib1_share = abs(ib1)/ib1_design
+let ib2_share = abs(ib2)/ib2_design
+let ib3_share = abs(ib3)/ib3_design
+echo "ib1_share = $&ib1_share"
+echo "ib2_share = $&ib2_share"
+echo "ib3_share = $&ib3_share"
 
 * LIFTED PHASES, LATE IN THE LAST PERIOD
 * Each line is read 30 ns before its phase ends, as its lift above vcm over vdd. At the default

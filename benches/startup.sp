@@ -1,6 +1,7 @@
 LECSA bias start-up on a supply ramp
 
 .param ramp=100u
+.include $ROOT/spice/lecsa_bias_currents.inc
 
 * RAMPED COPY
 vramp vr 0 pwl(0 0 {ramp} {vdd})
@@ -45,10 +46,10 @@ let leg_ua = abs(legcurrent)*1e6
 echo "leg_ua = $&leg_ua"
 
 * VOID RULES
-* A reference output under half its design current (5 uA on ib1, 10 uA on ib2, 15 uA on ib3), or
+* A reference output under half its design current, or
 * a start-up leg still on, voids all three ratios, because one ratio left out would let the row
 * pass on the others.
-let running = (reference1 >= 2.5e-6) & (reference2 >= 5e-6) & (reference3 >= 7.5e-6)
+let running = (reference1 >= 0.5*ib1_design) & (reference2 >= 0.5*ib2_design) & (reference3 >= 0.5*ib3_design)
 let released = abs(legcurrent) <= 0.01*abs(ramped1)
 if running & released
   let ratio1 = ramped1/reference1
