@@ -580,7 +580,8 @@ def build():
     # The input pair is common-centroid (ABBA) and the mirror pair interdigitated, each
     # between taps so that both halves see the same surroundings.
     tallest = lambda names: max(ota(name)["w"] / len(fingers(ota(name))) for name in names)
-    height = tallest(["xmref", "xmtail", "xmin1", "xmcn1", "xmmr1", "xmlg1", "xmlg2", "xmdnc", "xmtnc"])
+    replica = ["xmrc"] + [f"xmrt{index}" for index in range(1, 7)]
+    height = tallest(["xmref", "xmtail", "xmin1", "xmcn1", "xmmr1", "xmlg1", "xmps"] + replica)
     pair = len(fingers(ota("xmin1")))
     mirror = len(fingers(ota("xmmr1")))
     cascode = len(fingers(ota("xmcn1")))
@@ -589,16 +590,19 @@ def build():
         nmos_group([interleave(common_centroid(pair), ota("xmin1"), ota("xmin2"))], height),
         nmos_group([interleave(interdigitated(cascode), ota("xmcn1"), ota("xmcn2")),
                     interleave(interdigitated(mirror), ota("xmmr1"), ota("xmmr2"))], height),
-        nmos_group([fingers(ota(name)) for name in ("xmlg1", "xmlg2", "xmdnc", "xmtnc")], height),
+        nmos_group([fingers(ota(name)) for name in replica], height),   # beside the stack that it copies
+        nmos_group([fingers(ota(name)) for name in ("xmlg1", "xmps")], height),
     ]
 
     # OTA PMOS ROW
-    # Each PMOS cascode sits in its own n-well tied to its source.
-    height = tallest(["xmsrc1", "xmdp", "xmdpc", "xmlg3", "xmcp1"])
+    # Each PMOS cascode and its replica xmpc sit in their own n-wells tied to the source.
+    # The replica stands between the folding sources and the cascodes that it copies.
+    height = tallest(["xmsrc1", "xmdp", "xmrs", "xmpt1", "xmpc", "xmcp1"])
     sources = len(fingers(ota("xmsrc1")))
     row_b = [
         pmos_group([interleave(interdigitated(sources), ota("xmsrc1"), ota("xmsrc2")),
-                    fingers(ota("xmdp")), fingers(ota("xmdpc")), fingers(ota("xmlg3"))], "vdd", height),
+                    fingers(ota("xmdp")), fingers(ota("xmrs")), fingers(ota("xmpt1"))], "vdd", height),
+        pmos_group([fingers(ota("xmpc"))], "xota/rp1", height),
         pmos_group([fingers(ota("xmcp1"))], "xota/fold1", height),
         pmos_group([fingers(ota("xmcp2"))], "xota/fold2", height),
     ]
