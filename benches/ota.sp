@@ -1,39 +1,84 @@
-* lecsa_ota open-loop gain, unity-gain frequency, phase margin, noise and slew
+* lecsa_ota open-loop gain, unity-gain frequency, phase margin, noise, slew, saturation and large-step settling
 
 * SUPPLIES AND BIAS
-* Each OTA takes its own output of the filter's bias block, so its current follows the corner.
+* Each OTA takes its own output of a copy of the filter's bias block, so its current follows the
+* corner. One output feeds one OTA, and an unused output drives an OTA's bias diode so that it
+* stays in saturation. Each copy is guarded on its own, because each can settle in its own
+* operating point. A copy of the step cases that has not started leaves its OTAs off vcm or short
+* of their steps, which ota_post.py refuses.
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
+.include $ROOT/spice/lecsa_bias_currents.inc
 xbias ib1 ib2 ib3 vdd 0 lecsa_bias
 vib1 ib1 ib_b 0
 vib2 ib2 ib_a 0
 vib3 ib3 ib_c 0
+xbias_gain idle bg2 bg3 vdd 0 lecsa_bias
+xidle idle idle 0 0 sky130_fd_pr__nfet_01v8 w=10.2 l=1 ad=2.958 as=2.958 pd=21.78 ps=21.78
+vibg2 bg2 ib_g2 0
+vibg3 bg3 ib_g3 0
+xbias_step ib_s1 ib_s2 ib_s3 vdd 0 lecsa_bias
 
-* OTA 2 AND 3 CASE, LOOP BROKEN FOR AC
-* The load is OTA 3 in phase 1, the smallest feedback factor over load of OTAs 2 and 3 and
-* the largest load (8.73 pF). The inductor closes the loop at DC only, and vshift moves the
-* output to vcm + shift.
+* CASES
+* Crossover falls with the current, while gain and saturation margin fall as the current rises.
+* So each figure takes the case that is worst for it:
+*   xa    ib2 into 8.73 pF    ugf, pm, noise: the lower current of OTAs 2 and 3 into the larger load
+*   xb    ib1 into 4.84 pF    ugf1, pm1, and gain1 and saturation of OTA 1
+*   xg2   ib2 into 8.35 pF    gain2 and saturation of OTA 2
+*   xg3   ib3 into 8.73 pF    gain3 and saturation of OTA 3
+*   xc    ib3 into 8.73 pF    slew in unity feedback, OTA 3 having the largest per-phase step
+*   xs1   ib1                 settling of the largest step, OTA 1 phase 1
+*   xs2   ib2                 the same, OTA 2 phase 2
+*   xs3   ib3                 the same, OTA 3 phase 1
+* Each gain and crossover case is broken for AC. Its inductor closes the loop at DC only, and
+* vshift moves the output of a gain case to vcm + shift.
+
+* OTA 2 AND 3 CROSSOVER, OTA 3 PHASE-1 LOAD
 vsig sig cm dc 0 ac 1
 rsig sig inp_a 50 noisy=0
 xa inp_a inn_a out_a ib_a vdd 0 lecsa_ota
-vshift out_a fb_a dc 0
-lfb fb_a inn_a 1g
+lfb out_a inn_a 1g
 cfb inn_a cm 1
 xla1 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 xla2 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 xla3 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 xla4 0 out_a sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 
-* OTA 1 CASE
-* OTA 1 in phase 2 runs in unity feedback into 4.84 pF (two 2.42 pF units here). Its phase 1 (0.71 into 3.71 pF)
-* has 7% less loop bandwidth, which the model bench takes from its own loop deck.
+* OTA 1, PHASE-2 LOAD
+* OTA 1 in phase 2 runs in unity feedback into 4.84 pF. Its phase 1 (0.71 into 3.71 pF) has 7%
+* less loop bandwidth, which the model bench takes from its own loop deck.
 vsigb sigb cm dc 0 ac 1
 rsigb sigb inp_b 50 noisy=0
 xb inp_b inn_b out_b ib_b vdd 0 lecsa_ota
-lfbb out_b inn_b 1g
+vshiftb out_b fb_b dc 0
+lfbb fb_b inn_b 1g
 cfbb inn_b cm 1
 xlb1 0 out_b sky130_fd_pr__cap_mim_m3_1 w=34.62 l=34.62
 xlb2 0 out_b sky130_fd_pr__cap_mim_m3_1 w=34.62 l=34.62
+
+* OTA 2, PHASE-1 LOAD
+vsig2 sig2 cm dc 0 ac 1
+rsig2 sig2 inp_g2 50 noisy=0
+xg2 inp_g2 inn_g2 out_g2 ib_g2 vdd 0 lecsa_ota
+vshift2 out_g2 fb_g2 dc 0
+lfb2 fb_g2 inn_g2 1g
+cfb2 inn_g2 cm 1
+xlg2a 0 out_g2 sky130_fd_pr__cap_mim_m3_1 w=32.16 l=32.16
+xlg2b 0 out_g2 sky130_fd_pr__cap_mim_m3_1 w=32.16 l=32.16
+xlg2c 0 out_g2 sky130_fd_pr__cap_mim_m3_1 w=32.16 l=32.16
+xlg2d 0 out_g2 sky130_fd_pr__cap_mim_m3_1 w=32.16 l=32.16
+
+* OTA 3, PHASE-1 LOAD
+vsig3 sig3 cm dc 0 ac 1
+rsig3 sig3 inp_g3 50 noisy=0
+xg3 inp_g3 inn_g3 out_g3 ib_g3 vdd 0 lecsa_ota
+vshift3 out_g3 fb_g3 dc 0
+lfb3 fb_g3 inn_g3 1g
+cfb3 inn_g3 cm 1
+xlg3a 0 out_g3 sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
+xlg3b 0 out_g3 sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
+xlg3c 0 out_g3 sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
+xlg3d 0 out_g3 sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 
 * SLEW IN UNITY FEEDBACK, OTA 3 PHASE-1 LOAD
 vstep step 0 pulse({vcm} {vcm + 0.35} 200n 2n 2n 1u 4u)
@@ -44,45 +89,129 @@ xlc2 0 out_c sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 xlc3 0 out_c sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 xlc4 0 out_c sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 
+* LARGE STEPS IN THE CHARGING PHASE
+* Each OTA integrates through Cf = feedback_factor x ground_pf, with the rest of its virtual
+* ground's capacitance (Cg) driven by the step, and an output load that brings its phase load
+* to the design file's. The source falls by step_v x Cf / Cg, so the output rises by step_v.
+* The inductor sets the operating point. It carries under 1 fA by the end of the run, so it
+* moves no measurable charge.
+vdrive1 drive1 0 pulse({vcm} {vcm - 0.7331} 200n 2n 2n 10u 20u)
+rdrive1 drive1 src1 50
+xcg1 inn_s1 src1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xs1 cm inn_s1 out_s1 ib_s1 vdd 0 lecsa_ota
+xcf1 inn_s1 out_s1 sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+lfs1 out_s1 inn_s1 1g
+xls1a 0 out_s1 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+xls1b 0 out_s1 sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+
+vdrive2 drive2 0 pulse({vcm} {vcm - 0.7823} 200n 2n 2n 10u 20u)
+rdrive2 drive2 src2 50
+xcg2a inn_s2 src2 sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45
+xcg2b inn_s2 src2 sky130_fd_pr__cap_mim_m3_1 w=32.45 l=32.45
+xs2 cm inn_s2 out_s2 ib_s2 vdd 0 lecsa_ota
+xcf2a inn_s2 out_s2 sky130_fd_pr__cap_mim_m3_1 w=34.31 l=34.31
+xcf2b inn_s2 out_s2 sky130_fd_pr__cap_mim_m3_1 w=34.31 l=34.31
+xcf2c inn_s2 out_s2 sky130_fd_pr__cap_mim_m3_1 w=34.31 l=34.31
+xcf2d inn_s2 out_s2 sky130_fd_pr__cap_mim_m3_1 w=34.31 l=34.31
+lfs2 out_s2 inn_s2 1g
+xls2a 0 out_s2 sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
+xls2b 0 out_s2 sky130_fd_pr__cap_mim_m3_1 w=29.54 l=29.54
+
+vdrive3 drive3 0 pulse({vcm} {vcm - 0.8740} 200n 2n 2n 10u 20u)
+rdrive3 drive3 src3 50
+xcg3a inn_s3 src3 sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcg3b inn_s3 src3 sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xcg3c inn_s3 src3 sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+xs3 cm inn_s3 out_s3 ib_s3 vdd 0 lecsa_ota
+xcf3a inn_s3 out_s3 sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xcf3b inn_s3 out_s3 sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xcf3c inn_s3 out_s3 sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xcf3d inn_s3 out_s3 sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xcf3e inn_s3 out_s3 sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+xcf3f inn_s3 out_s3 sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+lfs3 out_s3 inn_s3 1g
+xls3a 0 out_s3 sky130_fd_pr__cap_mim_m3_1 w=34.62 l=34.62
+xls3b 0 out_s3 sky130_fd_pr__cap_mim_m3_1 w=34.62 l=34.62
+
 .csparam vmid = {vcm}
 
 .control
 set num_threads=1
 
-* GAIN OVER THE OUTPUT RANGE
+* GAIN AND SATURATION OVER THE OUTPUT RANGE
 * Each figure is echoed only when its own measures and operating point are good. A failed measure keeps its -1e30.
 * Vectors that outlive one analysis must be made here, in the constant plot.
-let gain_min = 1e30
-let good_points = 0
-let out_b_error = 1
+* ngspice's BSIM4 gives vds and vdsat of a pfet as source minus drain, so both types read
+* positive in saturation. ota_post.py takes the margins from saturation.txt.
+let gain1_min = 1e30
+let gain2_min = 1e30
+let gain3_min = 1e30
+let a_ok = 1
+let b_ok = 1
+let gain_points_ok = 1
+let gains_ok = 1
 let bias_ok = 1
+let gain_bias_ok = 1
 let ib1_here = 0
 let ib2_here = 0
 let ib3_here = 0
+echo > saturation.txt
 foreach shift -0.35 0.35 0
-  alter vshift dc = $shift
+  alter vshiftb dc = $shift
+  alter vshift2 dc = $shift
+  alter vshift3 dc = $shift
   op
   let ib1_here = i(vib1)
   let ib2_here = i(vib2)
   let ib3_here = i(vib3)
-  if ib1_here < 2.5e-6 | ib2_here < 5e-6 | ib3_here < 7.5e-6
+  if ib1_here < 0.5*ib1_design | ib2_here < 0.5*ib2_design | ib3_here < 0.5*ib3_design
     echo "bias not running at vcm + $shift V"
     let bias_ok = 0
   end
-  let out_error = abs(v(out_a) - vmid - $shift)
-  if out_error < 0.01
-    let good_points = good_points + 1
-  else
-    echo "output not at vcm + $shift V"
+  if i(vibg2) < 0.5*ib2_design | i(vibg3) < 0.5*ib3_design
+    echo "bias of the gain cases not running at vcm + $shift V"
+    let gain_bias_ok = 0
   end
-  let out_b_error = abs(v(out_b) - vmid)
+  if abs(v(out_a) - vmid) > 0.01
+    echo "xa output not at vcm"
+    let a_ok = 0
+  end
+  if abs(v(out_b) - vmid - $shift) > 0.01
+    echo "xb output not at vcm + $shift V"
+    let b_ok = 0
+  end
+  if abs(v(out_g2) - vmid - $shift) > 0.01 | abs(v(out_g3) - vmid - $shift) > 0.01
+    echo "gain case output not at vcm + $shift V"
+    let gain_points_ok = 0
+  end
+
+  echo "output $shift" >> saturation.txt
+  print v(cm) v(out_b) v(out_g2) v(out_g3) >> saturation.txt
+  foreach ota xb xg2 xg3
+    foreach device xmtail xmin1 xmin2 xmcn1 xmcn2 xmmr1 xmmr2
+      print @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vdsat] @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[id] >> saturation.txt
+    end
+    foreach device xmsrc1 xmsrc2 xmcp1 xmcp2 xmrs
+      print @m.{$ota}.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$ota}.{$device}.msky130_fd_pr__pfet_01v8[vdsat] @m.{$ota}.{$device}.msky130_fd_pr__pfet_01v8[id] >> saturation.txt
+    end
+    foreach device xmref xmlg1 xmps
+      print @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vdsat] @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[id] >> saturation.txt
+    end
+  end
+
   ac dec 20 1 1g
-  let gain_here = -1e30
-  meas ac gain_here find vdb(out_a) at=1
-  if gain_here > -1e29
-    let gain_min = min(gain_min, gain_here)
+  let gain1_here = -1e30
+  let gain2_here = -1e30
+  let gain3_here = -1e30
+  meas ac gain1_here find vdb(out_b) at=1
+  meas ac gain2_here find vdb(out_g2) at=1
+  meas ac gain3_here find vdb(out_g3) at=1
+  if gain1_here > -1e29 & gain2_here > -1e29 & gain3_here > -1e29
+    let gain1_min = min(gain1_min, gain1_here)
+    let gain2_min = min(gain2_min, gain2_here)
+    let gain3_min = min(gain3_min, gain3_here)
   else
-    let good_points = good_points - 10
+    let gains_ok = 0
   end
 end
 let ib1_ua = ib1_here * 1e6
@@ -91,7 +220,11 @@ let ib3_ua = ib3_here * 1e6
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
 echo "ib3_ua = $&ib3_ua"
-if good_points = 3 & bias_ok = 1
+if b_ok = 1 & gain_points_ok = 1 & gains_ok = 1 & bias_ok = 1 & gain_bias_ok = 1
+  let gain_min = min(gain1_min, min(gain2_min, gain3_min))
+  echo "gain1_db = $&gain1_min"
+  echo "gain2_db = $&gain2_min"
+  echo "gain3_db = $&gain3_min"
   echo "gain_db = $&gain_min"
 end
 
@@ -106,13 +239,13 @@ meas ac ugf_a when vdb(out_a)=0 fall=1
 meas ac phase_ugf_a find phase_a when vdb(out_a)=0 fall=1
 meas ac ugf_b when vdb(out_b)=0 fall=1
 meas ac phase_ugf_b find phase_b when vdb(out_b)=0 fall=1
-if ugf_a > 0 & phase_ugf_a > -1e29 & good_points = 3 & bias_ok = 1
+if ugf_a > 0 & phase_ugf_a > -1e29 & a_ok = 1 & bias_ok = 1
   let ugf_mhz = ugf_a / 1e6
   let pm_deg = 180 + phase_ugf_a
   echo "ugf_mhz = $&ugf_mhz"
   echo "pm_deg = $&pm_deg"
 end
-if ugf_b > 0 & phase_ugf_b > -1e29 & out_b_error < 0.01 & bias_ok = 1
+if ugf_b > 0 & phase_ugf_b > -1e29 & b_ok = 1 & bias_ok = 1
   let ugf1_mhz = ugf_b / 1e6
   let pm1_deg = 180 + phase_ugf_b
   echo "ugf1_mhz = $&ugf1_mhz"
@@ -121,13 +254,21 @@ end
 
 * INPUT-REFERRED NOISE, 1 HZ TO 40 KHZ
 noise v(out_a) vsig dec 50 1 40k
-if inoise_total > 0 & good_points = 3 & bias_ok = 1
+if inoise_total > 0 & a_ok = 1 & bias_ok = 1
   let noise_uvrms = inoise_total * 1e6
   echo "noise_uvrms = $&noise_uvrms"
 end
 
-* SLEW BETWEEN 10 AND 60 PERCENT OF THE STEP
+* SLEW AND LARGE STEPS
+* Gear integration, because the trapezoidal rule stopped this transient (timestep too small) at
+* single corners, on the 1 GH and 1 F parts of the loop-broken cases. It moves no step error by
+* more than 1e-5 % against the trapezoidal rule at reltol 1e-5 with a 0.1 ns step.
+option method=gear
 tran 0.5n 2.4u
+set wr_singlescale
+wrdata steps.dat v(cm) v(drive1) v(out_s1) v(drive2) v(out_s2) v(drive3) v(out_s3)
+
+* slew between 10 and 60 percent of the step
 let rise_low = vmid + 0.035
 let rise_high = vmid + 0.21
 let fall_high = vmid + 0.315

@@ -23,6 +23,9 @@ DRAWN_INTEGRATOR = 3      # its arrays leave their strays to extraction
 KT_125C = 1.380649e-23 * 398.15
 ARRAY_NAMES = {"Ca": "cdamp"}
 NOISE_GRID = np.linspace(0.0, fit.PASS_EDGE, 81)
+PEAK_GRID = np.linspace(0.0, fit.FS / 2, 5001)
+INPUT_PEAK_V = 0.25       # 0.5 Vpp input sine
+OUTPUT_SWING_V = 0.35     # OTA output range about vcm
 ZERO_STARTS = (0.3, 0.5, 0.7, 0.85)
 
 
@@ -211,6 +214,10 @@ def main():
             "magnitude": [round(float(v), 5) for v in spectrum[bins]],
         }
 
+    nodes = np.abs(sdg2.node_responses(c, signs, PEAK_GRID, fit.FS))
+    node_peak = INPUT_PEAK_V * nodes.max(axis=1)
+    step = node_peak * OUTPUT_SWING_V / node_peak.max()
+
     design = {
         "generator": "design/synth.py",
         "fs_hz": fit.FS,
@@ -234,6 +241,8 @@ def main():
         "output_load_pf": {f"ota{k}": v for k, v in OUTPUT_LOAD_PF.items()},
         "bottom_plate_share": BOTTOM_PLATE,
         "phases": phase_loads(counts, signs, unit_pf),
+        "node_peak_v": {f"ota{k + 1}": round(float(v), 4) for k, v in enumerate(node_peak)},
+        "step_v": {f"ota{k + 1}": round(float(v), 4) for k, v in enumerate(step)},
         "ota_to_vout": ota_transfer,
         "noise_grid_hz": NOISE_GRID.tolist(),
         "ktc_noise": noise,

@@ -13,7 +13,7 @@ xmin2 fold2 inn tail vss sky130_fd_pr__nfet_01v8 w=102 l=1.5 ad=29.58 as=29.58 p
 * FOLDING SOURCES
 * 192 um keeps the saturation voltage near 0.21 V on ib3 at ff, 125 C, so that the top of the
 * range leaves the source 80 mV of margin and its cascode 28 mV at 1.62 V.
-xmsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8.89 times xmdp, 1.01 to 1.09 times the tail
+xmsrc1 fold1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58 $ 8.89 times xmdp, 1.01 to 1.10 times the tail
 xmsrc2 fold2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=2 ad=55.68 as=55.68 pd=384.58 ps=384.58
 
 * CASCODES AND MIRROR

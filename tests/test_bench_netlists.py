@@ -56,16 +56,21 @@ def mim_pf(w, l):
     return 2e-3 * (w + 0.15) * (l + 0.15)
 
 
-def load_at(deck, node):
-    """Total cap_mim_m3_1 capacitance in pF from node to ground in a deck."""
+def cap_between(deck, one, other):
+    """Total cap_mim_m3_1 capacitance in pF between two nodes of a deck."""
     total = 0.0
     for line in deck.splitlines():
         match = re.match(r"^x\w+ (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 w=([\d.]+) l=([\d.]+)", line)
-        if match and {match.group(1), match.group(2)} == {"0", node}:
+        if match and {match.group(1), match.group(2)} == {one, other}:
             total += mim_pf(float(match.group(3)), float(match.group(4)))
     if total == 0.0:
-        raise ValueError(f"no load capacitor at {node}")
+        raise ValueError(f"no capacitor between {one} and {other}")
     return total
+
+
+def load_at(deck, node):
+    """Total cap_mim_m3_1 capacitance in pF from node to ground in a deck."""
+    return cap_between(deck, "0", node)
 
 
 def worst_phase(phases, otas):
@@ -85,6 +90,10 @@ def unity_phase(phases, ota):
     return phases[names[0]]["load_pf"]
 
 
+def largest_load(phases, ota):
+    return max(phases[f"ota{ota}_phase{number}"]["load_pf"] for number in (1, 2))
+
+
 def test_ota_bench_loads_match_design_file():
     import json
 
@@ -92,7 +101,8 @@ def test_ota_bench_loads_match_design_file():
 
     phases = json.loads((ROOT / "design" / "lecsa_design.json").read_text())["phases"]
     wide, single = worst_phase(phases, (2, 3)), unity_phase(phases, 1)
-    cases = {"ota.sp": {"out_a": wide, "out_b": single, "out_c": wide},
+    cases = {"ota.sp": {"out_a": wide, "out_b": single, "out_c": wide,
+                        "out_g2": largest_load(phases, 2), "out_g3": largest_load(phases, 3)},
              "ota_offset.sp": {"out_a": wide, "out_b": single}}
     for name, nodes in cases.items():
         deck = (ROOT / "benches" / name).read_text()
@@ -105,6 +115,66 @@ def test_ota_benches_use_the_bias_block():
         deck = (ROOT / "benches" / name).read_text().split(".control")[0]
         assert re.search(r"^xbias ib1 ib2 ib3 vdd 0 lecsa_bias$", deck, re.M), name
         assert not re.search(r"^i\w* ", deck, re.M), name
+
+
+STEP_CASES = {1: 1, 2: 2, 3: 1}   # charging phase of each OTA
+
+
+def test_ota_step_cases_match_design_file():
+    import json
+
+    import pytest
+
+    design = json.loads((ROOT / "design" / "lecsa_design.json").read_text())
+    deck = (ROOT / "benches" / "ota.sp").read_text()
+    for ota, number in STEP_CASES.items():
+        phase = design["phases"][f"ota{ota}_phase{number}"]
+        beta, ground = phase["feedback_factor"], phase["ground_pf"]
+        feedback = beta * ground
+        driven = (1 - beta) * ground
+        extra = phase["load_pf"] - feedback * (1 - beta)
+        inn, out, src = f"inn_s{ota}", f"out_s{ota}", f"src{ota}"
+        assert cap_between(deck, inn, out) == pytest.approx(feedback, rel=0.01), ota
+        assert cap_between(deck, inn, src) == pytest.approx(driven, rel=0.01), ota
+        assert load_at(deck, out) == pytest.approx(extra, rel=0.01), ota
+        drop = re.search(rf"^vdrive{ota} drive{ota} 0 pulse\(\{{vcm\}} \{{vcm - ([\d.]+)\}} ", deck, re.M)
+        assert drop, ota
+        expected = design["step_v"][f"ota{ota}"] * feedback / driven
+        assert float(drop.group(1)) == pytest.approx(expected, rel=0.01), ota
+        assert re.search(rf"^xs{ota} cm {inn} {out} ib_s{ota} vdd 0 lecsa_ota$", deck, re.M), ota
+
+
+def test_step_sizes_follow_the_node_peaks():
+    import json
+
+    import pytest
+
+    design = json.loads((ROOT / "design" / "lecsa_design.json").read_text())
+    peaks, steps = design["node_peak_v"], design["step_v"]
+    largest = max(peaks.values())
+    for ota in ("ota1", "ota2", "ota3"):
+        assert 0.2 < peaks[ota] < 0.35, ota
+        assert steps[ota] == pytest.approx(0.35 * peaks[ota] / largest, abs=2e-4), ota
+    assert max(steps.values()) == 0.35
+
+
+def test_every_ota_has_its_own_bias_output():
+    deck = (ROOT / "benches" / "ota.sp").read_text().split(".control")[0]
+    output_of = {}
+    for match in re.finditer(r"^(x\w+) (\S+) (\S+) (\S+) vdd 0 lecsa_bias$", deck, re.M):
+        for number in (1, 2, 3):
+            output_of[match.group(number + 1)] = (match.group(1), number)
+    for match in re.finditer(r"^v\w+ (\S+) (\S+) 0$", deck, re.M):
+        if match.group(1) in output_of:
+            output_of[match.group(2)] = output_of[match.group(1)]
+    pins = {match.group(1): match.group(2)
+            for match in re.finditer(r"^(x\w+) \S+ \S+ \S+ (\S+) vdd 0 lecsa_ota$", deck, re.M)}
+    expected = {"xa": 2, "xb": 1, "xc": 3, "xg2": 2, "xg3": 3, "xs1": 1, "xs2": 2, "xs3": 3}
+    assert sorted(pins) == sorted(expected)
+    outputs = [output_of.get(pin) for pin in pins.values()]
+    assert None not in outputs and len(set(outputs)) == len(outputs)
+    for name, pin in pins.items():
+        assert output_of[pin][1] == expected[name], name
 
 
 def test_load_reader_refuses_a_missing_load():

@@ -6,4 +6,4 @@ The first bias legs used 3 um wide diodes (pfet_01v8 3/2 against 36/2 folding so
 
 ## Fix
 
-Every device in a current ratio is at least 7 um wide, with the same length as its partner. The folding sources are mirrored from a 14/2 diode and the reference leg from a 7/1 sink. The cascode bias legs, whose current only sets a gate voltage, keep narrow devices.
+Every device in a current ratio is at least 7 um wide, with the same length as its partner. The folding sources are mirrored from a 14/2 diode and the reference leg from a 7/1 sink. The cascode bias legs kept narrow devices at first, because their current only sets a gate voltage. That voltage sets how the headroom is split between each cascode and the device under it, and a 0.42 um triode device in another bin did not follow the 36 um mirror over temperature, so the cascode gates now come from replica stacks of units at least 7 um wide (`doc/failures/ota-hot-low-supply.md`).
