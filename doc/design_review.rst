@@ -3,7 +3,8 @@ Design review of the LECSA plan
 
 The plan was reviewed before design work by hand calculation and small Python fits of the
 target H(z); no circuit was simulated in that round. A second set of cases came from a later
-reading of the plan, and the T, M and U rows from readings of the landed design. Each finding
+reading of the plan, the T, M, U and V rows from readings of the landed design, and the W rows from a reading of
+the plan's change to the OTA. Each finding
 is listed with the case that fails, its severity, the fix taken (or the reason for none) and
 the test or run that now covers it. No limit was eased.
 
@@ -253,15 +254,11 @@ the test or run that now covers it. No limit was eased.
        the cascode saturated at both temperature ends, so ``ota_gain_hot_low`` read 63.5 to
        67.0 dB against 70 after six attempts.
      - blocking for the range
-     - Not closed. The NMOS cascode gate now comes from a self-cascode (a replica of the
-       cascode at its own current density over a triode device of the mirror's length), which
-       holds the mirror drains at 0.21 to 0.27 V, and the PMOS side keeps its diode. Ideal
-       sources on both cascode gates reach only 65.7 to 67.9 dB at 125 C and 1.62 V with the
-       main devices as they are, so no cascode bias closes the row, and a PMOS self-cascode
-       drifted with temperature as much as the diode. On the constant-gm currents of U1, 1.2
-       to 1.5 times higher when hot, the row reads 61.4, 64.5 and 56.3 dB at tt, ss and ff.
-       Closing it needs gain boosting of the PMOS cascodes or less swing at 1.62 V; listed in
-       ``signoff/pending`` with its figures.
+     - Both cascode gates now come from replica stacks (row V2), which keep the folding
+       sources and the mirror saturated at both temperature ends. The row itself is not
+       closed: judged on OTA 3's own current (row V1) it reads 57.5, 60.2 and 53.3 dB at tt,
+       ss and ff, the split is spent, and closing it needs gain-boosted cascodes (row V3).
+       Listed in ``signoff/pending`` with its figures.
      - ``ota_gain_hot_low`` at the three corners and ``ota_gain`` at every crossing;
        ``doc/failures/ota-hot-low-supply.md``.
    * - U2
@@ -283,3 +280,96 @@ the test or run that now covers it. No limit was eased.
      - serious
      - Not built yet.
      - Listed in ``signoff/pending`` (``thd_transistor_floor``).
+   * - V1
+     - The OTA gain rows ran an OTA on ib2 into OTA 3's 8.73 pF phase-1 load, while OTA 3 runs
+       on ib3, 1.5 times as much, and at the edges of the range gain falls as the current
+       rises. OTA 3 on its own current read 48.8, 53.3 and 44.1 dB at 125 C and 1.62 V (tt,
+       ss, ff) where the rows read 61.4, 64.5 and 56.3, and 70.7 dB at ff_hot where the row
+       read 73.5.
+     - blocking
+     - The ``ota`` bench runs OTA 1 on ib1, OTA 2 on ib2 and OTA 3 on ib3, each from its own
+       output of a copy of the bias block and into its larger phase load from the design file,
+       and prints the worst gain of the three over vcm +- 0.35 V as ``ota.gain_db``, with
+       ``gain1_db`` to ``gain3_db`` beside it. The crossover rows keep the lowest current into
+       the larger load, and ``ota_slew`` keeps OTA 3 on ib3. On the OTA before the change of
+       row V2 the same cases gave the figures above (``doc/failures/ota-hot-low-supply.md``).
+     - ``ota_gain`` met at the three corners (71.0, 70.3 and 70.2 dB at tt, ss_cold and ff_hot,
+       ``signoff sim signoff/lecsa.toml ota``, 2026-12-24); ``ota_gain_hot_low`` listed in
+       ``signoff/pending`` with 57.5, 60.2 and 53.3 dB.
+   * - V2
+     - At 125 C and 1.62 V on ib3 the PMOS cascode was in triode at the top of the range (vds
+       0.109 V against a saturation voltage of 0.150 V at ff) while its folding source kept
+       0.13 V of margin, and the NMOS cascode at the bottom (0.128 against 0.146 V) while the
+       mirror kept 0.12 V. Both gates came from legs 0.42 to 5 um wide, in other model bins
+       than the devices that they copy.
+     - major
+     - Both cascode gates come from replica stacks of units at least 7 um wide: a cascode unit
+       at the cascode's current density over units of the folding source's or the mirror's
+       length in triode (six 7/2 units under a 7/1 NMOS cascode unit, one 8/2 unit under a
+       32/1 PMOS unit in its own n-well). The split gives the folding sources and the mirror
+       the larger share and the cascodes the rest; the folding sources went to 192/2 and the
+       mirror to 36/2 to lower their saturation voltages. Ten recorded attempts.
+     - Own rows ``ota_sat_margin`` and ``ota_sat_margin_hot_low`` on the least vds - vdsat of
+       every main device of the three OTAs at vcm - 0.35 V, vcm and vcm + 0.35 V; 41.7 mV at
+       the least of the three corners and 20.2 mV at ff, 125 C and 1.62 V, 10.9 mV at the
+       least of the crossings (``doc/crossings.md``); ``tests/test_ota_post.py``.
+   * - V4
+     - Bias-leg ratios in comments and failure notes disagreed with the sizes: xmlg1 was
+       written as 0.5 ib and carried 0.68 ib, the three legs drew about 1.05 ib, not 0.78, and
+       the folding source reached 10.3% above the tail against the 4 to 9% written.
+     - minor
+     - Every ratio in ``spice/lecsa_ota.sp`` and the failure notes is restated from the sizes
+       and from the ``ota`` bench's operating points. The bias guards' design currents of
+       ``ota_offset``, ``startup`` and ``powerup`` come from one include file of design
+       currents, and the power-up rows are shares of them.
+     - ``ota`` prints ``tail1_over_ib`` to ``tail3_over_ib``, each bias leg over ib and
+       ``src_to_tail1`` to ``src_to_tail3``: tail 5.17 to 5.51 ib, folding-source bias leg 0.65
+       to 0.71 ib, NMOS replica 0.44 to 0.48 ib, PMOS replica 0.64 to 0.71 ib, folding source
+       1.01 to 1.10 times the tail (``signoff sim signoff/lecsa.toml ota`` at the three
+       corners, each also at both ends of the range); ``tests/test_bias_currents.py``.
+   * - W2
+     - Judging slew on each OTA's own current would fail a row that the design meets: OTA 1's
+       step per phase is a fifth of OTA 3's, so V/us is the wrong figure for it.
+     - major
+     - ``ota_slew`` keeps OTA 3 on ib3 into 8.73 pF, whose step is the largest. Each OTA
+       takes its own largest per-phase step (its node's peak at a 0.5 Vpp input, scaled so
+       that the largest reaches 0.35 V: 293, 350 and 337 mV) on its own current, in its
+       charging-phase feedback with its design-file load, and the bench prints the error
+       470 ns after the step as a share of it.
+     - Own rows ``ota_step_settling`` and ``ota_step_settling_hot_low``, at most 0.1%:
+       0.001% at most at the three corners and 0.0003% at most at the crossings.
+   * - W4
+     - ``settling`` stepped integrator 3's output by 41 to 42 mV at every corner, a seventh of
+       the largest per-phase step, so no bench saw an OTA slew and recover within its phase.
+     - major
+     - The large steps of row W2. The booster parts of this finding (booster loops broken at
+       their standing and slewing currents, ``powerup`` at the crossings for boosters that
+       could latch) wait for the boosters.
+     - ``ota_step_settling`` at the three corners in CI and at the crossings in ``make
+       crossings``; ``powerup`` once at ff_hot_low (``doc/crossings.md``). The booster parts are
+       listed in ``signoff/pending`` (``booster_loops``).
+   * - V3
+     - The out-of-reach claim for ``ota_gain_hot_low`` was for fixed cascode gate voltages;
+       ideal 30 dB boosters reach 82.8 to 88.4 dB on ib3 at 125 C and 1.62 V.
+     - major
+     - Not built yet.
+     - Listed in ``signoff/pending`` (``boosted_cascodes``).
+   * - W1
+     - The light phases leave no window for boosters: OTA 3's non-dominant pole in phase 2 is
+       1.7 to 2.0 times above its closed-loop bandwidth, and ideal boosters cut its margin to
+       37 to 49 degrees.
+     - blocking for boosting
+     - Not built yet.
+     - Listed in ``signoff/pending`` (``booster_phase_window``).
+   * - W3
+     - The PMOS cascode's booster must pull its output to about 0.15 V at ss, -40 C while
+       slewing, below what a cascoded NMOS pull-down reaches.
+     - major
+     - Not built yet.
+     - Listed in ``signoff/pending`` (``booster_output_range``).
+   * - W5
+     - Budgets are not restated for boosters, which would add about 60 to 90 uA and 50 to 90
+       transistors to the whole filter.
+     - minor
+     - Not built yet.
+     - Listed in ``signoff/pending`` (``booster_budget``).

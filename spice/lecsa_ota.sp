@@ -38,7 +38,8 @@ xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=2 ad=6.264 as=6.264 pd=43.
 * for, so the replica's middle node follows that device's saturation voltage over process and
 * temperature. The main drains sit at that node. The split gives the folding source and the
 * mirror the larger share, because gain needs it at every output level, and leaves the cascodes
-* 20 to 30 mV at the edge of the range on ib3 at ff, 125 C and 1.62 V, the tightest case.
+* 20 to 30 mV at the edge of the range on ib3 at ff, 125 C and 1.62 V, and the NMOS cascode
+* 11 mV at ss, 125 C and 1.62 V with the passives low, where the constant-gm ib3 is highest.
 
 * NMOS cascode, mirror drains 40 to 105 mV above saturation over the corners and crossings
 xmrs vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14.4 l=2 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ 2/3 of xmdp, 0.44 to 0.48 ib

@@ -89,9 +89,108 @@ the delayed-phase delay fell to 0.53 ns at ff_cold_high against 0.5 ns. Both wer
 |---|---|---|---|---|---|---|
 | switch_ron | kohm | 1.93459 | 1.82843 | 0.658304 | 1.33765 | 1.23914 |
 
-## Run on the final design
+## Run on the replica-biased OTA
 
-This is the design that CI signs: ib1, ib2 and ib3 are two, four and six units of the
+This is the design that CI signs: both cascode gates of the OTA come from replica stacks of
+7 um units, the folding sources are 192/2 and the mirror 36/2, and the `ota` bench judges each
+OTA on its own current (OTA 1 on ib1, OTA 2 on ib2, OTA 3 on ib3), prints the saturation margin
+of every main device over vcm ± 0.35 V and the error after each OTA's own largest step. `make
+build/crossings/ota.log build/crossings/settling.log build/crossings/stability.log` ran the three
+benches whose circuits changed at every crossing on commit 4422b02 on 2026-12-24, from an empty
+`build/crossings/`, and `python3 crossings/summary.py` wrote the tables below. `bias`,
+`switch`, `clock` and `startup` hold no OTA, their netlists did not change, and they were not
+run again; their figures are those of the run on the self-cascode OTA below. `settling`
+simulates the extracted integrator 3 inside the schematic filter; every other figure is from
+the schematic.
+
+Each crossing also runs the rows that carry signoff's `at` with its own process and passives,
+so that `ota_sat_margin_hot_low` at ss_cold_passives_low is ss devices at 125 C and 1.62 V with
+the passives low, where the constant-gm ib3 is highest (22.1 uA).
+
+### Misses
+
+- `ota_gain` 60.2 dB at ss_hot_low and 53.3 dB at ff_hot_low, and `ota_gain_hot_low` 52.2 to
+  60.6 dB at every crossing, against 70 dB: OTA 3 on ib3 at 125 C and 1.62 V, findings V1 and V3
+  of the design review, listed as `lecsa:spec:ota_gain_hot_low`.
+
+Every other row held at every crossing. Every main device of the three OTAs stayed saturated:
+the least margin is 10.9 mV, OTA 3's NMOS cascode at vcm - 0.35 V with ss devices at 125 C,
+1.62 V and the passives low (`ota_sat_margin_hot_low` at ss_cold_passives_low, device read from
+a rerun of `signoff sim crossings/lecsa_crossings.toml ota --corner ss_cold_passives_low`). The
+largest step error is 0.0003% (`ota_step_settling`, at most 0.1%), the lowest `ota_slew` 7.64
+V/us, `settling_int3` at most 0.055% (ss_hot_low) and the lowest gap margin 60.6 degrees
+(`pm_gap_int3_cold_high` at ss_cold_passives_low, 62.6 degrees on the self-cascode OTA): the
+wider folding sources and mirror load the folding nodes more.
+
+#### ota
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| ota_gain | dB | 60.1832 | 53.279 | 71.3936 | 70.6288 | 70.2648 |
+| ota_gain_hot_low | dB | 60.1832 | 53.279 | 53.279 | 52.2136 | 60.6404 |
+| ota_noise | uV | 17.1182 | 16.8006 | 14.6985 | 14.4533 | 17.3029 |
+| ota_pm | deg | 79.4367 | 76.7252 | 75.3788 | 74.7309 | 79.8003 |
+| ota_pm1 | deg | 72.1562 | 67.8716 | 65.2793 | 63.7555 | 72.9493 |
+| ota_pm1_cold_high | deg | 69.642 | 65.2793 | 65.2793 | 64.0595 | 70.7003 |
+| ota_pm_cold_high | deg | 78.1623 | 75.3788 | 75.3788 | 74.6857 | 78.7156 |
+| ota_sat_margin | V | 0.0519179 | 0.0202401 | 0.0436894 | 0.0339423 | 0.0500659 |
+| ota_sat_margin_hot_low | V | 0.0519179 | 0.0202401 | 0.0202401 | 0.0108668 | 0.0487112 |
+| ota_slew | V/us | 7.8532 | 12.5637 | 9.19944 | 8.82644 | 7.98653 |
+| ota_slew_hot_low | V/us | 7.8532 | 12.5637 | 12.5637 | 12.9408 | 7.63552 |
+| ota_step_settling | % | 0.000323105 | 6.11321e-05 | 0.00011559 | 0.000202452 | 0.000232167 |
+| ota_step_settling_hot_low | % | 0.000323105 | 6.11321e-05 | 6.11321e-05 | 6.11083e-05 | 0.000316911 |
+| ota_ugf | MHz | 7.54728 | 11.9957 | 12.6714 | 12.0967 | 7.7342 |
+| ota_ugf1 | MHz | 7.24165 | 11.5695 | 12.1503 | 11.6066 | 7.40908 |
+| ota_ugf1_hot_low | MHz | 7.24165 | 11.5695 | 11.5695 | 11.9167 | 7.01606 |
+| ota_ugf_hot_low | MHz | 7.54728 | 11.9957 | 11.9957 | 12.2733 | 7.34158 |
+
+#### settling
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| settling_int3 | % | 0.0546272 | 0.0393967 | 0.000723195 | 0.000482387 | 0.0350056 |
+| settling_int3_cold_high | % | 0.00144959 | 0.000723195 | 0.000723195 | 0.000723158 | 0.000483185 |
+| settling_int3_hot_low | % | 0.0546272 | 0.0393967 | 0.0393967 | 0.00900685 | 0.012604 |
+
+#### stability
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| pm_gap_int1 | deg | 69.4556 | 66.5651 | 64.0342 | 62.7264 | 70.2237 |
+| pm_gap_int1_cold_high | deg | 66.7696 | 64.0342 | 64.0342 | 62.7705 | 67.9409 |
+| pm_gap_int2 | deg | 68.1033 | 64.8017 | 62.2751 | 61.5636 | 68.6204 |
+| pm_gap_int2_cold_high | deg | 65.4771 | 62.2751 | 62.2751 | 61.1324 | 66.5538 |
+| pm_gap_int3 | deg | 67.7719 | 64.3007 | 61.6879 | 61.7071 | 67.9058 |
+| pm_gap_int3_cold_high | deg | 65.0819 | 61.6879 | 61.6879 | 60.634 | 66.0778 |
+| pm_int1 | deg | 78.3267 | 75.6217 | 73.1339 | 72.5854 | 78.1884 |
+| pm_int2 | deg | 94.1694 | 90.6295 | 85.7763 | 87.8964 | 90.9401 |
+| pm_int3 | deg | 67.7721 | 64.301 | 61.6882 | 61.7073 | 67.9059 |
+
+### Power-up and the whole filter at ff_hot_low
+
+The OTA currents are highest at ff_hot_low, so `powerup` and `response` ran once there on
+commit 4422b02 (`signoff sim crossings/lecsa_crossings.toml powerup --corner ff_hot_low` and
+`... response --corner ff_hot_low`, 2026-12-24, in parallel with the crossing runs above;
+`response` took about 14 minutes of wall time on one ngspice thread), with the extracted
+integrator 3 in the filter. Every row was met:
+
+| Row | Limit | ff_hot_low |
+|---|---|---|
+| Passband error against the fitted H(z), 0 to 40 kHz | at most 0.3 dB | 0.0164 dB |
+| -3 dB frequency against its design value | within 3% | -0.049% (50.546 kHz) |
+| Attenuation at 200 kHz | at least 30 dB | 39.94 dB |
+| Output offset, whole-filter transient | within 20 mV | 0.16 mV |
+| Supply current (judged at tt only) | at most 800 uA | 640.8 uA |
+| Power-up output offset | within 20 mV | -0.08 mV |
+| Power-up drift | within 1000 uV | -49.0 uV |
+| Power-up currents, shares of the design currents ib1 / ib2 / ib3 | at least 0.5 | 1.43 / 1.43 / 1.43 |
+| Power-up lift of the boosted phase lines | at least 0.6 | 0.776 |
+
+The supply at ff_hot_low rose from 612.8 to 640.8 uA with the replica legs.
+
+## Run on the self-cascode OTA
+
+This was the design of commit 56dfbab: ib1, ib2 and ib3 are two, four and six units of the
 constant-gm core (5, 10 and 15 uA at tt), the OTA tail runs at 5.6 times its reference with its
 NMOS cascodes biased from a self-cascode, OTA 1 has a 3 pF load and the signal switch a 100 fF
 bootstrap capacitor. `make -j4 crossings` ran every bench at every crossing on commit 56dfbab on

@@ -25,7 +25,7 @@ We kept a 30/2 mirror, a 1/6 NMOS cascode diode, 160/2 folding sources fed 4 to 
 
 ## Third round: cascode bias
 
-The NMOS cascode gate now comes from a self-cascode. The diode xmdnc (3.6/1) copies a cascode at its own current density (0.5 to 0.8 uA/um, gm/ID 16 to 22) and sits on the triode device xmtnc (0.42/2, the mirror's length), fed by xmlg3 (5/2, 0.16 ib). The mirror's drains sit at 0.21 to 0.27 V at tt, ss_cold, ff_hot and 125 C with 1.62 V, where the 1/6 diode held them at 0.18 to 0.23 V. The vbp leg is smaller (xmlg1 7/1 and xmdp 18/2 in place of 8.6/1 and 22.4/2, 0.49 ib), and the folding sources stay within 0.6% of their former ratio to the tail at every corner and crossing. The two cascode bias legs draw 0.28 ib at tt and at most 0.31 ib at the crossings, and all three legs 0.78 ib where they drew 0.87 ib. The PMOS cascode keeps its 2/3.2 diode.
+The NMOS cascode gate now comes from a self-cascode. The diode xmdnc (3.6/1) copies a cascode at its own current density (0.5 to 0.8 uA/um, gm/ID 16 to 22) and sits on the triode device xmtnc (0.42/2, the mirror's length), fed by xmlg3 (5/2, 0.16 ib). The mirror's drains sit at 0.21 to 0.27 V at tt, ss_cold, ff_hot and 125 C with 1.62 V, where the 1/6 diode held them at 0.18 to 0.23 V. The vbp leg is smaller (xmlg1 7/1 and xmdp 18/2 in place of 8.6/1 and 22.4/2). By width xmlg1 carries 7/10.2 = 0.69 ib, and an operating point at tt gave 0.68 ib; the 0.49 ib first written here was wrong. The three legs drew about 1.05 ib, not the 0.78 ib first written, and the folding sources reached 10.3% above the tail at ff, 125 C and 1.62 V. The PMOS cascode keeps its 2/3.2 diode.
 
 The figures below are the worst gain over the range from `signoff sim signoff/lecsa.toml ota --corner X` and `signoff sim crossings/lecsa_crossings.toml ota --corner C` (2026-12-24), before and after the change.
 
@@ -96,9 +96,61 @@ at ss_cold, where the margin of `ota_gain` goes. The ideal sources above bound t
 gate the best gain fell to 59.6 dB at 22 uA (previous section), so more current when hot
 lowers the bound.
 
-## Status
+## Status before the fifth round
 
 Not closed, and out of reach by the bound above. `ota_gain_hot_low` reads 61.4, 64.5 and
 56.3 dB at tt, ss and ff against 70 dB on the constant-gm bias; the same figures are `ota_gain`
 at the ss_hot_low and ff_hot_low crossings. `ota_gain` is met at the three corners. Closing
 the row needs less swing at 1.62 V from the synthesis, or gain boosting of the PMOS cascodes.
+
+## Fifth round: each OTA on its own current
+
+The rows above were read on OTA 2's current, ib2, into OTA 3's 8.73 pF load. OTA 3 runs on
+ib3, 1.5 times as much, and at the edges of the range the gain falls as the current rises.
+Copies of the `ota` deck with each OTA on its own bias output (ngspice operating points and a
+1 Hz AC point, `signoff sim` at the three corners, at 125 C and 1.62 V, at -40 C and 1.98 V and
+at the two crossings with the passives swapped, 2026-12-24) gave back the rows' figures on ib2
+and read OTA 3 at 48.8, 53.3 and 44.1 dB at 125 C and 1.62 V (tt, ss, ff) and 70.7 dB at
+ff_hot. There the PMOS cascode was in triode at the top of the range (vds 0.109 V against a
+saturation voltage of 0.150 V) and the NMOS cascode at the bottom (0.128 against 0.146 V),
+while the folding source and the mirror kept 0.13 and 0.11 V of margin. The recorded misses of
+`ota_gain_hot_low` (61.4, 64.5 and 56.3 dB) understated the fault.
+
+Both cascode gates now come from replica stacks of units at least 7 um wide: a cascode unit at
+the cascode's current density over units of the folding source's or mirror's length in triode,
+whose middle node follows that device's saturation voltage. The table gives each attempt on the
+same runs. Margins are vds minus vdsat of every main device of the three OTAs over vcm ± 0.35 V.
+
+| Change | Worst gain at tt, ss_cold, ff_hot (dB) | OTA 3 at 125 C, 1.62 V, tt and ff (dB) | Least margin | Outcome |
+|---|---|---|---|---|
+| Before (diode and narrow self-cascode) | 74.3, 72.5, 70.7 | 48.8, 44.1 | -41 mV, PMOS cascode | the fault |
+| NMOS replica over two 7/2 units, PMOS over 16/2 | 55.3, 56.2, 54.1 | 50.2, 49.1 | -83 mV, mirror | dropped |
+| NMOS over five 7/2 units, PMOS over 11/2 | 65.8, 65.9, 63.7 | 55.8, 53.3 | 19 mV | dropped, fails `ota_gain` |
+| Six 7/2 units, PMOS over two 7/2 in series | 70.8, 70.8, 56.1 | 41.3, 40.0 | -133 mV, PMOS cascode | dropped |
+| Six 7/2 units, PMOS over 8/2 | 70.3, 69.9, 68.7 | 55.9, 51.6 | 20 mV | dropped, fails `ota_gain` |
+| Six 7/2 units, PMOS over 7/2 | 70.7, 70.1, 69.8 | 54.0, 49.1 | 5 mV | dropped, fails `ota_gain` |
+| As above, folding sources 224/2, mirror 42/2 | 72.0, 70.9, 72.0 | 56.3, 51.6 | 5 mV | dropped, 5 mV |
+| PMOS over 8/2, folding sources 224/2, mirror 42/2 | 71.6, 70.6, 71.3 | 58.7, 54.5 | 20 mV | dropped, gap margin 60.8 degrees |
+| The same with a 160/2 source and 42/2 mirror | 71.1, 70.5, 69.2 | 56.0, 51.7 | 20 mV | dropped, fails `ota_gain` |
+| The same with a 224/2 source and 30/2 mirror | 70.2, 69.6, 70.3 | 58.5, 54.4 | 20 mV | dropped, fails `ota_gain` |
+| Folding sources 192/2, mirror 36/2 (kept) | 71.0, 70.3, 70.2 | 57.5, 53.3 | 20 mV, NMOS cascode at ff, 125 C, 1.62 V | kept |
+
+A split that follows the saturation voltage cannot give the folding source and the mirror
+more room at 1.8 and 1.98 V than at 1.62 V, and their output resistance sets the gain at the
+nominal supplies. The wider folding sources and mirror lower both saturation voltages by about
+20 mV and buy that room back, and each step wider costs phase margin in the light phases:
+`pm_gap_int3_cold_high` fell from 63.2 to 61.7 degrees with the kept sizes and to 60.8 degrees
+with 224/2 and 42/2 (`signoff sim signoff/lecsa.toml stability`, ff_hot at -40 C and 1.98 V).
+
+## Status
+
+Every main device of the three OTAs is saturated over vcm ± 0.35 V on its own current at the
+three corners, at 125 C and 1.62 V and at -40 C and 1.98 V on each, and at the five crossings
+(`ota.sat_margin_v`): at least 41.7 mV at the corners, 20.2 mV at ff, 125 C and 1.62 V, and
+10.9 mV (OTA 3's NMOS cascode at vcm - 0.35 V) at ss, 125 C, 1.62 V with the passives low,
+where the constant-gm ib3 reaches 22.1 uA (`signoff sim signoff/lecsa.toml ota` and `make
+crossings`, 2026-12-24). `ota_gain` is met at the three corners with 0.2 to 1 dB to spare,
+and `ota_gain_hot_low` is not: OTA 3 reads 57.5, 60.2 and 53.3 dB at 125 C and 1.62 V (tt,
+ss, ff), and 52.2 dB at ss with the passives low. The split is spent there, since the
+cascodes keep only 11 to 30 mV, so the row needs gain-boosted output cascodes, and stays
+listed.
