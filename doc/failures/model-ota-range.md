@@ -34,3 +34,9 @@ the two-pole loop of the model cannot take, and the bench refuses it. The sweep 
 
 The figures come from the OTA decks of `model/model_bench.py` run by hand on the corner files
 of a model run, with signoff's ngspice start-up file, on 2026-12-23.
+
+When both cascode gates moved to replica stacks, xmlg3 was removed, and the planted fault moved
+to xmrs, the leg that feeds the NMOS cascode's replica stack, drawn at l=16 in place of 2 in the
+same patch file. The model's THD on a patched copy reads -18.6, -19.3 and -13.5 dBc at tt,
+ss_cold and ff_hot (`signoff sim` of the model bench, 2026-12-24), so the row fails at every
+corner; the patch's first lines give the figures.
