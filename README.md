@@ -32,7 +32,7 @@ vcm --> OTA non-inverting inputs, vcm side of every branch, boost cells
 
 | Cell | File | Ports | Contents |
 |---|---|---|---|
-| `lecsa_ota` | `spice/lecsa_ota.sp` | `inp inn out ib vdd vss` | folded cascode, NMOS input pair near weak inversion, tail at 5.6 times `ib`, NMOS cascode bias from a self-cascode replica |
+| `lecsa_ota` | `spice/lecsa_ota.sp` | `inp inn out ib vdd vss` | folded cascode, NMOS input pair near weak inversion, tail at 5.6 times `ib`, both cascode gates from replica stacks of 7 um units that split the headroom between each cascode and the device under it |
 | `lecsa_bias` | `spice/lecsa_bias.sp` | `ib1 ib2 ib3 vdd vss` | beta multiplier in weak inversion on res_high_po with start-up leg; ib1, ib2 and ib3 are two, four and six units of its mirror (5, 10 and 15 uA at tt), each proportional to absolute temperature over the resistor, so every OTA keeps its gm |
 | `lecsa_clkgen` | `spice/lecsa_clkgen.sp` | `clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss` | NAND and inverter gates, non-overlap 10 to 18 ns, delayed phases |
 | `lecsa_tg` | `spice/lecsa_tg.sp` | `a b on onb vdd vss` | transmission gate whose NMOS gate is bootstrapped to `a` plus vdd while on, from a 100 fF capacitor |
@@ -91,9 +91,10 @@ measurements.
 Integrator 3 is drawn flat by `make layout` (gdstk). Its 194 units sit in a 14 by 14
 common-centroid array inside a ring of dummies, with top plates on met4 straps to g3 and r3 and
 bottom plates on met3 and met2 to the switches. The input pair is common-centroid (ABBA) and
-the mirror pair interdigitated. The drawn cell is 62,183 um², with 2,882 fF of extracted
-wiring capacitance (`signoff run signoff/lecsa_int3.toml` in the CI run on commit 62ab03c,
-2026-12-24). The design failures of
+the mirror pair interdigitated, and each OTA's replica stacks sit beside the cascodes and
+the mirror that they copy, the PMOS replica in its own n-well. The drawn cell is 74,200 um²,
+with 3,071 fF of extracted wiring capacitance (`signoff run signoff/lecsa_int3.toml` in the CI
+run named under Results). The design failures of
 the drawing are in `doc/failures/int3-layout-settling.md`.
 
 ## Results
