@@ -72,16 +72,17 @@ the test or run that now covers it. No limit was eased.
      - Weak-inversion bias core whose outputs are all mirror units of the core, so gm follows
        1/R (row U1).
      - Own rows ``ota_ugf_hot_low`` and ``ota_ugf1_hot_low`` at 125 C, 1.62 V at the three
-       process corners in CI; lowest 7.65 and 7.33 MHz at ss (CI run on commit 62ab03c).
-       ``make crossings`` adds res and cap high with ff (7.46 and 7.13 MHz).
+       process corners in CI; lowest 7.55 and 7.24 MHz at ss (CI run on commit 7adc741).
+       ``make crossings`` adds res and cap high with ff (7.34 and 7.02 MHz, commit 4422b02).
    * - R9
      - Nine whole-filter transients of about 300 periods may not fit the CI time on 2 cores.
      - major
      - Transient time measured and recorded in the README; the model bench keeps its own
        transistor impulse to 70 periods at reltol 3e-4.
-     - The whole ``.ci/run`` on two cores, timed and recorded in the README: 102.0 minutes on
-       commit 62ab03c, after KLU and a shorter ``strays`` record took it down from 116.4
-       (``doc/failures/ci-time-two-cores.md``).
+     - The whole ``.ci/run`` on two cores, timed and recorded in the README: 44.6 minutes on
+       commit 7adc741 with no other run on the machine; 102.0 minutes on commit 62ab03c while
+       a six-core run shared it, after KLU and a shorter ``strays`` record took it down from
+       116.4 (``doc/failures/ci-time-two-cores.md``).
    * - R10
      - Integrators 1 and 3 take charge in phase 1, so vout moves in phase 1 and holds only
        through phase 2.

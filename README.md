@@ -99,13 +99,12 @@ the drawing are in `doc/failures/int3-layout-settling.md`.
 
 ## Results
 
-The figures below come from a whole run of CI: `.ci/run` on a clean clone of commit 62ab03c
-on 2026-12-24, with HOME empty, on six cores of the 8-core machine (56.2 minutes of wall time).
-`signoff run signoff/lecsa.toml` ended SIGNOFF OPEN: the one row that failed,
-`ota_gain_hot_low`, is in `signoff/pending`. `signoff run signoff/lecsa_int3.toml` ended
-SIGNOFF PASS. Neither is signed off as a whole: only a run whose last line is SIGNOFF PASS for
-every configuration is. A fresh clone of the same commit run at the same time on two cores
-ended the same way (Benchmark, below).
+The figures below come from a whole run of CI: `.ci/run` on a clean clone of commit 7adc741
+on 2026-12-24, with HOME empty, on two cores of the 8-core machine (`taskset -c 0,1`, 44.6
+minutes of wall time), with no other run on the machine. `signoff run signoff/lecsa.toml`
+ended SIGNOFF OPEN: the one row that failed, `ota_gain_hot_low`, is in `signoff/pending`.
+`signoff run signoff/lecsa_int3.toml` ended SIGNOFF PASS. Neither is signed off as a whole:
+only a run whose last line is SIGNOFF PASS for every configuration is.
 
 View: *extracted* means that the deck holds integrator 3 as extracted from its layout, with its
 OTA, switches and arrays, inside the schematic filter (signoff's table still names such rows
@@ -121,49 +120,51 @@ cap (signoff's `at`). The OTA rows take their currents from the bias block.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| Passband error against the fitted H(z), 0 to 40 kHz | at most 0.3 dB | 0.0112 | 0.0109 | 0.0138 | extracted | met |
-| -3 dB frequency against its design value (50.57 kHz) | within 3% | -0.008 | -0.016 | -0.024 | extracted | met |
-| Attenuation at 200 kHz | at least 30 dB | 39.94 | 40.01 | 39.96 | extracted | met |
-| Output offset, whole-filter transient | within 20 mV | 0.31 | 0.05 | 0.59 | extracted | met |
-| Supply current | at most 800 uA | 431.8 | (297.4) | (648.3) | extracted | met at tt |
-| Output offset at 3 sigma, 30 mismatch samples, with the injection share | within 20 mV | 11.9 and -11.7 | | | schematic | met at tt |
-| Output noise 0 to 40 kHz, estimate from .noise and kT/C | at most 200 uVrms | 108.4 | 93.8 | 128.8 | schematic | met |
-| Phase margin, OTA 1 / 2 / 3 in its integrator, worse phase | at least 60 deg | 76.4 / 90.1 / 65.7 | 76.8 / 90.3 / 67.2 | 76.1 / 90.0 / 64.3 | schematic | met |
+| Passband error against the fitted H(z), 0 to 40 kHz | at most 0.3 dB | 0.0138 | 0.0131 | 0.0147 | extracted | met |
+| -3 dB frequency against its design value (50.57 kHz) | within 3% | -0.024 | -0.028 | -0.035 | extracted | met |
+| Attenuation at 200 kHz | at least 30 dB | 39.97 | 40.04 | 39.96 | extracted | met |
+| Output offset, whole-filter transient | within 20 mV | 0.22 | 0.002 | 0.50 | extracted | met |
+| Supply current | at most 800 uA | 451.9 | (312.9) | (677.4) | extracted | met at tt |
+| Output offset at 3 sigma, 30 mismatch samples, with the injection share | within 20 mV | 12.5 and -11.4 | | | schematic | met at tt |
+| Output noise 0 to 40 kHz, estimate from .noise and kT/C | at most 200 uVrms | 107.4 | 92.3 | 128.7 | schematic | met |
+| Phase margin, OTA 1 / 2 / 3 in its integrator, worse phase | at least 60 deg | 75.4 / 89.3 / 64.3 | 75.6 / 89.6 / 65.5 | 75.3 / 89.4 / 63.5 | schematic | met |
 | Start-up ratio of ib1, ib2 and ib3 after a 100 us supply ramp, at -40 and 125 C | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic | met |
-| THD at 0.5 Vpp and 5 kHz, model (stretch -66 dBc) | at most -60 dBc | -101.6 | -96.7 | -96.5 | model | met, stretch met |
-| Model against transistors, -3 dB frequency | within 2% | -0.054 | -0.010 | +0.017 | model and extracted | met |
-| Passband change, bottom-plate estimates 5% to 20% (own row) | at most 0.05 dB | 0.0007 | | | extracted | met |
-| Integrator 3 error at 470 ns into phase 1 (own row) | at most 0.1% | 0.0005 | 0.0196 | 0.0472 | extracted | met |
-| The same, hot_low / cold_high (own rows) | at most 0.1% | 0.0090 / 0.0007 | 0.0522 / 0.0017 | 0.0392 / 0.0007 | extracted | met |
-| The same, `signoff/lecsa_int3.toml` (locked row of the drawn integrator) | at most 0.1% | 0.0005 | 0.0196 | 0.0472 | extracted | met |
-| Phase margin in the non-overlap gap, OTA 1 / 2 / 3 (own rows) | at least 60 deg | 67.8 / 66.3 / 65.7 | 68.2 / 67.3 / 67.2 | 67.3 / 65.3 / 64.3 | schematic | met |
-| The same, cold_high (own rows) | at least 60 deg | 67.0 / 65.6 / 65.2 | 68.5 / 67.3 / 66.9 | 65.3 / 63.7 / 63.2 | schematic | met |
-| Offset referral against the whole-filter transient, two mismatch samples (own row) | within 1 mV | 0.42 and 0.42 | | | extracted | met |
-| Output offset after a power-up from zero (own row) | within 20 mV | -0.03 | 0.05 | 0.34 | extracted | met |
-| Output drift over the last ten periods of the power-up (own row) | within 1000 uV | -50.2 | -69.5 | -5.4 | extracted | met |
-| ib1 / ib2 / ib3 in the filter after the power-up (own rows) | at least 2.5 / 5 / 7.5 uA | 5.03 / 10.06 / 15.08 | 3.60 / 7.19 / 10.79 | 7.33 / 14.66 / 21.98 | extracted | met |
-| Least lift of a boosted phase line after the power-up (own row) | at least 0.6 | 0.714 | 0.838 | 0.774 | extracted | met |
-| OTA gain over vcm ± 0.35 V on ib2 into 8.73 pF (own row) | at least 70 dB | 75.2 | 73.1 | 73.5 | schematic | met |
-| The same, hot_low (own row `ota_gain_hot_low`) | at least 70 dB | 61.4 | 64.5 | 56.3 | schematic | pending |
-| OTA unity-gain frequency on ib2 into 8.73 pF, and hot_low (own rows) | at least 6 MHz | 9.92 / 9.50 | 7.34 / 7.65 | 12.86 / 12.19 | schematic | met |
-| OTA 1 unity-gain frequency on ib1 into 4.84 pF, and hot_low (own rows) | at least 6 MHz | 9.49 / 9.13 | 6.99 / 7.33 | 12.41 / 11.77 | schematic | met |
-| OTA phase margin on ib2 into 8.73 pF, and cold_high (own rows) | at least 60 deg | 78.2 / 77.9 | 79.1 / 79.1 | 77.2 / 76.3 | schematic | met |
-| OTA 1 phase margin on ib1 into 4.84 pF, and cold_high (own rows) | at least 60 deg | 70.0 / 69.2 | 71.0 / 71.3 | 68.8 / 66.7 | schematic | met |
-| OTA slew rate on ib3 into 8.73 pF, and hot_low (own rows) | at least 5 V/us | 8.50 / 10.07 | 5.41 / 8.04 | 13.55 / 13.06 | schematic | met |
+| THD at 0.5 Vpp and 5 kHz, model (stretch -66 dBc) | at most -60 dBc | -102.4 | -103.4 | -97.8 | model | met, stretch met |
+| Model against transistors, -3 dB frequency | within 2% | +0.001 | +0.000 | -0.393 | model and extracted | met |
+| Passband change, bottom-plate estimates 5% to 20% (own row) | at most 0.05 dB | 0.0005 | | | extracted | met |
+| Integrator 3 error at 470 ns into phase 1 (own row) | at most 0.1% | 0.0005 | 0.0181 | 0.0472 | extracted | met |
+| The same, hot_low / cold_high (own rows) | at most 0.1% | 0.0090 / 0.0005 | 0.0546 / 0.0014 | 0.0394 / 0.0007 | extracted | met |
+| The same, `signoff/lecsa_int3.toml` (locked row of the drawn integrator) | at most 0.1% | 0.0005 | 0.0181 | 0.0472 | extracted | met |
+| Phase margin in the non-overlap gap, OTA 1 / 2 / 3 (own rows) | at least 60 deg | 66.4 / 64.8 / 64.3 | 66.6 / 65.6 / 65.5 | 66.4 / 64.4 / 63.5 | schematic | met |
+| The same, cold_high (own rows) | at least 60 deg | 65.5 / 64.0 / 63.5 | 66.8 / 65.5 / 65.1 | 64.0 / 62.3 / 61.7 | schematic | met |
+| Offset referral against the whole-filter transient, two mismatch samples (own row) | within 1 mV | 0.46 and 0.45 | | | extracted | met |
+| Output offset after a power-up from zero (own row) | within 20 mV | -0.10 | 0.004 | 0.20 | extracted | met |
+| Output drift over the last ten periods of the power-up (own row) | within 1000 uV | -23.2 | -75.2 | -6.5 | extracted | met |
+| ib1 / ib2 / ib3 in the filter after the power-up, over their design currents (own rows) | at least 0.5 | 1.01 / 1.01 / 1.01 | 0.72 / 0.72 / 0.72 | 1.47 / 1.47 / 1.47 | extracted | met |
+| Least lift of a boosted phase line after the power-up (own row) | at least 0.6 | 0.714 | 0.848 | 0.761 | extracted | met |
+| OTA gain over vcm ± 0.35 V, worst of OTA 1 on ib1 into 4.84 pF, OTA 2 on ib2 into 8.35 pF and OTA 3 on ib3 into 8.73 pF (own row) | at least 70 dB | 71.01 | 70.31 | 70.22 | schematic | met |
+| The same, hot_low (own row `ota_gain_hot_low`) | at least 70 dB | 57.51 | 60.18 | 53.28 | schematic | pending |
+| Least vds - vdsat of the main devices of the three OTAs on their own currents, outputs at vcm and vcm ± 0.35 V, and hot_low (own rows) | at least 0 mV | 46.0 / 47.0 | 41.7 / 51.9 | 56.2 / 20.2 | schematic | met |
+| Error 470 ns after each OTA's own largest step in its charging-phase feedback, worst of the three, and hot_low (own rows) | at most 0.1% | 0.00022 / 0.00015 | 0.0010 / 0.00032 | 0.000045 / 0.000061 | schematic | met |
+| OTA unity-gain frequency on ib2 into 8.73 pF, and hot_low (own rows) | at least 6 MHz | 9.79 / 9.36 | 7.37 / 7.55 | 12.63 / 12.00 | schematic | met |
+| OTA 1 unity-gain frequency on ib1 into 4.84 pF, and hot_low (own rows) | at least 6 MHz | 9.38 / 8.99 | 7.04 / 7.24 | 12.19 / 11.57 | schematic | met |
+| OTA phase margin on ib2 into 8.73 pF, and cold_high (own rows) | at least 60 deg | 77.4 / 76.9 | 78.1 / 78.2 | 76.7 / 75.4 | schematic | met |
+| OTA 1 phase margin on ib1 into 4.84 pF, and cold_high (own rows) | at least 60 deg | 68.6 / 67.7 | 69.4 / 69.6 | 67.9 / 65.3 | schematic | met |
+| OTA slew rate on ib3 into 8.73 pF, and hot_low (own rows) | at least 5 V/us | 8.27 / 9.76 | 5.28 / 7.85 | 13.12 / 12.56 | schematic | met |
 | Bias outputs ib1 / ib2 / ib3 (own rows) | 4.5 to 5.5 / 9 to 11 / 13.5 to 16.5 uA | 5.03 / 10.05 / 15.08 | (3.60 / 7.19 / 10.79) | (7.33 / 14.66 / 21.98) | schematic | met at tt |
 
 The other block rows of the OTA, bias, switch and clock generator (own rows) are met at every
-corner of that run: the OTA noise is at most 16.96 uVrms against 20, the bias pin of OTAs 2
+corner of that run: the OTA noise is at most 16.63 uVrms against 20, the bias pin of OTAs 2
 and 3 lies between 0.61 and 0.69 V and that of OTA 1 between 0.57 and 0.66 V (0.35 to 0.85 V),
 the bias block draws 35.3 uA at tt against 42, the switch on-resistance is at most 1.10 kohm
 against 4 kohm, the non-overlap lies between 10.1 and 17.3 ns and the delayed phases fall at
 least 0.845 ns after the plain ones. The bias outputs follow absolute temperature over the
 resistor, so their windows are judged at tt alone; their figures in brackets come from the
-`ota` bench's own bias block at those corners, and every OTA row that they feed is met there.
+`ota` bench's own bias block at those corners, and every OTA row that they feed is met there but `ota_gain_hot_low`.
 The supply currents in brackets are printed by `response` and judged at tt alone. The
 planted faults `tests/faults/no_startup.patch` (whole filter, caught by `startup`),
 `tests/faults/ota_cascode_bias_current.patch` (the OTA read by the model, caught by `thd`,
--15.4 dBc at ff_hot) and `tests/faults/c0_plates_swapped.patch` (layout of integrator 3,
+-18.6, -19.3 and -13.5 dBc at tt, ss_cold and ff_hot) and `tests/faults/c0_plates_swapped.patch` (layout of integrator 3,
 caught by LVS) were caught. In the drawn integrator's run DRC showed no error in KLayout and
 Magic and LVS matched. `doc/response_tt.png` (written by `doc/plots.py` from an earlier
 typical-corner run) shows the measured response over the fitted one; the datasheet's plots
@@ -211,20 +212,20 @@ While working, one bench at one corner is run with `signoff sim signoff/lecsa.to
 
 ## Benchmark
 
-The whole CI run above (both configurations, pytest and the layout) took 56.2 minutes of wall
-time on six cores (`taskset -c 2-7`) and 218.9 CPU minutes in all (13,071 s user and 65 s
-system, from `/usr/bin/time -v` on `.ci/run`). The same commit, cloned afresh and run at the
-same time on two cores (`taskset -c 0,1`, so two signoff jobs), was green in 102.0 minutes of
-wall time and 182.0 CPU minutes (10,871 s user and 49 s system), against the 120 minutes
-allowed on a two-core machine; it printed the same 62 figures. The six-core run's CPU total is
-the larger because its six jobs shared the machine with the two-core run.
+The whole CI run above (both configurations, pytest and the layout), on a fresh clone of
+commit 7adc741 with HOME empty and with no other run on the machine, took 44.6 minutes of wall
+time on two cores (`taskset -c 0,1`, so two signoff jobs) and 79.1 CPU minutes in all (4,705 s
+user and 39 s system, from `/usr/bin/time -v` on `.ci/run`), against the 120 minutes allowed on
+a two-core machine.
 
-In the six-core run, each on one ngspice thread, `response` took 27 to 30 minutes a corner
-(1593 to 1786 s), `strays` at tt 26 minutes, the `model` bench 6.6 to 8.6 minutes a corner
-and the planted fault that `thd` catches 5.4 to 6.7 minutes a corner, because it runs the
-whole `model` bench again with its transistor impulse. The commit before (13a9bad) took 116.4
-minutes on two cores; `doc/failures/ci-time-two-cores.md` has how the solver and the `strays`
-record were changed to bring it down.
+In that run, each on one ngspice thread, `response` took 8.4 to 10.3 minutes a corner (501 to
+617 s), `strays` at tt 10.0 minutes, the `model` bench 2.2 to 2.6 minutes a corner and the
+planted fault that `thd` catches 2.5 to 5.3 minutes a corner, because it runs the whole `model`
+bench again with its transistor impulse (times from the files of each run folder). Earlier
+two-core runs took longer: commit 62ab03c 102.0 minutes while a six-core CI run shared the
+machine, and commit 13a9bad 116.4;
+`doc/failures/ci-time-two-cores.md` has how the solver and the `strays` record were changed
+to bring the time down.
 
 ## Files
 

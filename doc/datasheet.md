@@ -86,7 +86,7 @@ The filter inverts: at DC, vout - vcm is -1.106 times vin - vcm.
 
 We take min, typical and max over the corners tt, ss_cold and ff_hot, and typical is tt. The
 figures in this table come from the last whole CI run, `.ci/run` on a clean clone of commit
-62ab03c on 2026-12-24. In it `signoff run signoff/lecsa.toml` ended SIGNOFF OPEN and `signoff
+7adc741 on 2026-12-24. In it `signoff run signoff/lecsa.toml` ended SIGNOFF OPEN and `signoff
 run signoff/lecsa_int3.toml` ended SIGNOFF PASS, so LECSA is not signed off. Limits are the
 specification's, and those marked (own) are the project's own rows.
 
@@ -98,22 +98,22 @@ split each OTA from its network, so they simulate integrator 3's schematic.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|---|
-| Passband error against the fitted H(z) | 0 to 40 kHz | 0.0109 | 0.0112 | 0.0138 | dB | at most 0.3 | extracted |
-| -3 dB frequency against 50.57 kHz | | -0.024 | -0.008 | -0.008 | % | within 3 | extracted |
-| Attenuation at 200 kHz | | 39.94 | 39.94 | 40.01 | dB | at least 30 | extracted |
-| Output offset | whole-filter transient, nominal devices | 0.05 | 0.31 | 0.59 | mV | within 20 | extracted |
-| Output offset at 3 sigma | tt, 30 mismatch samples, 5 mV injection share on each side | -11.7 | | 11.9 | mV | within 20 | schematic |
-| Supply current | clocked, input at `vcm` | 297.4 | 431.8 | 648.3 | uA | at most 800 at tt | extracted |
-| Output noise, 0 to 40 kHz | estimate from .noise and kT/C | 93.8 | 108.4 | 128.8 | uVrms | at most 200 | schematic |
-| Phase margin, OTA 1 / 2 / 3 in its integrator | worse phase | 76.1 / 90.0 / 64.3 | 76.4 / 90.1 / 65.7 | 76.8 / 90.3 / 67.2 | deg | at least 60 | schematic |
-| Phase margin, OTA 1 / 2 / 3 in the non-overlap gap | every switch open | 67.3 / 65.3 / 64.3 | 67.8 / 66.3 / 65.7 | 68.2 / 67.3 / 67.2 | deg | at least 60 (own) | schematic |
-| The same at -40 C, 1.98 V | every switch open | 65.3 / 63.7 / 63.2 | 67.0 / 65.6 / 65.2 | 68.5 / 67.3 / 66.9 | deg | at least 60 (own) | schematic |
+| Passband error against the fitted H(z) | 0 to 40 kHz | 0.0131 | 0.0138 | 0.0147 | dB | at most 0.3 | extracted |
+| -3 dB frequency against 50.57 kHz | | -0.035 | -0.024 | -0.024 | % | within 3 | extracted |
+| Attenuation at 200 kHz | | 39.96 | 39.97 | 40.04 | dB | at least 30 | extracted |
+| Output offset | whole-filter transient, nominal devices | 0.002 | 0.22 | 0.50 | mV | within 20 | extracted |
+| Output offset at 3 sigma | tt, 30 mismatch samples, 5 mV injection share on each side | -11.4 | | 12.5 | mV | within 20 | schematic |
+| Supply current | clocked, input at `vcm` | 312.9 | 451.9 | 677.4 | uA | at most 800 at tt | extracted |
+| Output noise, 0 to 40 kHz | estimate from .noise and kT/C | 92.3 | 107.4 | 128.7 | uVrms | at most 200 | schematic |
+| Phase margin, OTA 1 / 2 / 3 in its integrator | worse phase | 75.3 / 89.3 / 63.5 | 75.4 / 89.3 / 64.3 | 75.6 / 89.6 / 65.5 | deg | at least 60 | schematic |
+| Phase margin, OTA 1 / 2 / 3 in the non-overlap gap | every switch open | 66.4 / 64.4 / 63.5 | 66.4 / 64.8 / 64.3 | 66.6 / 65.6 / 65.5 | deg | at least 60 (own) | schematic |
+| The same at -40 C, 1.98 V | every switch open | 64.0 / 62.3 / 61.7 | 65.5 / 64.0 / 63.5 | 66.8 / 65.5 / 65.1 | deg | at least 60 (own) | schematic |
 | Integrator 3 error at 470 ns into phase 1 | OTA 2 driving C23 | 0.0005 | 0.0005 | 0.0472 | % | at most 0.1 (own) | extracted |
-| The same at 125 C, 1.62 V | OTA 2 driving C23 | 0.0090 | 0.0090 | 0.0522 | % | at most 0.1 (own) | extracted |
-| Passband change, bottom-plate estimates 5% to 20% | tt | | 0.0007 | | dB | at most 0.05 (own) | extracted |
+| The same at 125 C, 1.62 V | OTA 2 driving C23 | 0.0090 | 0.0090 | 0.0546 | % | at most 0.1 (own) | extracted |
+| Passband change, bottom-plate estimates 5% to 20% | tt | | 0.0005 | | dB | at most 0.05 (own) | extracted |
 | Bias start-up ratio, ib1, ib2 and ib3 | 100 us supply ramp, -40 and 125 C | 1.00 | 1.00 | 1.00 | | 0.95 to 1.05 | schematic |
-| Output offset after power-up from zero | 20 us ramp of vdd, vcm and clock, read after 100 periods | -0.03 | -0.03 | 0.34 | mV | within 20 (own) | extracted |
-| Output drift over the last ten periods of the power-up | | -69.5 | -50.2 | -5.4 | uV | within 1000 (own) | extracted |
+| Output offset after power-up from zero | 20 us ramp of vdd, vcm and clock, read after 100 periods | -0.10 | -0.10 | 0.20 | mV | within 20 (own) | extracted |
+| Output drift over the last ten periods of the power-up | | -75.2 | -23.2 | -6.5 | uV | within 1000 (own) | extracted |
 
 Noise is an estimate because ngspice has no periodic noise analysis. The OTA noise from .noise
 in each integrator (flicker in band, white noise folded into the band) is added to the kT/C of
@@ -123,12 +123,14 @@ The block testbenches of the same run give these figures, all from the schematic
 
 | Block figure | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|
-| OTA gain over vcm ± 0.35 V, on ib2 into 8.73 pF | 73.1 | 75.2 | 75.2 | dB | at least 70 (own) |
-| The same at 125 C, 1.62 V | 56.3 | 61.4 | 64.5 | dB | at least 70 (own), not met |
-| OTA unity-gain frequency, on ib2 into 8.73 pF, also at 125 C, 1.62 V | 7.34 | 9.92 | 12.86 | MHz | at least 6 (own) |
-| OTA 1 unity-gain frequency, on ib1 into 4.84 pF, also at 125 C, 1.62 V | 6.99 | 9.49 | 12.41 | MHz | at least 6 (own) |
-| OTA slew rate, on ib3 into 8.73 pF, also at 125 C, 1.62 V | 5.41 | 8.50 | 13.55 | V/us | at least 5 (own) |
-| OTA phase margin in unity feedback, ib2 / ib1, also at -40 C, 1.98 V | 76.3 / 66.7 | 78.2 / 70.0 | 79.1 / 71.3 | deg | at least 60 (own) |
+| OTA gain over vcm ± 0.35 V, worst of OTA 1 on ib1, OTA 2 on ib2 and OTA 3 on ib3, each into its larger phase load | 70.22 | 71.01 | 71.01 | dB | at least 70 (own) |
+| The same at 125 C, 1.62 V | 53.28 | 57.51 | 60.18 | dB | at least 70 (own), not met |
+| Least vds - vdsat of the main devices of the three OTAs on their own currents, outputs at vcm and vcm ± 0.35 V, also at 125 C, 1.62 V | 20.2 | 46.0 | 56.2 | mV | at least 0 (own) |
+| Error 470 ns after each OTA's own largest step in its charging-phase feedback, worst of the three, also at 125 C, 1.62 V | 0.000045 | 0.00022 | 0.0010 | % | at most 0.1 (own) |
+| OTA unity-gain frequency, on ib2 into 8.73 pF, also at 125 C, 1.62 V | 7.37 | 9.79 | 12.63 | MHz | at least 6 (own) |
+| OTA 1 unity-gain frequency, on ib1 into 4.84 pF, also at 125 C, 1.62 V | 7.04 | 9.38 | 12.19 | MHz | at least 6 (own) |
+| OTA slew rate, on ib3 into 8.73 pF, also at 125 C, 1.62 V | 5.28 | 8.27 | 13.12 | V/us | at least 5 (own) |
+| OTA phase margin in unity feedback, ib2 / ib1, also at -40 C, 1.98 V | 75.4 / 65.3 | 77.4 / 68.6 | 78.2 / 69.6 | deg | at least 60 (own) |
 | Switch on-resistance over vcm ± 0.35 V | | | 1.10 | kohm | at most 4 (own) |
 | Non-overlap of p1 and p2 | 10.1 | | 17.3 | ns | 5 to 25 (own) |
 | Bias outputs ib1 / ib2 / ib3 at tt | | 5.03 / 10.05 / 15.08 | | uA | 4.5 to 5.5 / 9 to 11 / 13.5 to 16.5 (own) |
@@ -143,7 +145,7 @@ bench's bias block.
 
 ![Passband error at three corners](passband.png)
 
-Both plots come from the `response` bench of the CI run above (commit 62ab03c, extracted view,
+Both plots come from the `response` bench of the CI run above (commit 7adc741, extracted view,
 100 idle periods and 100 periods of record, `doc/plots.py datasheet` on its run folder). The
 passband error stays within 0.015 dB, so the 0.3 dB limit is off the scale of the second plot.
 
@@ -158,17 +160,17 @@ compared with a whole-filter transistor impulse response at the same corner.
 
 | Figure | tt | ss_cold | ff_hot | Unit | Limit | View |
 |---|---|---|---|---|---|---|
-| THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | -101.6 | -96.7 | -96.5 | dBc | at most -60 (stretch -66) | model |
-| -3 dB frequency, model against transistors | -0.054 | -0.010 | +0.017 | % | within 2 | model and extracted |
+| THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | -102.4 | -103.4 | -97.8 | dBc | at most -60 (stretch -66) | model |
+| -3 dB frequency, model against transistors | +0.001 | +0.000 | -0.393 | % | within 2 | model and extracted |
 | THD at 0.5 Vpp and 5 kHz, transistors, earlier design | -104.0 | not run | not run | dBc | none | extracted |
 
 The model figures come from the `model` bench of the same CI run. The model carries the OTAs
 alone. The switches' on-resistance and charge injection, the clock generator and the bias
 block's own behaviour are left out, so its THD is that of the OTAs. The stretch limit of -66
 dBc is printed and gates nothing. With the planted fault of the CI run (the leg that feeds the
-NMOS cascode bias of every OTA drawn at l=16), the model read -72.4, -74.8 and -15.4 dBc at
-tt, ss_cold and ff_hot, so the row failed at ff_hot, and it still followed that run's
-transistors within +0.07, +0.06 and +0.16% in f-3dB.
+NMOS cascode's replica stack of every OTA drawn at l=16), the model read -18.6, -19.3 and
+-13.5 dBc at tt, ss_cold and ff_hot, so the row failed at all three, and it followed that run's
+transistors within -0.04, +0.23 and +1.24% in f-3dB.
 
 The transistor THD at tt comes from `make thd-transistors` (`signoff sim
 benches/lecsa_thd.toml thd_transistors --corner tt`, commit bbd0cc1, 2026-12-23), outside CI,
@@ -183,7 +185,7 @@ not measured.
 
 ![Impulse response at tt, model and transistors](impulse.png)
 
-Both plots come from the CI run on commit 62ab03c (`doc/plots.py datasheet` on its run folder):
+Both plots come from the CI run on commit 7adc741 (`doc/plots.py datasheet` on its run folder):
 the spectrum from its model bench at tt, and the impulse plot from that bench's model and
 transistor impulses with the tt record of its `response` bench.
 
@@ -242,10 +244,12 @@ CI's corners pair slow with cold and fast with hot. The OTA, settling and stabil
 also held by CI at 125 C and 1.62 V and at -40 C and 1.98 V (rows named `*_hot_low` and
 `*_cold_high`, at each process corner with its own passives); their figures are in the table of
 results in the README. Each block's shortest testbench also ran once, outside CI, at the five
-crossings below (`make -j4 crossings` on commit 56dfbab, 2026-12-24, every table in
-`doc/crossings.md`). `settling` is from the extracted view and every other block figure from
-the schematic. Of these testbenches only `settling` changed after that run, to ngspice's KLU
-solver, and the crossings were not run again.
+crossings below (every table in `doc/crossings.md`). The three whose circuits hold the OTA,
+`ota`, `settling` and `stability`, ran on commit 4422b02 on 2026-12-24 (`make
+build/crossings/ota.log build/crossings/settling.log build/crossings/stability.log`). `bias`,
+`switch`, `clock` and `startup` hold no OTA and did not change; their figures are from the run
+of every bench on commit 56dfbab. `settling` is from the extracted view and every other block
+figure from the schematic.
 
 | Crossing | Process | vdd | Temperature | res and cap |
 |---|---|---|---|---|
@@ -255,26 +259,38 @@ solver, and the crossings were not run again.
 | ss_cold_passives_low | ss | 1.62 V | -40 C | low |
 | ff_hot_passives_high | ff | 1.98 V | 125 C | high |
 
-Every block row held at every crossing except the OTA gain at 125 C and 1.62 V (64.5 dB at
-ss_hot_low and 56.3 dB at ff_hot_low against 70 dB, under Not met). The lowest OTA slew rate
-was 7.81 V/us, the lowest unity-gain frequencies 7.46 MHz (OTA 2 and 3) and 7.13 MHz (OTA 1),
-the integrator 3 error at most 0.052% (ss_hot_low), the lowest gap margin 62.6 degrees, the
-largest switch on-resistance 1.73 kohm, the non-overlap 6.48 to 23.8 ns and the delayed-phase
-delay at least 0.512 ns (ff_cold_high, against 0.5 ns). The bias currents follow absolute
-temperature over the resistor: at ff_hot_low ib1, ib2 and ib3 were 7.15, 14.29 and 21.43 uA,
-outside the windows that are judged at tt alone.
+Every block row held at every crossing except the OTA gain at 125 C and 1.62 V (`ota_gain`
+60.2 dB at ss_hot_low and 53.3 dB at ff_hot_low, and `ota_gain_hot_low` 52.2 to 60.6 dB at
+every crossing, against 70 dB, under Not met). Every main device of the three OTAs stayed
+saturated, the least margin being 10.9 mV (OTA 3's NMOS cascode at vcm - 0.35 V, ss devices at
+125 C and 1.62 V with the passives low). The lowest OTA slew rate was 7.64 V/us, the lowest
+unity-gain frequencies 7.34 MHz (OTA 2 and 3) and 7.02 MHz (OTA 1), the largest error after an
+OTA's own step 0.0003%, the integrator 3 error at most 0.055% (ss_hot_low) and the lowest gap
+margin 60.6 degrees. In the run on commit 56dfbab the largest switch on-resistance was 1.73
+kohm, the non-overlap 6.48 to 23.8 ns and the delayed-phase delay at least 0.512 ns
+(ff_cold_high, against 0.5 ns). The bias currents follow absolute temperature over the
+resistor: at ff_hot_low ib1, ib2 and ib3 were 7.15, 14.29 and 21.43 uA, outside the windows
+that are judged at tt alone.
 
-The whole filter ran once at ss_hot_low, where the settling is slowest, and once at ff_hot_low,
-where the currents are highest (`signoff sim crossings/lecsa_crossings.toml response`, commit
-56dfbab, extracted view). Every whole-filter row was met at both:
+The whole filter ran once at ff_hot_low, where the OTA currents are highest, on commit 4422b02
+(`signoff sim crossings/lecsa_crossings.toml response --corner ff_hot_low` and the same for
+`powerup`, extracted view). Every row of the two benches was met:
 
-| Figure | ss_hot_low | ff_hot_low | Limit |
-|---|---|---|---|
-| Passband error against the fitted H(z) | 0.0114 dB | 0.0149 dB | at most 0.3 dB |
-| -3 dB frequency against its design value | -0.016% | -0.031% | within 3% |
-| Attenuation at 200 kHz | 40.02 dB | 39.93 dB | at least 30 dB |
-| Output offset | 0.21 mV | 0.22 mV | within 20 mV |
-| Supply current | 465.9 uA | 612.8 uA | at most 800 uA at tt |
+| Figure | ff_hot_low | Limit |
+|---|---|---|
+| Passband error against the fitted H(z) | 0.0164 dB | at most 0.3 dB |
+| -3 dB frequency against its design value | -0.049% | within 3% |
+| Attenuation at 200 kHz | 39.94 dB | at least 30 dB |
+| Output offset | 0.16 mV | within 20 mV |
+| Supply current | 640.8 uA | at most 800 uA at tt |
+| Output offset after power-up | -0.08 mV | within 20 mV |
+| Output drift over the last ten periods of the power-up | -49.0 uV | within 1000 uV |
+| ib1, ib2 and ib3 after power-up over their design currents | 1.43 | at least 0.5 |
+| Least lift of a boosted phase line | 0.776 | at least 0.6 |
+
+At ss_hot_low, where the settling is slowest, the whole filter last ran on commit 56dfbab with
+the earlier OTA, whose NMOS cascodes were biased from a self-cascode (every row met, `doc/crossings.md`); it was not run again on the
+replica-biased OTA.
 
 ## Capacitor mismatch
 
@@ -310,10 +326,11 @@ The bias block has no capacitor.
 ![Integrator 3 layout](layout_int3.png)
 
 Integrator 3 alone is drawn (`make layout-png`). Its 194 units sit in a 14 by 14 common-centroid
-array inside a ring of dummies. The cell is 62,183 um² with 2,882 fF of extracted wiring
-capacitance (`signoff run signoff/lecsa_int3.toml` in the CI run, DRC clean in KLayout and Magic,
-LVS matched). Integrators 1 and 2, the bias, the clock generator and the boost cells are not
-drawn, so no area is given for the whole filter.
+array inside a ring of dummies, and each OTA's replica stacks sit beside the cascodes and the
+mirror that they copy, the PMOS replica in its own n-well. The cell is 74,200 um² with 3,071 fF
+of extracted wiring capacitance (`signoff run signoff/lecsa_int3.toml` in the CI run on commit
+7adc741, DRC clean in KLayout and Magic, LVS matched). Integrators 1 and 2, the bias, the clock
+generator and the boost cells are not drawn, so no area is given for the whole filter.
 
 ## Not met
 
@@ -321,9 +338,10 @@ Every item below stands in the pending list (`signoff/pending`), and no release 
 
 | Item | Figure or state | Reason |
 |---|---|---|
-| OTA gain at 125 C and 1.62 V (`ota_gain_hot_low`) | 61.4 at tt, 64.5 at ss, 56.3 at ff against 70 dB, and `ota_gain` 64.5 at ss_hot_low and 56.3 at ff_hot_low | at the top of vcm + 0.35 V the folding source and the PMOS cascode share 0.46 V; ideal sources on both cascode gates reached only 65.7 to 67.9 dB there on the earlier, smaller currents, and the constant-gm current is 1.2 to 1.5 times higher when hot |
+| OTA gain at 125 C and 1.62 V (`ota_gain_hot_low`) | 57.5 at tt, 60.2 at ss, 53.3 at ff against 70 dB, OTA 3 on ib3; 52.2 to 60.6 dB at the crossings | the replica split keeps every main device saturated there with 11 to 30 mV left to the cascodes, so the split is spent; ideal 30 dB boosters on the output cascodes reach 82.8 to 88.4 dB on ib3 there, so the row needs gain-boosted cascodes |
+| Gain-boosted output cascodes and their checks (`boosted_cascodes`, `booster_phase_window`, `booster_output_range`, `booster_loops`, `booster_budget`) | not built | the boosters, their phase window in every phase and gap, their output range and saturation margins, their loops in stability and power-up, and their current budget come together |
 | Capacitance total (`capacitance_total`) | 47.18 pF against the 40 pF design budget | the arrays and OTA loads alone add up to 43.64 pF |
-| Supply current against its 400 uA design budget (`supply_budget`) | 431.8 uA at tt (CI run on commit 62ab03c, 2026-12-24) | the slew rate at ss_cold sets each OTA's tail, and a class-A folded cascode draws a little more than twice its tail; the specification's 800 uA is met |
+| Supply current against its 400 uA design budget (`supply_budget`) | 451.9 uA at tt (CI run on commit 7adc741, 2026-12-24) | the slew rate at ss_cold sets each OTA's tail, a class-A folded cascode draws a little more than twice its tail, and the replica-biased OTAs draw 20.1 uA more than the self-cascode ones did (431.8 uA on commit 62ab03c); the specification's 800 uA is met |
 | Drawing of integrators 1 and 2 (`layout_int1`, `layout_int2`) | not drawn | their locked rows are judged by no configuration yet |
 | Model of the OTA cascade (`model_cascade`) | not built | the model settles each OTA alone on its phase load |
 | Strays at the floating node (`strays_floating_node`) | not built | the strays testbench steps the bottom-plate estimates of integrators 1 and 2 only |
