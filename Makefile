@@ -68,9 +68,12 @@ thd-transistors: venv layout
 # is recorded and the run goes on; a run that leaves no figures stops it.
 CROSSING_CONFIG := crossings/lecsa_crossings.toml
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cold_passives_low ff_hot_passives_high
-CROSSING_BENCHES := ota bias switch clock startup settling stability
+CROSSING_BENCHES := ota booster bias switch clock startup settling stability
 
-crossings: $(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).log)
+crossings: $(foreach bench,$(CROSSING_BENCHES) powerup,build/crossings/$(bench).log)
+
+# A whole-filter transient, so only where a booster or the bias could start wrong
+build/crossings/powerup.log: CROSSING_CORNERS := ss_hot_low ff_cold_high
 
 build/crossings/%.log: venv
 	@mkdir -p build/crossings; rm -f $@.part

@@ -59,16 +59,22 @@ cwfold11 xota1.fold1 0 10f
 cwfold21 xota1.fold2 0 10f
 cwmir1 xota1.mir 0 10f
 cwtail1 xota1.tail 0 10f
+cwgbp1 xota1.gbp 0 5f
+cwgbn1 xota1.gbn 0 5f
 cwout2 o2 0 20f
 cwfold12 xota2.fold1 0 10f
 cwfold22 xota2.fold2 0 10f
 cwmir2 xota2.mir 0 10f
 cwtail2 xota2.tail 0 10f
+cwgbp2 xota2.gbp 0 5f
+cwgbn2 xota2.gbn 0 5f
 cwout3 o3 0 20f
 cwfold13 xota3.fold1 0 10f
 cwfold23 xota3.fold2 0 10f
 cwmir3 xota3.mir 0 10f
 cwtail3 xota3.tail 0 10f
+cwgbp3 xota3.gbp 0 5f
+cwgbn3 xota3.gbn 0 5f
 cwg3 g3 0 10f
 cwr3 xnet3.r3 0 10f
 cwl0 xnet3.l0 0 5f

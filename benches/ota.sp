@@ -81,7 +81,7 @@ xlg3c 0 out_g3 sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 xlg3d 0 out_g3 sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
 
 * SLEW IN UNITY FEEDBACK, OTA 3 PHASE-1 LOAD
-vstep step 0 pulse({vcm} {vcm + 0.35} 200n 2n 2n 1u 4u)
+vstep step 0 pulse({vcm} {vcm + 0.35} 200n 5n 5n 1u 4u)
 rstep step inp_c 50
 xc inp_c out_c out_c ib_c vdd 0 lecsa_ota
 xlc1 0 out_c sky130_fd_pr__cap_mim_m3_1 w=32.89 l=32.89
@@ -197,6 +197,12 @@ foreach shift -0.35 0.35 0
     foreach device xmref xmlg1 xmps
       print @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vdsat] @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[id] >> saturation.txt
     end
+    foreach device xmbpt xmbpi1 xmbpi2 xmbpm1 xmbpm2 xmbns1 xmbns2 xmbnc1 xmbnc2 xmbncc
+      print @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vds] @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[vdsat] @m.{$ota}.{$device}.msky130_fd_pr__nfet_01v8[id] >> saturation.txt
+    end
+    foreach device xmbps1 xmbps2 xmbpc1 xmbpc2 xmbpcc xmbnt xmbni1 xmbni2 xmbnm1 xmbnm2
+      print @m.{$ota}.{$device}.msky130_fd_pr__pfet_01v8[vds] @m.{$ota}.{$device}.msky130_fd_pr__pfet_01v8[vdsat] @m.{$ota}.{$device}.msky130_fd_pr__pfet_01v8[id] >> saturation.txt
+    end
   end
 
   ac dec 20 1 1g
@@ -263,10 +269,30 @@ end
 * Gear integration, because the trapezoidal rule stopped this transient (timestep too small) at
 * single corners, on the 1 GH and 1 F parts of the loop-broken cases. It moves no step error by
 * more than 1e-5 % against the trapezoidal rule at reltol 1e-5 with a 0.1 ns step.
+* The boosted OTAs of the loop-broken cases are closed into plain followers for the transient,
+* and the slew step has 5 ns edges. With 1 GH loops and 2 ns edges ngspice stopped (timestep
+* too small) at 200 ns or on the falling edge at single corners and crossings, under Gear and
+* the trapezoidal rule, at reltol 1e-3 and 1e-4. The slew rates moved by at most 1.1%.
+alter lfb = 1e-9
+alter lfbb = 1e-9
+alter lfb2 = 1e-9
+alter lfb3 = 1e-9
+alter cfb = 1e-15
+alter cfbb = 1e-15
+alter cfb2 = 1e-15
+alter cfb3 = 1e-15
 option method=gear
+
+* booster output devices of the step cases, for their margins to the rails
+save all
+foreach ota xs1 xs2 xs3
+  save @m.{$ota}.xmbpm2.msky130_fd_pr__nfet_01v8[vds] @m.{$ota}.xmbpm2.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.{$ota}.xmbnm2.msky130_fd_pr__pfet_01v8[vds] @m.{$ota}.xmbnm2.msky130_fd_pr__pfet_01v8[vdsat]
+end
 tran 0.5n 2.4u
 set wr_singlescale
 wrdata steps.dat v(cm) v(drive1) v(out_s1) v(drive2) v(out_s2) v(drive3) v(out_s3)
+wrdata booster_steps.dat @m.xs1.xmbpm2.msky130_fd_pr__nfet_01v8[vds] @m.xs1.xmbpm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xs1.xmbnm2.msky130_fd_pr__pfet_01v8[vds] @m.xs1.xmbnm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xs2.xmbpm2.msky130_fd_pr__nfet_01v8[vds] @m.xs2.xmbpm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xs2.xmbnm2.msky130_fd_pr__pfet_01v8[vds] @m.xs2.xmbnm2.msky130_fd_pr__pfet_01v8[vdsat] @m.xs3.xmbpm2.msky130_fd_pr__nfet_01v8[vds] @m.xs3.xmbpm2.msky130_fd_pr__nfet_01v8[vdsat] @m.xs3.xmbnm2.msky130_fd_pr__pfet_01v8[vds] @m.xs3.xmbnm2.msky130_fd_pr__pfet_01v8[vdsat]
 
 * slew between 10 and 60 percent of the step
 let rise_low = vmid + 0.035

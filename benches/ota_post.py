@@ -13,6 +13,10 @@ NFETS = ("xmtail", "xmin1", "xmin2", "xmcn1", "xmcn2", "xmmr1", "xmmr2", "xmref"
 PFETS = ("xmsrc1", "xmsrc2", "xmcp1", "xmcp2", "xmrs")
 MAIN = ("xmtail", "xmin1", "xmin2", "xmcn1", "xmcn2", "xmmr1", "xmmr2", "xmsrc1", "xmsrc2", "xmcp1", "xmcp2")
 LEGS = {"tail": "xmtail", "vbp_leg": "xmlg1", "nmos_replica": "xmrs", "pmos_replica": "xmps"}
+BOOSTER_NFETS = ("xmbpt", "xmbpi1", "xmbpi2", "xmbpm1", "xmbpm2", "xmbns1", "xmbns2", "xmbnc1", "xmbnc2", "xmbncc")
+BOOSTER_PFETS = ("xmbps1", "xmbps2", "xmbpc1", "xmbpc2", "xmbpcc", "xmbnt", "xmbni1", "xmbni2", "xmbnm1", "xmbnm2")
+MOS_CAPACITORS = ("xmbpcc", "xmbncc")
+BOOSTER_OUTPUTS = {"gbp": "xmbpm2", "gbn": "xmbnm2"}   # the device that pulls each output towards its rail
 SHIFTS = (-0.35, 0.0, 0.35)
 POINT_TOLERANCE_V = 0.01    # an output this far from its point voids the run
 READ_DELAY_S = 470e-9       # after the start of the source's edge
@@ -68,7 +72,7 @@ def read_saturation(text):
 
 def device_entry(point, instance, device):
     entry = point["devices"].get((instance, device))
-    expected = "pfet" if device in PFETS else "nfet"
+    expected = "pfet" if device in PFETS + BOOSTER_PFETS else "nfet"
     if entry is None or not {"vds", "vdsat", "id"} <= entry.keys():
         raise Refused(f"no operating point of {instance}.{device}")
     if entry["type"] != expected:
@@ -124,6 +128,10 @@ def bias_legs(point, ota):
             for name, device in LEGS.items()}
 
 
+def shift_label(shift):
+    return f"vcm {'-' if shift < 0 else '+'} {abs(shift):g} V"
+
+
 def saturation(text):
     points = read_saturation(text)
     check_points(points)
@@ -132,13 +140,73 @@ def saturation(text):
     for ota in GAIN_CASES:
         value, device, shift = least_margin(points, ota)
         figures[f"sat_margin{ota}_v"] = value
-        places[ota] = f"OTA {ota} {device} at vcm {'-' if shift < 0 else '+'} {abs(shift):g} V"
+        places[ota] = f"OTA {ota} {device} at {shift_label(shift)}"
     worst = min(GAIN_CASES, key=lambda ota: figures[f"sat_margin{ota}_v"])
     figures["sat_margin_v"] = figures[f"sat_margin{worst}_v"]
     for ota in GAIN_CASES:
         figures[f"src_to_tail{ota}"] = source_to_tail(points[0.0], ota)
         figures |= bias_legs(points[0.0], ota)
     return figures, f"least saturation margin: {places[worst]}"
+
+
+# BOOSTERS
+def boosters(points):
+    """Least saturation margin of the booster devices, MOS capacitors aside, and the margin of each
+    booster output to the rail that its output device pulls it towards."""
+    figures = {}
+    least = floor = None
+    for ota, (instance, _) in GAIN_CASES.items():
+        least_here = None
+        for shift, point in sorted(points.items()):
+            for device in BOOSTER_NFETS + BOOSTER_PFETS:
+                if device in MOS_CAPACITORS:
+                    continue
+                value = margin(device_entry(point, instance, device), f"{instance}.{device}")
+                if least_here is None or value < least_here[0]:
+                    least_here = (value, ota, device, shift)
+            for output, device in BOOSTER_OUTPUTS.items():
+                value = margin(device_entry(point, instance, device), f"{instance}.{device}")
+                name = f"{output}_floor_margin_v"
+                figures[name] = min(figures.get(name, value), value)
+                if floor is None or value < floor[0]:
+                    floor = (value, ota, output, shift)
+        figures[f"booster_sat_margin{ota}_v"] = least_here[0]
+        if least is None or least_here[0] < least[0]:
+            least = least_here
+    figures["booster_sat_margin_v"] = least[0]
+    figures["booster_floor_margin_v"] = floor[0]
+    places = [f"least booster saturation margin: OTA {least[1]} {least[2]} at {shift_label(least[3])}",
+              f"least booster output margin: {floor[2]} of OTA {floor[1]} at {shift_label(floor[3])}"]
+    return figures, places
+
+
+def booster_steps(path):
+    """Least margin of each booster output to its rail over the large steps.
+
+    The record holds time, then for each OTA in turn the vds and vdsat of xmbpm2 and of xmbnm2.
+    """
+    data = load_table(path, 13, min_rows=100)
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise Refused(f"{Path(path).name} has no rising time column")
+    figures = {}
+    least = None
+    for ota in (1, 2, 3):
+        for k, (output, device) in enumerate(BOOSTER_OUTPUTS.items()):
+            column = 4 * ota - 3 + 2 * k
+            vds, vdsat = data[:, column], data[:, column + 1]
+            # vds may touch zero while the output sits on its rail, but not before the step
+            if np.any(vdsat <= 0) or vds[0] <= 0:
+                raise Refused(f"xs{ota}.{device} reads vds {vds[0]:.4g} and vdsat {vdsat.min():.4g}: drain and source swapped")
+            values = vds - vdsat
+            worst = int(np.argmin(values))
+            name = f"{output}_floor_step{ota}_v"
+            figures[name] = values[worst]
+            if least is None or values[worst] < least[0]:
+                least = (values[worst], ota, output, time[worst])
+    figures["booster_floor_step_v"] = least[0]
+    place = f"least booster output margin in the steps: {least[2]} of OTA {least[1]} at {1e6 * least[3]:.3f} us"
+    return figures, place
 
 
 # LARGE STEPS
@@ -199,9 +267,14 @@ def analyse(folder, design):
     path = Path(folder) / "saturation.txt"
     if not path.is_file():
         raise Refused("no saturation.txt")
-    figures, place = saturation(path.read_text(errors="replace"))
+    text = path.read_text(errors="replace")
+    figures, place = saturation(text)
+    booster_figures, booster_places = boosters(read_saturation(text))
+    figures |= booster_figures
     figures |= steps(Path(folder) / "steps.dat", design)
-    return figures, place
+    step_figures, step_place = booster_steps(Path(folder) / "booster_steps.dat")
+    figures |= step_figures
+    return figures, "\n".join([place, *booster_places, step_place])
 
 
 def main():

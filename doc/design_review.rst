@@ -258,8 +258,7 @@ the test or run that now covers it. No limit was eased.
      - Both cascode gates now come from replica stacks (row V2), which keep the folding
        sources and the mirror saturated at both temperature ends. The row itself is not
        closed: judged on OTA 3's own current (row V1) it reads 57.5, 60.2 and 53.3 dB at tt,
-       ss and ff, the split is spent, and closing it needs gain-boosted cascodes (row V3).
-       Listed in ``signoff/pending`` with its figures.
+       ss and ff, the split is spent, and it is closed by gain-boosted output cascodes (row V3).
      - ``ota_gain_hot_low`` at the three corners and ``ota_gain`` at every crossing;
        ``doc/failures/ota-hot-low-supply.md``.
    * - U2
@@ -294,9 +293,8 @@ the test or run that now covers it. No limit was eased.
        ``gain1_db`` to ``gain3_db`` beside it. The crossover rows keep the lowest current into
        the larger load, and ``ota_slew`` keeps OTA 3 on ib3. On the OTA before the change of
        row V2 the same cases gave the figures above (``doc/failures/ota-hot-low-supply.md``).
-     - ``ota_gain`` met at the three corners (71.0, 70.3 and 70.2 dB at tt, ss_cold and ff_hot,
-       ``signoff sim signoff/lecsa.toml ota``, 2026-12-24); ``ota_gain_hot_low`` listed in
-       ``signoff/pending`` with 57.5, 60.2 and 53.3 dB.
+     - ``ota_gain`` and ``ota_gain_hot_low`` at the three corners; the figures of the boosted OTA
+       are in row V3.
    * - V2
      - At 125 C and 1.62 V on ib3 the PMOS cascode was in triode at the top of the range (vds
        0.109 V against a saturation voltage of 0.150 V at ff) while its folding source kept
@@ -343,34 +341,62 @@ the test or run that now covers it. No limit was eased.
      - ``settling`` stepped integrator 3's output by 41 to 42 mV at every corner, a seventh of
        the largest per-phase step, so no bench saw an OTA slew and recover within its phase.
      - major
-     - The large steps of row W2. The booster parts of this finding (booster loops broken at
-       their standing and slewing currents, ``powerup`` at the crossings for boosters that
-       could latch) wait for the boosters.
+     - The large steps of row W2. The ``booster`` bench breaks each booster's loop at its
+       output, in a copy of the cell that it writes from ``spice/lecsa_ota.sp`` at run time,
+       for OTA 3 on ib3 and OTA 1 on ib1, standing and with the input pair steered either way.
+       ``powerup`` runs at ss_hot_low and ff_cold_high in ``make crossings``.
      - ``ota_step_settling`` at the three corners in CI and at the crossings in ``make
-       crossings``; ``powerup`` once at ff_hot_low (``doc/crossings.md``). The booster parts are
-       listed in ``signoff/pending`` (``booster_loops``).
+       crossings``; own rows ``booster_pm``, ``booster_pm_hot_low`` and
+       ``booster_pm_cold_high`` (at least 60 degrees): 76.1 to 82.2 degrees standing and
+       62.1 or more while slewing (ss_cold, OTA 1's NMOS-side booster); the planted fault
+       ``tests/faults/booster_compensation_missing.patch`` reads -15.4 to -22.7 degrees; the
+       crossings in ``doc/crossings.md``.
    * - V3
      - The out-of-reach claim for ``ota_gain_hot_low`` was for fixed cascode gate voltages;
        ideal 30 dB boosters reach 82.8 to 88.4 dB on ib3 at 125 C and 1.62 V.
      - major
-     - Not built yet.
-     - Listed in ``signoff/pending`` (``boosted_cascodes``).
+     - Each output-side cascode (xmcp2, xmcn2) has a folded-cascode booster that holds its
+       source at the replica's middle node: an NMOS pair pulling down through one long NMOS
+       for the PMOS cascode, a PMOS pair in its own n-well for the NMOS cascode. The mirror
+       side keeps its replica-biased gates. The PMOS replica's triode unit went from 8/2 to
+       14.5/2, because the booster holds fold2 exactly at that node
+       (``doc/failures/ota-booster-loop.md``).
+     - ``ota_gain`` 103.0 to 105.3 dB at the three corners and ``ota_gain_hot_low`` 89.0 to
+       95.7 dB (ff and ss), every main device saturated with 32.6 mV or more
+       (``signoff sim signoff/lecsa.toml ota``, 2026-12-24).
    * - W1
      - The light phases leave no window for boosters: OTA 3's non-dominant pole in phase 2 is
        1.7 to 2.0 times above its closed-loop bandwidth, and ideal boosters cut its margin to
        37 to 49 degrees.
      - blocking for boosting
-     - Not built yet.
-     - Listed in ``signoff/pending`` (``booster_phase_window``).
+     - The cascodes went from l=1 to l=0.4 at the same W/L (PMOS 75/0.4, NMOS 48/0.4), with the
+       replica units at the same length, which shrinks their gate-source capacitance on the
+       folding nodes. Unboosted, the light phases then read 70.6 degrees or more at the three
+       corners and at -40 C and 1.98 V (from 61.7). Each booster is compensated by a gate
+       capacitor at its output, with its crossover at 15 to 24 MHz on ib3, above OTA 3's
+       phase-1 loop crossover (9.3 to 15.7 MHz).
+     - ``stability`` at the three corners, each also at -40 C and 1.98 V: unboosted (booster
+       outputs tied to the replica gates in a scratch copy) 70.6 degrees or more in phase 2 and
+       every gap; boosted 67.5 degrees or more (ff, -40 C, 1.98 V) (``signoff sim
+       signoff/lecsa.toml stability``, 2026-12-24); the crossings in ``doc/crossings.md``.
    * - W3
      - The PMOS cascode's booster must pull its output to about 0.15 V at ss, -40 C while
        slewing, below what a cascoded NMOS pull-down reaches.
      - major
-     - Not built yet.
-     - Listed in ``signoff/pending`` (``booster_output_range``).
+     - The PMOS cascode's booster is folded and pulls its output down through one long NMOS
+       (xmbpm2), the NMOS cascode's booster has its PMOS pair in its own n-well on its tail
+       node. The NMOS-side booster's cascodes and mirror were resized for its offset when cold
+       (``doc/failures/ota-booster-loop.md``).
+     - ``ota`` prints ``booster_sat_margin_v`` (every booster device at vcm and vcm +- 0.35 V),
+       ``booster_floor_margin_v`` (each booster output to its rail) and
+       ``booster_floor_step_v`` (the same over the large steps): at least 23.4 mV, 0.250 V and
+       0.218 V at the three corners and both ends of the range (``signoff sim
+       signoff/lecsa.toml ota``, 2026-12-24); the crossings in ``doc/crossings.md``.
    * - W5
      - Budgets are not restated for boosters, which would add about 60 to 90 uA and 50 to 90
        transistors to the whole filter.
      - minor
-     - Not built yet.
-     - Listed in ``signoff/pending`` (``booster_budget``).
+     - Each booster's current follows ib and its gm: the PMOS-side booster draws 0.70 ib
+       (folding sources of 0.35 ib over a 0.26 ib tail), the NMOS-side one 0.52 ib, 1.2 ib an
+       OTA and 36 uA for the three OTAs at tt. Each OTA has 20 more transistors.
+     - ``response`` supply at tt, and the CI time on two cores, in the README's results.

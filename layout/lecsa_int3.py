@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import itertools
 import math
 import sys
 from pathlib import Path
@@ -326,6 +327,18 @@ def pmos_group(parts, well, height):
     return Group(with_taps(parts, "p", well, height), well)
 
 
+def body_groups(order):
+    """Fingers in the given order, split into groups wherever the body changes, so that each
+    run of pmos on another net gets its own n-well. The taps are as tall as the widest finger."""
+    height = max(finger.w for finger in order)
+    groups = []
+    for (kind, body), run in itertools.groupby(order, key=lambda finger: (finger.kind, finger.device["b"])):
+        if kind == "n" and body != "vss":
+            sys.exit(f"cannot draw an nmos body on {body}")
+        groups.append(nmos_group([list(run)], height) if kind == "n" else pmos_group([list(run)], body, height))
+    return groups
+
+
 def common_centroid(count):
     return "ABBA" * (count // 2) + ("AB" if count % 2 else "")
 
@@ -566,6 +579,9 @@ def build():
     def ota(name):
         return by_name["xota/" + name]
 
+    def interdigit(first, second):
+        return interleave(interdigitated(len(fingers(ota(first)))), ota(first), ota(second))
+
     def row_height(groups):
         return max(element.height for group in groups for element in group.elements)
 
@@ -583,13 +599,18 @@ def build():
     replica = ["xmrc"] + [f"xmrt{index}" for index in range(1, 7)]
     height = tallest(["xmref", "xmtail", "xmin1", "xmcn1", "xmmr1", "xmlg1", "xmps"] + replica)
     pair = len(fingers(ota("xmin1")))
-    mirror = len(fingers(ota("xmmr1")))
-    cascode = len(fingers(ota("xmcn1")))
     row_a = [
         nmos_group([fingers(ota("xmref")), fingers(ota("xmtail"))], height),
         nmos_group([interleave(common_centroid(pair), ota("xmin1"), ota("xmin2"))], height),
-        nmos_group([interleave(interdigitated(cascode), ota("xmcn1"), ota("xmcn2")),
-                    interleave(interdigitated(mirror), ota("xmmr1"), ota("xmmr2"))], height),
+    ]
+
+    # NMOS booster
+    # The booster ends in its capacitor and the cascode pattern starts with xmcn2, so that
+    # gbn stays short. The PMOS pair gets its own n-well on bnt.
+    row_a += body_groups(interdigit("xmbnm1", "xmbnm2") + fingers(ota("xmbnt")) + interdigit("xmbni1", "xmbni2")
+                         + interdigit("xmbns1", "xmbns2") + interdigit("xmbnc1", "xmbnc2") + fingers(ota("xmbncc")))
+    row_a += [
+        nmos_group([interdigit("xmcn2", "xmcn1"), interdigit("xmmr1", "xmmr2")], height),
         nmos_group([fingers(ota(name)) for name in replica], height),   # beside the stack that it copies
         nmos_group([fingers(ota(name)) for name in ("xmlg1", "xmps")], height),
     ]
@@ -606,6 +627,13 @@ def build():
         pmos_group([fingers(ota("xmcp1"))], "xota/fold1", height),
         pmos_group([fingers(ota("xmcp2"))], "xota/fold2", height),
     ]
+
+    # PMOS booster
+    # Its capacitor on gbp comes first, beside xmcp2. Each booster cascode sits in an n-well
+    # on its own source.
+    row_b += body_groups(fingers(ota("xmbpcc")) + interdigit("xmbps2", "xmbps1") + fingers(ota("xmbpc2"))
+                         + fingers(ota("xmbpc1")) + interdigit("xmbpm1", "xmbpm2") + interdigit("xmbpi1", "xmbpi2")
+                         + fingers(ota("xmbpt")))
 
     # SWITCH ROWS
     def tg(prefix):

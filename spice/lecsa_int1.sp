@@ -10,6 +10,8 @@ cwfold1 xota.fold1 vss 10f
 cwfold2 xota.fold2 vss 10f
 cwmir xota.mir vss 10f
 cwtail xota.tail vss 10f
+cwgbp xota.gbp vss 5f      $ booster outputs beside their cascodes
+cwgbn xota.gbn vss 5f
 .ends lecsa_int1
 
 * Switches and arrays apart from the OTA, so that the stability bench can break the loop at its output.

@@ -10,6 +10,8 @@ cwfold1 xota.fold1 vss 10f
 cwfold2 xota.fold2 vss 10f
 cwmir xota.mir vss 10f
 cwtail xota.tail vss 10f
+cwgbp xota.gbp vss 5f      $ booster outputs beside their cascodes
+cwgbn xota.gbn vss 5f
 .ends lecsa_int2
 
 .subckt lecsa_int2_net vin v1 v3 v2 g2 vcm p1 p1b p1d p1db p2 p2b p2d p2db p1h p1dh p2h p2dh vdd vss

@@ -1,4 +1,6 @@
 import json
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -25,9 +27,11 @@ def saturation_text(changes=None, shifts=(-0.35, 0.35, 0.0), outputs=None):
         for ota, (instance, node) in INSTANCES.items():
             lines.append(f"v({node}) = {outputs.get((shift, ota), VCM + shift):.10e}")
         for instance, _ in INSTANCES.values():
-            for device in post.NFETS + post.PFETS:
-                kind = "pfet" if device in post.PFETS else "nfet"
+            for device in post.NFETS + post.PFETS + post.BOOSTER_NFETS + post.BOOSTER_PFETS:
+                kind = "pfet" if device in post.PFETS + post.BOOSTER_PFETS else "nfet"
                 values = {"vds": 0.5, "vdsat": 0.1, "id": 40e-6 if device == "xmtail" else 21e-6}
+                if device in post.MOS_CAPACITORS:
+                    values = {"vds": -1e-12, "vdsat": 0.3, "id": 0.0}
                 values |= changes.get((shift, instance, device), {})
                 for name, value in values.items():
                     lines.append(f"@m.{instance}.{device}.msky130_fd_pr__{kind}_01v8[{name}] = {value:.10e}")
@@ -147,6 +151,114 @@ def test_missing_reference_current_is_refused():
         post.saturation("\n".join(line for line in text.splitlines() if "xb.xmref" not in line))
 
 
+# BOOSTERS
+def test_booster_margin_names_its_device_in_both_orders():
+    first = {(-0.35, "xg3", "xmbns1"): {"vds": 0.15, "vdsat": 0.136},
+             (0.35, "xb", "xmbpc1"): {"vds": 0.2, "vdsat": 0.1}}
+    figures, places = post.boosters(post.read_saturation(saturation_text(first)))
+    assert figures["booster_sat_margin3_v"] == pytest.approx(0.014)
+    assert figures["booster_sat_margin1_v"] == pytest.approx(0.1)
+    assert figures["booster_sat_margin2_v"] == pytest.approx(0.4)
+    assert figures["booster_sat_margin_v"] == pytest.approx(0.014)
+    assert places[0] == "least booster saturation margin: OTA 3 xmbns1 at vcm - 0.35 V"
+    second = {(-0.35, "xg3", "xmbns1"): {"vds": 0.2, "vdsat": 0.1},
+              (0.35, "xb", "xmbpc1"): {"vds": 0.15, "vdsat": 0.136}}
+    figures, places = post.boosters(post.read_saturation(saturation_text(second)))
+    assert figures["booster_sat_margin_v"] == pytest.approx(0.014)
+    assert places[0] == "least booster saturation margin: OTA 1 xmbpc1 at vcm + 0.35 V"
+
+
+def test_booster_device_in_triode_and_the_capacitors_left_out():
+    figures, _ = post.boosters(post.read_saturation(saturation_text()))
+    assert figures["booster_sat_margin_v"] == pytest.approx(0.4)
+    text = saturation_text({(0.0, "xg2", "xmbns2"): {"vds": 0.12, "vdsat": 0.14}})
+    figures, _ = post.boosters(post.read_saturation(text))
+    assert figures["booster_sat_margin2_v"] == pytest.approx(-0.02)
+    assert figures["booster_sat_margin_v"] == pytest.approx(-0.02)
+
+
+def test_booster_output_margins_in_both_orders():
+    first = {(0.35, "xg2", "xmbpm2"): {"vds": 0.3, "vdsat": 0.08},
+             (-0.35, "xb", "xmbnm2"): {"vds": 0.25, "vdsat": 0.12}}
+    figures, places = post.boosters(post.read_saturation(saturation_text(first)))
+    assert figures["gbp_floor_margin_v"] == pytest.approx(0.22)
+    assert figures["gbn_floor_margin_v"] == pytest.approx(0.13)
+    assert figures["booster_floor_margin_v"] == pytest.approx(0.13)
+    assert places[1] == "least booster output margin: gbn of OTA 1 at vcm - 0.35 V"
+    second = {(0.35, "xg2", "xmbpm2"): {"vds": 0.25, "vdsat": 0.12},
+              (-0.35, "xb", "xmbnm2"): {"vds": 0.3, "vdsat": 0.08}}
+    figures, places = post.boosters(post.read_saturation(saturation_text(second)))
+    assert figures["booster_floor_margin_v"] == pytest.approx(0.13)
+    assert places[1] == "least booster output margin: gbp of OTA 2 at vcm + 0.35 V"
+
+
+def test_booster_pfet_read_as_drain_minus_source_is_refused():
+    text = saturation_text({(0.0, "xg3", "xmbnm2"): {"vds": -0.9, "vdsat": -0.12}})
+    with pytest.raises(post.Refused):
+        post.boosters(post.read_saturation(text))
+    text = saturation_text().replace("xg3.xmbnm2.msky130_fd_pr__pfet", "xg3.xmbnm2.msky130_fd_pr__nfet")
+    with pytest.raises(post.Refused):
+        post.boosters(post.read_saturation(text))
+
+
+def test_missing_booster_device_is_refused():
+    text = "\n".join(line for line in saturation_text().splitlines() if "xg2.xmbpi2" not in line)
+    with pytest.raises(post.Refused):
+        post.boosters(post.read_saturation(text))
+
+
+def booster_record(dips=None):
+    """xmbpm2 and xmbnm2 of each OTA at 0.5 V vds and 0.1 V vdsat, but for dips of vds.
+
+    dips maps (ota, output) to (vds at its lowest, time of the lowest).
+    """
+    columns = [TIME]
+    for ota in (1, 2, 3):
+        for output in post.BOOSTER_OUTPUTS:
+            vds = np.full(len(TIME), 0.5)
+            if (ota, output) in (dips or {}):
+                low, at = dips[ota, output]
+                vds = vds - (0.5 - low) * np.exp(-((TIME - at) / 20e-9) ** 2)
+            columns += [vds, np.full(len(TIME), 0.1)]
+    return np.column_stack(columns)
+
+
+def test_booster_step_margin_in_both_orders(tmp_path):
+    path = tmp_path / "booster_steps.dat"
+    for dips, ota, output in (({(2, "gbn"): (0.18, 300e-9), (3, "gbp"): (0.25, 1.2e-6)}, 2, "gbn"),
+                              ({(2, "gbn"): (0.25, 300e-9), (3, "gbp"): (0.18, 1.2e-6)}, 3, "gbp")):
+        np.savetxt(path, booster_record(dips))
+        figures, place = post.booster_steps(path)
+        assert figures["booster_floor_step_v"] == pytest.approx(0.08, abs=1e-6)
+        assert figures[f"{output}_floor_step{ota}_v"] == pytest.approx(0.08, abs=1e-6)
+        assert figures["gbp_floor_step1_v"] == pytest.approx(0.4)
+        assert place.startswith(f"least booster output margin in the steps: {output} of OTA {ota} at ")
+
+
+def test_booster_output_on_its_rail_reads_below_zero(tmp_path):
+    path = tmp_path / "booster_steps.dat"
+    np.savetxt(path, booster_record({(1, "gbp"): (0.0, 250e-9)}))
+    figures, _ = post.booster_steps(path)
+    assert figures["booster_floor_step_v"] == pytest.approx(-0.1, abs=1e-6)
+
+
+def test_missing_or_garbled_booster_steps_are_refused(tmp_path):
+    path = tmp_path / "booster_steps.dat"
+    with pytest.raises(post.Refused):
+        post.booster_steps(path)
+    record = booster_record()
+    for bad in (record[:, :-1], record[:50], np.where(np.arange(len(TIME))[:, None] == 400, np.nan, record),
+                record[::-1]):
+        np.savetxt(path, bad)
+        with pytest.raises(post.Refused):
+            post.booster_steps(path)
+    swapped = record.copy()
+    swapped[:, 4] = -swapped[:, 4]     # OTA 1's xmbnm2 vdsat as drain minus source
+    np.savetxt(path, swapped)
+    with pytest.raises(post.Refused, match="xs1.xmbnm2"):
+        post.booster_steps(path)
+
+
 # LARGE STEPS
 TIME = np.arange(0.0, 2.4e-6 + 1e-12, 0.5e-9)
 
@@ -259,17 +371,48 @@ def test_missing_or_garbled_steps_are_refused(tmp_path):
 # WHOLE RUN
 def test_whole_run_and_its_refusal(tmp_path, monkeypatch, capsys):
     write_steps(tmp_path, (50e-9, 70e-9, 60e-9))
-    (tmp_path / "saturation.txt").write_text(saturation_text({(0.35, "xg2", "xmcp2"): {"vds": 0.2}}))
+    np.savetxt(tmp_path / "booster_steps.dat", booster_record({(1, "gbn"): (0.3, 400e-9)}))
+    (tmp_path / "saturation.txt").write_text(saturation_text({(0.35, "xg2", "xmcp2"): {"vds": 0.2},
+                                                              (0.0, "xg3", "xmbpm2"): {"vds": 0.3}}))
     figures, place = post.analyse(tmp_path, DESIGN)
     assert figures["sat_margin_v"] == pytest.approx(0.1)
-    assert place.endswith("OTA 2 xmcp2 at vcm + 0.35 V")
+    assert place.splitlines()[0].endswith("OTA 2 xmcp2 at vcm + 0.35 V")
     assert figures["step_error_pct"] == pytest.approx(expected_error(70e-9), rel=1e-3)
+    assert figures["booster_sat_margin_v"] == pytest.approx(0.2)
+    assert figures["booster_floor_margin_v"] == pytest.approx(0.2)
+    assert figures["booster_floor_step_v"] == pytest.approx(0.2, abs=1e-6)
+    assert place.splitlines()[1:] == ["least booster saturation margin: OTA 3 xmbpm2 at vcm + 0 V",
+                                      "least booster output margin: gbp of OTA 3 at vcm + 0 V",
+                                      "least booster output margin in the steps: gbn of OTA 1 at 0.400 us"]
 
     (tmp_path / "design.json").write_text(json.dumps(DESIGN))
     monkeypatch.setattr(post, "DESIGN_FILE", tmp_path / "design.json")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main() == 0
     assert "sat_margin_v = 0.1" in capsys.readouterr().out
+    (tmp_path / "booster_steps.dat").unlink()
+    assert post.main() == 2
+    out = capsys.readouterr().out
+    assert "ota refused" in out and "=" not in out
     (tmp_path / "saturation.txt").unlink()
     assert post.main() == 2
     assert "ota refused" in capsys.readouterr().out
+
+
+# BOOSTER DEVICES OF THE CELL
+def test_every_booster_device_is_read_with_its_type():
+    root = Path(__file__).resolve().parent.parent
+    cell = {}
+    for line in (root / "spice" / "lecsa_ota.sp").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("xmb"):
+            cell[fields[0]] = fields[1:6]
+    assert sorted(cell) == sorted(post.BOOSTER_NFETS + post.BOOSTER_PFETS)
+    for device, (drain, _, source, _, model) in cell.items():
+        assert model.split("__")[1][:4] == ("pfet" if device in post.BOOSTER_PFETS else "nfet"), device
+        assert (drain == source) == (device in post.MOS_CAPACITORS), device
+    deck = (root / "benches" / "ota.sp").read_text()
+    lists = {kind: set() for kind in ("nfet", "pfet")}
+    for match in re.finditer(r"^\s*foreach device (.*)\n\s*print @m\.\{\$ota\}\.\{\$device\}\.msky130_fd_pr__(\w{4})", deck, re.M):
+        lists[match.group(2)] |= set(match.group(1).split())
+    assert set(post.BOOSTER_NFETS) <= lists["nfet"] and set(post.BOOSTER_PFETS) <= lists["pfet"]

@@ -32,7 +32,7 @@ vcm --> OTA non-inverting inputs, vcm side of every branch, boost cells
 
 | Cell | File | Ports | Contents |
 |---|---|---|---|
-| `lecsa_ota` | `spice/lecsa_ota.sp` | `inp inn out ib vdd vss` | folded cascode, NMOS input pair near weak inversion, tail at 5.6 times `ib`, both cascode gates from replica stacks of 7 um units that split the headroom between each cascode and the device under it |
+| `lecsa_ota` | `spice/lecsa_ota.sp` | `inp inn out ib vdd vss` | folded cascode, NMOS input pair near weak inversion, tail at 5.6 times `ib`, short (l=0.4) cascodes; the mirror-side cascode gates come from replica stacks of 7 um units that split the headroom between each cascode and the device under it, and each output-side cascode has a gain booster (folded cascode, gate-capacitor compensation, 1.2 `ib` for both) that holds its source at the replica's middle node |
 | `lecsa_bias` | `spice/lecsa_bias.sp` | `ib1 ib2 ib3 vdd vss` | beta multiplier in weak inversion on res_high_po with start-up leg; ib1, ib2 and ib3 are two, four and six units of its mirror (5, 10 and 15 uA at tt), each proportional to absolute temperature over the resistor, so every OTA keeps its gm |
 | `lecsa_clkgen` | `spice/lecsa_clkgen.sp` | `clk p1 p1b p1d p1db p2 p2b p2d p2db vdd vss` | NAND and inverter gates, non-overlap 10 to 18 ns, delayed phases |
 | `lecsa_tg` | `spice/lecsa_tg.sp` | `a b on onb vdd vss` | transmission gate whose NMOS gate is bootstrapped to `a` plus vdd while on, from a 100 fF capacitor |
@@ -92,7 +92,9 @@ Integrator 3 is drawn flat by `make layout` (gdstk). Its 194 units sit in a 14 b
 common-centroid array inside a ring of dummies, with top plates on met4 straps to g3 and r3 and
 bottom plates on met3 and met2 to the switches. The input pair is common-centroid (ABBA) and
 the mirror pair interdigitated, and each OTA's replica stacks sit beside the cascodes and
-the mirror that they copy, the PMOS replica in its own n-well. The drawn cell is 74,200 um²,
+the mirror that they copy, the PMOS replica in its own n-well. Each gain booster sits beside the
+cascode that it drives, with its compensation capacitor between them, and the PMOS input pair of
+the NMOS booster has its own n-well on bnt. The drawn cell is 74,200 um²,
 with 3,071 fF of extracted wiring capacitance (`signoff run signoff/lecsa_int3.toml` in the CI
 run named under Results). The design failures of
 the drawing are in `doc/failures/int3-layout-settling.md`.
@@ -236,5 +238,5 @@ to bring the time down.
 | `design/` | gm/ID and settling tables, the z-domain fit, the SDG2 synthesis and its generated file |
 | `model/` | the real-number model, its testbench and the model bench |
 | `signoff/` | the locked limits, the configuration and the pending list |
-| `tests/` | pytest for the measurement and design code, and the planted faults |
+| `tests/` | pytest for the measurement and design code, its hand-written inputs in `tests/cases/`, and the planted faults |
 | `doc/` | design review table, design failure notes, plots |

@@ -15,6 +15,143 @@ and is kept out of `signoff/` so that CI does not run it.
 The figures are printed by `make crossings` into `build/crossings/` and tabled by
 `python3 crossings/summary.py`. In the first run every figure is from the schematic.
 
+## Run on the boosted OTA
+
+This is the design that CI signs: the output-side cascodes of every OTA are short (l=0.4) and
+gain-boosted, each booster holding its cascode's source at the replica's middle node, and the
+mirror-side cascodes keep their replica-biased gates. `make -j4 crossings` ran every bench of
+the list, `booster` and `powerup` (at ss_hot_low and ff_cold_high) included, on commit a10c1fc on
+2026-12-24 from an empty `build/crossings/`, and `python3 crossings/summary.py` wrote the
+tables below. `settling` and `powerup` simulate the extracted integrator 3 inside the schematic
+filter; every other figure is from the schematic.
+
+Every row held at every crossing except the bias windows, which are judged at tt alone (as in
+the runs below). `ota_gain_hot_low` is at least 88.5 dB (ss devices at 125 C and 1.62 V with
+the passives low), every main OTA device stays saturated with 21.7 mV or more, the least
+booster loop margin is 62.7 degrees (`booster_pm` at ss_cold_passives_low, OTA 1's NMOS-side
+booster while its input pair is steered), the lowest gap margin 65.4 degrees
+(`pm_gap_int3_cold_high` at ss_cold_passives_low, 60.6 on the unboosted replica OTA) and
+`settling_int3` at most 0.052% (ss_hot_low). After a power-up from zero at ss_hot_low and
+ff_cold_high the output offset is 0.48 and 0.85 mV, the bias currents 1.09 and 0.99 of their
+design values and every boosted phase line lifted by 0.81 or more, so no booster held its
+cascode off.
+
+The `ota` bench's booster figures, which are printed and not rows, were read from one run of
+`signoff sim crossings/lecsa_crossings.toml ota` at each crossing on the same commit: every
+booster device keeps at least 14.7 mV of vds - vdsat at vcm and vcm ± 0.35 V (xmbnc1 of OTA 3,
+ss devices at 125 C, 1.62 V, passives low), each booster output stays at least 0.213 V from
+its rail at those points and 0.179 V over the large steps (gbp of OTA 3, ss_cold_passives_low).
+
+`response` ran once at ff_hot_low, where the OTA currents are highest, on the same commit
+(`signoff sim crossings/lecsa_crossings.toml response --corner ff_hot_low`, one ngspice thread,
+in parallel with the crossing runs), with the extracted integrator 3:
+
+| Row | Limit | ff_hot_low |
+|---|---|---|
+| Passband error against the fitted H(z), 0 to 40 kHz | at most 0.3 dB | 0.0096 dB |
+| -3 dB frequency against its design value | within 3% | +0.005% (50.573 kHz) |
+| Attenuation at 200 kHz | at least 30 dB | 39.92 dB |
+| Output offset, whole-filter transient | within 20 mV | 0.37 mV |
+| Supply current (judged at tt only) | at most 800 uA | 693.6 uA |
+
+### Tables
+
+#### bias
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| bias_ib1 | uA | 5.44961 | 7.14927 | 4.9493 | 4.89171 | 5.42372 |
+| bias_ib2 | uA | 10.8943 | 14.2919 | 9.8962 | 9.78006 | 10.8441 |
+| bias_ib3 | uA | 16.3359 | 21.4299 | 14.8417 | 14.6664 | 16.2624 |
+| bias_spread | % | 0.361045 | 0.351004 | 0.278337 | 0.37037 | 0.262076 |
+| bias_supply | uA | 38.2096 | 50.1279 | 34.8743 | 34.3164 | 38.1543 |
+| bias_weak_inversion |  | 1.82545 | 1.85258 | 2.00867 | 1.92863 | 1.87068 |
+
+#### booster
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| booster_pm | deg | 64.3858 | 68.6393 | 68.4029 | 62.6596 | 68.4658 |
+| booster_pm_cold_high | deg | 68.2221 | 68.4029 | 68.4029 | 68.3708 | 67.0423 |
+| booster_pm_hot_low | deg | 64.3858 | 68.6393 | 68.6393 | 66.1368 | 67.3333 |
+
+#### clock
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| clock_delay_d | ns | 1.769 | 0.997 | 0.512 | 1.117 | 1.029 |
+| clock_edge | ns | 1.351 | 0.943 | 0.59 | 1.007 | 0.812 |
+| clock_nonoverlap_d | ns | 22.055 | 11.654 | 5.967 | 12.53 | 12.17 |
+| clock_nonoverlap_max | ns | 23.831 | 12.738 | 6.488 | 13.666 | 13.235 |
+| clock_nonoverlap_min | ns | 23.828 | 12.652 | 6.479 | 13.65 | 13.199 |
+
+#### ota
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| ota_gain | dB | 95.7049 | 89.053 | 106.966 | 100.238 | 106.38 |
+| ota_gain_hot_low | dB | 95.7049 | 89.053 | 89.053 | 88.5394 | 96.1975 |
+| ota_noise | uV | 17.9233 | 17.5224 | 15.5353 | 15.6765 | 17.9694 |
+| ota_pm | deg | 82.3289 | 80.4321 | 79.0684 | 77.9238 | 82.8196 |
+| ota_pm1 | deg | 76.7214 | 73.7183 | 70.9577 | 68.5499 | 77.736 |
+| ota_pm1_cold_high | deg | 74.0474 | 70.9577 | 70.9577 | 68.9204 | 75.5333 |
+| ota_pm_cold_high | deg | 80.9924 | 79.0684 | 79.0684 | 78.0116 | 81.7694 |
+| ota_sat_margin | V | 0.0547056 | 0.0325504 | 0.0404865 | 0.0340724 | 0.0577252 |
+| ota_sat_margin_hot_low | V | 0.0547056 | 0.0325504 | 0.0325504 | 0.0217134 | 0.0570112 |
+| ota_slew | V/us | 8.3664 | 13.2817 | 9.95223 | 9.42279 | 8.52204 |
+| ota_slew_hot_low | V/us | 8.3664 | 13.2817 | 13.2817 | 13.6378 | 8.10936 |
+| ota_step_settling | % | 0.000198622 | 2.67909e-05 | 7.13405e-05 | 0.000109037 | 0.000153589 |
+| ota_step_settling_hot_low | % | 0.000198622 | 2.67909e-05 | 2.67909e-05 | 2.48128e-05 | 0.000201379 |
+| ota_ugf | MHz | 7.79962 | 12.4044 | 13.2409 | 12.5697 | 8.0023 |
+| ota_ugf1 | MHz | 7.62014 | 12.1974 | 12.9553 | 12.3818 | 7.77308 |
+| ota_ugf1_hot_low | MHz | 7.62014 | 12.1974 | 12.1974 | 12.5664 | 7.37426 |
+| ota_ugf_hot_low | MHz | 7.79962 | 12.4044 | 12.4044 | 12.6625 | 7.60746 |
+
+#### powerup
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| powerup_boost |  | 0.833861, 0.859229, 0.828778, 0.831327 | not run | 0.817759, 0.842434, 0.813661, 0.808668 | not run | not run |
+| powerup_drift | uV | -67.1585 | not run | -17.0774 | not run | not run |
+| powerup_ib1 |  | 1.09041 | not run | 0.990129 | not run | not run |
+| powerup_ib2 |  | 1.09006 | not run | 0.989949 | not run | not run |
+| powerup_ib3 |  | 1.08979 | not run | 0.989806 | not run | not run |
+| powerup_offset | mV | 0.480227 | not run | 0.851592 | not run | not run |
+
+#### settling
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| settling_int3 | % | 0.0524664 | 0.0391314 | 0.000723113 | 0.000482599 | 0.0349791 |
+| settling_int3_cold_high | % | 0.00144983 | 0.000723113 | 0.000723113 | 0.00072309 | 0.000483157 |
+| settling_int3_hot_low | % | 0.0524664 | 0.0391314 | 0.0391314 | 0.00900233 | 0.0133075 |
+
+#### stability
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| pm_gap_int1 | deg | 74.2805 | 72.4237 | 69.6734 | 67.5056 | 75.3304 |
+| pm_gap_int1_cold_high | deg | 71.2856 | 69.6734 | 69.6734 | 67.5939 | 73.0055 |
+| pm_gap_int2 | deg | 73.2731 | 71.1886 | 68.0482 | 66.2533 | 74.2175 |
+| pm_gap_int2_cold_high | deg | 69.9073 | 68.0482 | 68.0482 | 65.9085 | 71.7529 |
+| pm_gap_int3 | deg | 72.9892 | 70.8186 | 67.464 | 66.3777 | 73.6292 |
+| pm_gap_int3_cold_high | deg | 69.4214 | 67.464 | 67.464 | 65.4285 | 71.2364 |
+| pm_int1 | deg | 81.8934 | 79.9057 | 77.4174 | 76.4602 | 81.7985 |
+| pm_int2 | deg | 97.194 | 93.986 | 88.9311 | 90.8625 | 93.627 |
+| pm_int3 | deg | 72.9893 | 70.8188 | 67.4642 | 66.378 | 73.6293 |
+
+#### startup
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| startup |  | 1.0, 1.0 | 1.0, 0.999999, 1.0 | 1.0, 1.0 | 1.0, 1.0 | 1.0, 1.0 |
+
+#### switch
+
+| Row | Unit | ss_hot_low | ff_hot_low | ff_cold_high | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|---|
+| switch_ron | kohm | 1.7327 | 1.41612 | 0.608632 | 1.12464 | 1.02133 |
+
 ## First run, before the bias and OTA mends
 
 This run was made on 2026-12-23 on commit 5d9779b, with the fixed 15 and 5 uA OTA benches, the
@@ -91,7 +228,7 @@ the delayed-phase delay fell to 0.53 ns at ff_cold_high against 0.5 ns. Both wer
 
 ## Run on the replica-biased OTA
 
-This is the design that CI signs: both cascode gates of the OTA come from replica stacks of
+This was the design of commit 4422b02: both cascode gates of the OTA come from replica stacks of
 7 um units, the folding sources are 192/2 and the mirror 36/2, and the `ota` bench judges each
 OTA on its own current (OTA 1 on ib1, OTA 2 on ib2, OTA 3 on ib3), prints the saturation margin
 of every main device over vcm ± 0.35 V and the error after each OTA's own largest step. `make

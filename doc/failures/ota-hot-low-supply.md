@@ -154,3 +154,14 @@ and `ota_gain_hot_low` is not: OTA 3 reads 57.5, 60.2 and 53.3 dB at 125 C and 1
 ss, ff), and 52.2 dB at ss with the passives low. The split is spent there, since the
 cascodes keep only 11 to 30 mV, so the row needs gain-boosted output cascodes, and stays
 listed.
+
+## Gain boosting
+
+The output-side cascodes are now short (l=0.4) and each is held by a gain booster at the
+replica's middle node, while the mirror side keeps its replica-biased gates
+(`doc/failures/ota-booster-loop.md` has the failures on the way). The booster restores the
+output resistance whatever little headroom its cascode keeps, so the split no longer sets the
+gain. `ota_gain_hot_low` reads 93.3, 95.7 and 89.0 dB at tt, ss and ff, and `ota_gain` 103.0
+to 105.3 dB at the three corners (`signoff sim signoff/lecsa.toml ota`, 2026-12-24). The row
+is met, and it is no longer listed.
+
