@@ -240,16 +240,14 @@ of results above.
 
 ## Corner crossings
 
-CI's corners pair slow with cold and fast with hot. The OTA, settling and stability rows are
-also held by CI at 125 C and 1.62 V and at -40 C and 1.98 V (rows named `*_hot_low` and
-`*_cold_high`, at each process corner with its own passives); their figures are in the table of
-results in the README. Each block's shortest testbench also ran once, outside CI, at the five
-crossings below (every table in `doc/crossings.md`). The three whose circuits hold the OTA,
-`ota`, `settling` and `stability`, ran on commit 4422b02 on 2026-12-24 (`make
-build/crossings/ota.log build/crossings/settling.log build/crossings/stability.log`). `bias`,
-`switch`, `clock` and `startup` hold no OTA and did not change; their figures are from the run
-of every bench on commit 56dfbab. `settling` is from the extracted view and every other block
-figure from the schematic.
+CI's corners pair slow with cold and fast with hot. The OTA, booster, settling and stability
+rows are also held by CI at 125 C and 1.62 V and at -40 C and 1.98 V (rows named `*_hot_low`
+and `*_cold_high`, at each process corner with its own passives); their figures are in the
+table of results in the README. Each block's shortest testbench also ran once, outside CI, at
+the five crossings below, with `powerup` at ss_hot_low and ff_cold_high (`make -j4 crossings`
+on commit a10c1fc, 2026-12-24, the design of this datasheet; every table in
+`doc/crossings.md`). `settling` and `powerup` are from the extracted view and every other
+block figure from the schematic.
 
 | Crossing | Process | vdd | Temperature | res and cap |
 |---|---|---|---|---|
@@ -259,38 +257,33 @@ figure from the schematic.
 | ss_cold_passives_low | ss | 1.62 V | -40 C | low |
 | ff_hot_passives_high | ff | 1.98 V | 125 C | high |
 
-Every block row held at every crossing except the OTA gain at 125 C and 1.62 V (`ota_gain`
-60.2 dB at ss_hot_low and 53.3 dB at ff_hot_low, and `ota_gain_hot_low` 52.2 to 60.6 dB at
-every crossing, against 70 dB, under Not met). Every main device of the three OTAs stayed
-saturated, the least margin being 10.9 mV (OTA 3's NMOS cascode at vcm - 0.35 V, ss devices at
-125 C and 1.62 V with the passives low). The lowest OTA slew rate was 7.64 V/us, the lowest
-unity-gain frequencies 7.34 MHz (OTA 2 and 3) and 7.02 MHz (OTA 1), the largest error after an
-OTA's own step 0.0003%, the integrator 3 error at most 0.055% (ss_hot_low) and the lowest gap
-margin 60.6 degrees. In the run on commit 56dfbab the largest switch on-resistance was 1.73
-kohm, the non-overlap 6.48 to 23.8 ns and the delayed-phase delay at least 0.512 ns
-(ff_cold_high, against 0.5 ns). The bias currents follow absolute temperature over the
-resistor: at ff_hot_low ib1, ib2 and ib3 were 7.15, 14.29 and 21.43 uA, outside the windows
-that are judged at tt alone.
+Every block row held at every crossing. The OTA gain over vcm ± 0.35 V was at least 88.5 dB
+(`ota_gain_hot_low`, ss devices at 125 C and 1.62 V with the passives low), every main device
+of the three OTAs stayed saturated with at least 21.7 mV, and every booster device with at
+least 14.7 mV. The least booster loop margin was 62.7 degrees, the lowest gap margin 65.4
+degrees, the lowest OTA slew rate 8.11 V/us, the lowest unity-gain frequencies 7.61 MHz (OTA 2
+and 3) and 7.37 MHz (OTA 1), the largest error after an OTA's own step 0.0002% and the
+integrator 3 error at most 0.052% (ss_hot_low). After a power-up from zero the output offset
+was 0.48 mV at ss_hot_low and 0.85 mV at ff_cold_high. The largest switch on-resistance was
+1.73 kohm, the non-overlap 6.48 to 23.8 ns and the delayed-phase delay at least 0.512 ns
+(ff_cold_high, against 0.5 ns). The
+bias currents follow absolute temperature over the resistor: at ff_hot_low ib1, ib2 and ib3
+were 7.15, 14.29 and 21.43 uA, outside the windows that are judged at tt alone.
 
-The whole filter ran once at ff_hot_low, where the OTA currents are highest, on commit 4422b02
-(`signoff sim crossings/lecsa_crossings.toml response --corner ff_hot_low` and the same for
-`powerup`, extracted view). Every row of the two benches was met:
+The whole filter ran once at ff_hot_low, where the OTA currents are highest, on the same
+commit (`signoff sim crossings/lecsa_crossings.toml response --corner ff_hot_low`, extracted
+view). Every row was met:
 
 | Figure | ff_hot_low | Limit |
 |---|---|---|
-| Passband error against the fitted H(z) | 0.0164 dB | at most 0.3 dB |
-| -3 dB frequency against its design value | -0.049% | within 3% |
-| Attenuation at 200 kHz | 39.94 dB | at least 30 dB |
-| Output offset | 0.16 mV | within 20 mV |
-| Supply current | 640.8 uA | at most 800 uA at tt |
-| Output offset after power-up | -0.08 mV | within 20 mV |
-| Output drift over the last ten periods of the power-up | -49.0 uV | within 1000 uV |
-| ib1, ib2 and ib3 after power-up over their design currents | 1.43 | at least 0.5 |
-| Least lift of a boosted phase line | 0.776 | at least 0.6 |
+| Passband error against the fitted H(z) | 0.0096 dB | at most 0.3 dB |
+| -3 dB frequency against its design value | +0.005% | within 3% |
+| Attenuation at 200 kHz | 39.92 dB | at least 30 dB |
+| Output offset | 0.37 mV | within 20 mV |
+| Supply current | 693.6 uA | at most 800 uA at tt |
 
 At ss_hot_low, where the settling is slowest, the whole filter last ran on commit 56dfbab with
-the earlier OTA, whose NMOS cascodes were biased from a self-cascode (every row met, `doc/crossings.md`); it was not run again on the
-replica-biased OTA.
+an earlier OTA (every row met, `doc/crossings.md`); it was not run again on the boosted OTA.
 
 ## Capacitor mismatch
 
@@ -338,8 +331,6 @@ Every item below stands in the pending list (`signoff/pending`), and no release 
 
 | Item | Figure or state | Reason |
 |---|---|---|
-| OTA gain at 125 C and 1.62 V (`ota_gain_hot_low`) | 57.5 at tt, 60.2 at ss, 53.3 at ff against 70 dB, OTA 3 on ib3; 52.2 to 60.6 dB at the crossings | the replica split keeps every main device saturated there with 11 to 30 mV left to the cascodes, so the split is spent; ideal 30 dB boosters on the output cascodes reach 82.8 to 88.4 dB on ib3 there, so the row needs gain-boosted cascodes |
-| Gain-boosted output cascodes and their checks (`boosted_cascodes`, `booster_phase_window`, `booster_output_range`, `booster_loops`, `booster_budget`) | not built | the boosters, their phase window in every phase and gap, their output range and saturation margins, their loops in stability and power-up, and their current budget come together |
 | Capacitance total (`capacitance_total`) | 47.18 pF against the 40 pF design budget | the arrays and OTA loads alone add up to 43.64 pF |
 | Supply current against its 400 uA design budget (`supply_budget`) | 451.9 uA at tt (CI run on commit 7adc741, 2026-12-24) | the slew rate at ss_cold sets each OTA's tail, a class-A folded cascode draws a little more than twice its tail, and the replica-biased OTAs draw 20.1 uA more than the self-cascode ones did (431.8 uA on commit 62ab03c); the specification's 800 uA is met |
 | Drawing of integrators 1 and 2 (`layout_int1`, `layout_int2`) | not drawn | their locked rows are judged by no configuration yet |
