@@ -278,12 +278,7 @@ def measure(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        figures, place = measure(folder)
-    except Refused as error:
-        print(f"booster refused: {error}")
-        return 2
-    return report("booster", lambda: figures, header=place)
+    return report("booster", lambda: measure(folder))
 
 
 if __name__ == "__main__":

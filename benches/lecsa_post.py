@@ -49,12 +49,17 @@ def read_log(folder):
 
 
 def report(bench, compute, header=None):
-    """Print a bench's figures as name = number, or its refusal and exit status 2."""
+    """Print a bench's figures as name = number, or its refusal and exit status 2.
+
+    compute returns the figures, or the figures and a header that names where each was read.
+    """
     try:
         figures = compute()
     except Refused as error:
         print(f"{bench} refused: {error}")
         return 2
+    if isinstance(figures, tuple):
+        figures, header = figures
     if header:
         print(header)
     for name, value in figures.items():

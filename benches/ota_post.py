@@ -279,12 +279,7 @@ def analyse(folder, design):
 
 def main():
     design = json.loads(DESIGN_FILE.read_text())
-    try:
-        figures, place = analyse(run_dir(), design)
-    except Refused as error:
-        print(f"ota refused: {error}")
-        return 2
-    return report("ota", lambda: figures, header=place)
+    return report("ota", lambda: analyse(run_dir(), design))
 
 
 if __name__ == "__main__":
