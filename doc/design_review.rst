@@ -72,15 +72,16 @@ the test or run that now covers it. No limit was eased.
      - Weak-inversion bias core whose outputs are all mirror units of the core, so gm follows
        1/R (row U1).
      - Own rows ``ota_ugf_hot_low`` and ``ota_ugf1_hot_low`` at 125 C, 1.62 V at the three
-       process corners in CI; lowest 7.55 and 7.24 MHz at ss (CI run on commit 7adc741).
+       process corners in CI; lowest 7.80 and 7.62 MHz at ss (CI run on commit 30e97e5).
        ``make crossings`` adds res and cap high with ff (7.34 and 7.02 MHz, commit 4422b02).
    * - R9
      - Nine whole-filter transients of about 300 periods may not fit the CI time on 2 cores.
      - major
      - Transient time measured and recorded in the README; the model bench keeps its own
        transistor impulse to 70 periods at reltol 3e-4.
-     - The whole ``.ci/run`` on two cores, timed and recorded in the README: 44.6 minutes on
-       commit 7adc741 with no other run on the machine; 102.0 minutes on commit 62ab03c while
+     - The whole ``.ci/run`` on two cores, timed and recorded in the README: 64.4 minutes on
+       commit 30e97e5 (gain-boosted OTAs) and 44.6 minutes on commit 7adc741, each with no
+       other run on the machine; 102.0 minutes on commit 62ab03c while
        a six-core run shared it, after KLU and a shorter ``strays`` record took it down from
        116.4 (``doc/failures/ci-time-two-cores.md``).
    * - R10
@@ -363,7 +364,8 @@ the test or run that now covers it. No limit was eased.
        (``doc/failures/ota-booster-loop.md``).
      - ``ota_gain`` 103.0 to 105.3 dB at the three corners and ``ota_gain_hot_low`` 89.0 to
        95.7 dB (ff and ss), every main device saturated with 32.6 mV or more
-       (``signoff sim signoff/lecsa.toml ota``, 2026-12-24).
+       (``signoff sim signoff/lecsa.toml ota``, 2026-12-24); in the CI run on commit 30e97e5
+       the two rows read 102.92 and 89.05 dB at least and are met at the three corners.
    * - W1
      - The light phases leave no window for boosters: OTA 3's non-dominant pole in phase 2 is
        1.7 to 2.0 times above its closed-loop bandwidth, and ideal boosters cut its margin to
@@ -391,7 +393,8 @@ the test or run that now covers it. No limit was eased.
        ``booster_floor_margin_v`` (each booster output to its rail) and
        ``booster_floor_step_v`` (the same over the large steps): at least 23.4 mV, 0.250 V and
        0.218 V at the three corners and both ends of the range (``signoff sim
-       signoff/lecsa.toml ota``, 2026-12-24); the crossings in ``doc/crossings.md``.
+       signoff/lecsa.toml ota``, 2026-12-24), and 31.4 mV, 0.250 V and 0.218 V in the CI run
+       on commit 30e97e5; the crossings in ``doc/crossings.md``.
    * - W5
      - Budgets are not restated for boosters, which would add about 60 to 90 uA and 50 to 90
        transistors to the whole filter.
@@ -399,4 +402,8 @@ the test or run that now covers it. No limit was eased.
      - Each booster's current follows ib and its gm: the PMOS-side booster draws 0.70 ib
        (folding sources of 0.35 ib over a 0.26 ib tail), the NMOS-side one 0.52 ib, 1.2 ib an
        OTA and 36 uA for the three OTAs at tt. Each OTA has 20 more transistors.
-     - ``response`` supply at tt, and the CI time on two cores, in the README's results.
+     - ``response`` supply at tt, and the CI time on two cores, in the README's results: 490.9
+       uA at tt (451.9 before the boosters, on commit 7adc741), against the specification's 800
+       uA, with the project's 400 uA budget listed as ``supply_budget``; the whole CI 64.4
+       minutes on two cores and 113.5 CPU minutes (CI run on commit 30e97e5, from 44.6 and
+       79.1).

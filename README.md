@@ -94,19 +94,22 @@ bottom plates on met3 and met2 to the switches. The input pair is common-centroi
 the mirror pair interdigitated, and each OTA's replica stacks sit beside the cascodes and
 the mirror that they copy, the PMOS replica in its own n-well. Each gain booster sits beside the
 cascode that it drives, with its compensation capacitor between them, and the PMOS input pair of
-the NMOS booster has its own n-well on bnt. The drawn cell is 74,200 um²,
-with 3,071 fF of extracted wiring capacitance (`signoff run signoff/lecsa_int3.toml` in the CI
+the NMOS booster has its own n-well on bnt. The drawn cell is 78,357 um²,
+with 3,263 fF of extracted wiring capacitance (`signoff run signoff/lecsa_int3.toml` in the CI
 run named under Results). The design failures of
 the drawing are in `doc/failures/int3-layout-settling.md`.
 
 ## Results
 
-The figures below come from a whole run of CI: `.ci/run` on a clean clone of commit 7adc741
-on 2026-12-24, with HOME empty, on two cores of the 8-core machine (`taskset -c 0,1`, 44.6
-minutes of wall time), with no other run on the machine. `signoff run signoff/lecsa.toml`
-ended SIGNOFF OPEN: the one row that failed, `ota_gain_hot_low`, is in `signoff/pending`.
-`signoff run signoff/lecsa_int3.toml` ended SIGNOFF PASS. Neither is signed off as a whole:
-only a run whose last line is SIGNOFF PASS for every configuration is.
+The figures below come from a whole run of CI: `.ci/run` on a clean clone of commit 30e97e5
+on 2026-12-25, with HOME empty, on two cores of the 8-core machine (`taskset -c 0,1`, 64.4
+minutes of wall time), with no other run on the machine. Both configurations ended SIGNOFF
+PASS: `signoff run signoff/lecsa.toml` (68 of 68 rows and 3 of 3 planted faults) and `signoff
+run signoff/lecsa_int3.toml`. Only a run whose last line is SIGNOFF PASS is signed off, and
+these two sign off what they judge. They do not judge everything that the specification asks
+for: integrators 1 and 2 are not drawn, so their locked rows have no configuration yet, and
+`signoff/pending` still lists the project's own budgets and the findings of the design review
+that are not built (it holds no failed row of either configuration).
 
 View: *extracted* means that the deck holds integrator 3 as extracted from its layout, with its
 OTA, switches and arrays, inside the schematic filter (signoff's table still names such rows
@@ -118,57 +121,71 @@ with the extracted integrator 3.
 
 Rows marked *hot_low* run at 125 C, 1.62 V and vcm 0.81 V, and rows marked *cold_high* at -40
 C, 1.98 V and vcm 0.99 V, each at the process corner of its column with that corner's res and
-cap (signoff's `at`). The OTA rows take their currents from the bias block.
+cap (signoff's `at`). The OTA and booster rows take their currents from the bias block.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| Passband error against the fitted H(z), 0 to 40 kHz | at most 0.3 dB | 0.0138 | 0.0131 | 0.0147 | extracted | met |
-| -3 dB frequency against its design value (50.57 kHz) | within 3% | -0.024 | -0.028 | -0.035 | extracted | met |
-| Attenuation at 200 kHz | at least 30 dB | 39.97 | 40.04 | 39.96 | extracted | met |
-| Output offset, whole-filter transient | within 20 mV | 0.22 | 0.002 | 0.50 | extracted | met |
-| Supply current | at most 800 uA | 451.9 | (312.9) | (677.4) | extracted | met at tt |
-| Output offset at 3 sigma, 30 mismatch samples, with the injection share | within 20 mV | 12.5 and -11.4 | | | schematic | met at tt |
-| Output noise 0 to 40 kHz, estimate from .noise and kT/C | at most 200 uVrms | 107.4 | 92.3 | 128.7 | schematic | met |
-| Phase margin, OTA 1 / 2 / 3 in its integrator, worse phase | at least 60 deg | 75.4 / 89.3 / 64.3 | 75.6 / 89.6 / 65.5 | 75.3 / 89.4 / 63.5 | schematic | met |
+| Passband error against the fitted H(z), 0 to 40 kHz | at most 0.3 dB | 0.0079 | 0.0071 | 0.0095 | extracted | met |
+| -3 dB frequency against its design value (50.57 kHz) | within 3% | +0.017 | +0.017 | +0.004 | extracted | met |
+| Attenuation at 200 kHz | at least 30 dB | 39.96 | 40.01 | 39.96 | extracted | met |
+| Output offset, whole-filter transient | within 20 mV | 0.49 | 0.62 | 0.59 | extracted | met |
+| Supply current | at most 800 uA | 490.9 | (341.2) | (732.2) | extracted | met at tt |
+| Output offset at 3 sigma, 30 mismatch samples, with the injection share | within 20 mV | 14.5 and -13.2 | | | schematic | met at tt |
+| Output noise 0 to 40 kHz, estimate from .noise and kT/C | at most 200 uVrms | 110.7 | 97.2 | 130.8 | schematic | met |
+| Phase margin, OTA 1 / 2 / 3 in its integrator, worse phase | at least 60 deg | 79.5 / 92.3 / 70.0 | 79.1 / 92.1 / 69.8 | 79.7 / 92.7 / 70.2 | schematic | met |
 | Start-up ratio of ib1, ib2 and ib3 after a 100 us supply ramp, at -40 and 125 C | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic | met |
-| THD at 0.5 Vpp and 5 kHz, model (stretch -66 dBc) | at most -60 dBc | -102.4 | -103.4 | -97.8 | model | met, stretch met |
-| Model against transistors, -3 dB frequency | within 2% | +0.001 | +0.000 | -0.393 | model and extracted | met |
-| Passband change, bottom-plate estimates 5% to 20% (own row) | at most 0.05 dB | 0.0005 | | | extracted | met |
-| Integrator 3 error at 470 ns into phase 1 (own row) | at most 0.1% | 0.0005 | 0.0181 | 0.0472 | extracted | met |
-| The same, hot_low / cold_high (own rows) | at most 0.1% | 0.0090 / 0.0005 | 0.0546 / 0.0014 | 0.0394 / 0.0007 | extracted | met |
-| The same, `signoff/lecsa_int3.toml` (locked row of the drawn integrator) | at most 0.1% | 0.0005 | 0.0181 | 0.0472 | extracted | met |
-| Phase margin in the non-overlap gap, OTA 1 / 2 / 3 (own rows) | at least 60 deg | 66.4 / 64.8 / 64.3 | 66.6 / 65.6 / 65.5 | 66.4 / 64.4 / 63.5 | schematic | met |
-| The same, cold_high (own rows) | at least 60 deg | 65.5 / 64.0 / 63.5 | 66.8 / 65.5 / 65.1 | 64.0 / 62.3 / 61.7 | schematic | met |
-| Offset referral against the whole-filter transient, two mismatch samples (own row) | within 1 mV | 0.46 and 0.45 | | | extracted | met |
-| Output offset after a power-up from zero (own row) | within 20 mV | -0.10 | 0.004 | 0.20 | extracted | met |
-| Output drift over the last ten periods of the power-up (own row) | within 1000 uV | -23.2 | -75.2 | -6.5 | extracted | met |
+| THD at 0.5 Vpp and 5 kHz, model (stretch -66 dBc) | at most -60 dBc | -132.2 | -131.3 | -128.9 | model | met, stretch met |
+| Model against transistors, -3 dB frequency | within 2% | -0.036 | -0.004 | -0.032 | model and extracted | met |
+| Passband change, bottom-plate estimates 5% to 20% (own row) | at most 0.05 dB | 0.0007 | | | extracted | met |
+| Integrator 3 error at 470 ns into phase 1 (own row) | at most 0.1% | 0.0007 | 0.0169 | 0.0469 | extracted | met |
+| The same, hot_low / cold_high (own rows) | at most 0.1% | 0.0093 / 0.0007 | 0.0525 / 0.0014 | 0.0391 / 0.0007 | extracted | met |
+| The same, `signoff/lecsa_int3.toml` (locked row of the drawn integrator) | at most 0.1% | 0.0007 | 0.0169 | 0.0469 | extracted | met |
+| Phase margin in the non-overlap gap, OTA 1 / 2 / 3 (own rows) | at least 60 deg | 71.9 / 70.5 / 70.0 | 71.1 / 69.9 / 69.8 | 72.4 / 70.9 / 70.2 | schematic | met |
+| The same, cold_high (own rows) | at least 60 deg | 70.5 / 69.0 / 68.5 | 71.3 / 69.9 / 69.4 | 69.7 / 68.0 / 67.5 | schematic | met |
+| Offset referral against the whole-filter transient, two mismatch samples (own row) | within 1 mV | 0.53 and 0.44 | | | extracted | met |
+| Output offset after a power-up from zero (own row) | within 20 mV | 0.18 | 0.62 | 0.28 | extracted | met |
+| Output drift over the last ten periods of the power-up (own row) | within 1000 uV | -49.9 | -79.1 | -38.2 | extracted | met |
 | ib1 / ib2 / ib3 in the filter after the power-up, over their design currents (own rows) | at least 0.5 | 1.01 / 1.01 / 1.01 | 0.72 / 0.72 / 0.72 | 1.47 / 1.47 / 1.47 | extracted | met |
-| Least lift of a boosted phase line after the power-up (own row) | at least 0.6 | 0.714 | 0.848 | 0.761 | extracted | met |
-| OTA gain over vcm ± 0.35 V, worst of OTA 1 on ib1 into 4.84 pF, OTA 2 on ib2 into 8.35 pF and OTA 3 on ib3 into 8.73 pF (own row) | at least 70 dB | 71.01 | 70.31 | 70.22 | schematic | met |
-| The same, hot_low (own row `ota_gain_hot_low`) | at least 70 dB | 57.51 | 60.18 | 53.28 | schematic | pending |
-| Least vds - vdsat of the main devices of the three OTAs on their own currents, outputs at vcm and vcm ± 0.35 V, and hot_low (own rows) | at least 0 mV | 46.0 / 47.0 | 41.7 / 51.9 | 56.2 / 20.2 | schematic | met |
-| Error 470 ns after each OTA's own largest step in its charging-phase feedback, worst of the three, and hot_low (own rows) | at most 0.1% | 0.00022 / 0.00015 | 0.0010 / 0.00032 | 0.000045 / 0.000061 | schematic | met |
-| OTA unity-gain frequency on ib2 into 8.73 pF, and hot_low (own rows) | at least 6 MHz | 9.79 / 9.36 | 7.37 / 7.55 | 12.63 / 12.00 | schematic | met |
-| OTA 1 unity-gain frequency on ib1 into 4.84 pF, and hot_low (own rows) | at least 6 MHz | 9.38 / 8.99 | 7.04 / 7.24 | 12.19 / 11.57 | schematic | met |
-| OTA phase margin on ib2 into 8.73 pF, and cold_high (own rows) | at least 60 deg | 77.4 / 76.9 | 78.1 / 78.2 | 76.7 / 75.4 | schematic | met |
-| OTA 1 phase margin on ib1 into 4.84 pF, and cold_high (own rows) | at least 60 deg | 68.6 / 67.7 | 69.4 / 69.6 | 67.9 / 65.3 | schematic | met |
-| OTA slew rate on ib3 into 8.73 pF, and hot_low (own rows) | at least 5 V/us | 8.27 / 9.76 | 5.28 / 7.85 | 13.12 / 12.56 | schematic | met |
+| Least lift of a boosted phase line after the power-up (own row) | at least 0.6 | 0.714 | 0.832 | 0.753 | extracted | met |
+| OTA gain over vcm ± 0.35 V, worst of OTA 1 on ib1 into 4.84 pF, OTA 2 on ib2 into 8.35 pF and OTA 3 on ib3 into 8.73 pF (own row) | at least 70 dB | 105.25 | 102.92 | 104.15 | schematic | met |
+| The same, hot_low (own row `ota_gain_hot_low`) | at least 70 dB | 93.31 | 95.70 | 89.05 | schematic | met |
+| Least vds - vdsat of the main devices of the three OTAs on their own currents, outputs at vcm and vcm ± 0.35 V, and hot_low (own rows) | at least 0 mV | 46.0 / 55.6 | 33.6 / 54.7 | 64.4 / 32.6 | schematic | met |
+| Error 470 ns after each OTA's own largest step in its charging-phase feedback, worst of the three, and hot_low (own rows) | at most 0.1% | 0.00014 / 0.000081 | 0.00089 / 0.00020 | 0.000020 / 0.000027 | schematic | met |
+| Least phase margin of the two gain boosters, each loop broken at its output, standing and slewing, on OTA 3 and OTA 1, and hot_low / cold_high (own rows) | at least 60 deg | 65.4 / 66.3 / 67.5 | 61.3 / 64.4 / 68.2 | 69.6 / 68.6 / 68.4 | schematic | met |
+| OTA unity-gain frequency on ib2 into 8.73 pF, and hot_low (own rows) | at least 6 MHz | 10.16 / 9.68 | 7.67 / 7.80 | 13.08 / 12.40 | schematic | met |
+| OTA 1 unity-gain frequency on ib1 into 4.84 pF, and hot_low (own rows) | at least 6 MHz | 9.92 / 9.48 | 7.49 / 7.62 | 12.85 / 12.20 | schematic | met |
+| OTA phase margin on ib2 into 8.73 pF, and cold_high (own rows) | at least 60 deg | 80.8 / 80.1 | 80.9 / 81.0 | 80.4 / 79.1 | schematic | met |
+| OTA 1 phase margin on ib1 into 4.84 pF, and cold_high (own rows) | at least 60 deg | 74.0 / 72.7 | 73.7 / 74.0 | 73.8 / 71.0 | schematic | met |
+| OTA slew rate on ib3 into 8.73 pF, and hot_low (own rows) | at least 5 V/us | 8.92 / 10.38 | 5.60 / 8.37 | 14.02 / 13.28 | schematic | met |
 | Bias outputs ib1 / ib2 / ib3 (own rows) | 4.5 to 5.5 / 9 to 11 / 13.5 to 16.5 uA | 5.03 / 10.05 / 15.08 | (3.60 / 7.19 / 10.79) | (7.33 / 14.66 / 21.98) | schematic | met at tt |
 
 The other block rows of the OTA, bias, switch and clock generator (own rows) are met at every
-corner of that run: the OTA noise is at most 16.63 uVrms against 20, the bias pin of OTAs 2
+corner of that run: the OTA noise is at most 17.32 uVrms against 20, the one-sigma OTA offset
+0.84 mV on ib2 and 1.00 mV on ib1 against 1.5, the bias pin of OTAs 2
 and 3 lies between 0.61 and 0.69 V and that of OTA 1 between 0.57 and 0.66 V (0.35 to 0.85 V),
 the bias block draws 35.3 uA at tt against 42, the switch on-resistance is at most 1.10 kohm
 against 4 kohm, the non-overlap lies between 10.1 and 17.3 ns and the delayed phases fall at
 least 0.845 ns after the plain ones. The bias outputs follow absolute temperature over the
 resistor, so their windows are judged at tt alone; their figures in brackets come from the
-`ota` bench's own bias block at those corners, and every OTA row that they feed is met there but `ota_gain_hot_low`.
-The supply currents in brackets are printed by `response` and judged at tt alone. The
-planted faults `tests/faults/no_startup.patch` (whole filter, caught by `startup`),
+`ota` bench's own bias block at those corners, and every OTA row that they feed is met there.
+The supply currents in brackets are printed by `response` and judged at tt alone.
+
+The gain boosters' own figures in the same run (`booster` and `ota` benches, printed beside
+their rows, at the three corners and at hot_low and cold_high): each loop keeps 74.7 degrees or
+more at the standing current, the least margin of a row (61.3 degrees, ss_cold) falls while
+the OTA slews; the boosters of OTA 3 cross over at 15.3 to 24.0 MHz standing; every booster
+device keeps at least 31.4 mV of vds - vdsat at vcm and vcm ± 0.35 V; each booster output
+stays at least 0.250 V from its rail at those levels and 0.218 V over the large steps (both at
+ss_cold, on the PMOS cascode's gate gbp).
+
+The planted faults were caught: `tests/faults/no_startup.patch` (whole filter, caught by
+`startup`), `tests/faults/booster_compensation_missing.patch` (the PMOS-side booster without
+its compensation device, caught by `booster_pm` at -16.98 to -21.80 degrees),
 `tests/faults/ota_cascode_bias_current.patch` (the OTA read by the model, caught by `thd`,
--18.6, -19.3 and -13.5 dBc at tt, ss_cold and ff_hot) and `tests/faults/c0_plates_swapped.patch` (layout of integrator 3,
-caught by LVS) were caught. In the drawn integrator's run DRC showed no error in KLayout and
-Magic and LVS matched. `doc/response_tt.png` (written by `doc/plots.py` from an earlier
+-35.3 dBc at tt and -19.5 dBc at ff_hot; at ss_cold it read -104.5 dBc and was not caught
+there) and `tests/faults/c0_plates_swapped.patch` (layout of integrator 3, caught by LVS). In
+the drawn integrator's run DRC showed no error in KLayout and Magic and LVS matched 298
+devices and 19 ports. `doc/response_tt.png` (written by `doc/plots.py` from an earlier
 typical-corner run) shows the measured response over the fitted one; the datasheet's plots
 come from this run.
 
@@ -215,19 +232,31 @@ While working, one bench at one corner is run with `signoff sim signoff/lecsa.to
 ## Benchmark
 
 The whole CI run above (both configurations, pytest and the layout), on a fresh clone of
-commit 7adc741 with HOME empty and with no other run on the machine, took 44.6 minutes of wall
-time on two cores (`taskset -c 0,1`, so two signoff jobs) and 79.1 CPU minutes in all (4,705 s
-user and 39 s system, from `/usr/bin/time -v` on `.ci/run`), against the 120 minutes allowed on
-a two-core machine.
+commit 30e97e5 with HOME empty and with no other run on the machine, took 64.4 minutes of wall
+time on two cores (`taskset -c 0,1`, so two signoff jobs) and 113.5 CPU minutes in all (6,750 s
+user and 59 s system, from `/usr/bin/time -v` on `.ci/run`), against the 120 minutes allowed on
+a two-core machine. The gain boosters took it up from 44.6 minutes and 79.1 CPU minutes on
+commit 7adc741: each OTA has 20 more transistors, and the `booster` bench and its planted fault
+are new.
 
-In that run, each on one ngspice thread, `response` took 8.4 to 10.3 minutes a corner (501 to
-617 s), `strays` at tt 10.0 minutes, the `model` bench 2.2 to 2.6 minutes a corner and the
-planted fault that `thd` catches 2.5 to 5.3 minutes a corner, because it runs the whole `model`
-bench again with its transistor impulse (times from the files of each run folder). Earlier
-two-core runs took longer: commit 62ab03c 102.0 minutes while a six-core CI run shared the
-machine, and commit 13a9bad 116.4;
-`doc/failures/ci-time-two-cores.md` has how the solver and the `strays` record were changed
-to bring the time down.
+In that run, each on one ngspice thread and two at a time, `response` took 11.0 to 11.6 minutes
+a corner (659 to 695 s), `strays` at tt 13.2 minutes, the `model` bench 3.2 to 4.0 minutes a
+corner, `powerup` 1.7 to 2.3 minutes a corner and the two mismatch samples of `offset_filter`
+3.8 and 3.9 minutes. The planted fault that `thd` catches took 14.3 minutes for its three
+corners, because it runs the whole `model` bench again with its transistor impulse; the one
+that `booster_pm` catches took 75 s (times from the files of each run folder). The `faults`
+check of `signoff/lecsa.toml` took 858 s and its `spec` check 2,837 s; `signoff/lecsa_int3.toml`
+took under 2 minutes in all.
+
+One `response` run at tt alone, on an idle core of the same machine with nothing else running
+(`taskset -c 2 signoff sim signoff/lecsa.toml response --corner tt` in the same clone after
+CI, 2026-12-25), took 12.2 minutes of wall time and 731.6 CPU seconds, netlisting and the
+extraction of integrator 3 included, and printed the same figures as CI.
+
+Earlier two-core runs took longer: commit 62ab03c 102.0 minutes while a six-core CI run shared
+the machine, and commit 13a9bad 116.4; `doc/failures/ci-time-two-cores.md` has how the solver
+and the `strays` record were changed to bring the time down. Nothing was shortened for this
+run, because it stays inside the 120 minutes.
 
 ## Files
 

@@ -86,9 +86,11 @@ The filter inverts: at DC, vout - vcm is -1.106 times vin - vcm.
 
 We take min, typical and max over the corners tt, ss_cold and ff_hot, and typical is tt. The
 figures in this table come from the last whole CI run, `.ci/run` on a clean clone of commit
-7adc741 on 2026-12-24. In it `signoff run signoff/lecsa.toml` ended SIGNOFF OPEN and `signoff
-run signoff/lecsa_int3.toml` ended SIGNOFF PASS, so LECSA is not signed off. Limits are the
-specification's, and those marked (own) are the project's own rows.
+30e97e5 on 2026-12-25. In it `signoff run signoff/lecsa.toml` and `signoff run
+signoff/lecsa_int3.toml` both ended SIGNOFF PASS. Integrators 1 and 2 are not drawn and their
+locked rows have no configuration yet, so the filter as specified is not signed off as a
+whole (see Not met). Limits are the specification's, and those marked (own) are the project's
+own rows.
 
 The view says what was simulated. *Extracted* means integrator 3 extracted from its layout,
 with its OTA, switches and arrays, inside the schematic filter (signoff's report names these
@@ -98,22 +100,22 @@ split each OTA from its network, so they simulate integrator 3's schematic.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|---|
-| Passband error against the fitted H(z) | 0 to 40 kHz | 0.0131 | 0.0138 | 0.0147 | dB | at most 0.3 | extracted |
-| -3 dB frequency against 50.57 kHz | | -0.035 | -0.024 | -0.024 | % | within 3 | extracted |
-| Attenuation at 200 kHz | | 39.96 | 39.97 | 40.04 | dB | at least 30 | extracted |
-| Output offset | whole-filter transient, nominal devices | 0.002 | 0.22 | 0.50 | mV | within 20 | extracted |
-| Output offset at 3 sigma | tt, 30 mismatch samples, 5 mV injection share on each side | -11.4 | | 12.5 | mV | within 20 | schematic |
-| Supply current | clocked, input at `vcm` | 312.9 | 451.9 | 677.4 | uA | at most 800 at tt | extracted |
-| Output noise, 0 to 40 kHz | estimate from .noise and kT/C | 92.3 | 107.4 | 128.7 | uVrms | at most 200 | schematic |
-| Phase margin, OTA 1 / 2 / 3 in its integrator | worse phase | 75.3 / 89.3 / 63.5 | 75.4 / 89.3 / 64.3 | 75.6 / 89.6 / 65.5 | deg | at least 60 | schematic |
-| Phase margin, OTA 1 / 2 / 3 in the non-overlap gap | every switch open | 66.4 / 64.4 / 63.5 | 66.4 / 64.8 / 64.3 | 66.6 / 65.6 / 65.5 | deg | at least 60 (own) | schematic |
-| The same at -40 C, 1.98 V | every switch open | 64.0 / 62.3 / 61.7 | 65.5 / 64.0 / 63.5 | 66.8 / 65.5 / 65.1 | deg | at least 60 (own) | schematic |
-| Integrator 3 error at 470 ns into phase 1 | OTA 2 driving C23 | 0.0005 | 0.0005 | 0.0472 | % | at most 0.1 (own) | extracted |
-| The same at 125 C, 1.62 V | OTA 2 driving C23 | 0.0090 | 0.0090 | 0.0546 | % | at most 0.1 (own) | extracted |
-| Passband change, bottom-plate estimates 5% to 20% | tt | | 0.0005 | | dB | at most 0.05 (own) | extracted |
+| Passband error against the fitted H(z) | 0 to 40 kHz | 0.0071 | 0.0079 | 0.0095 | dB | at most 0.3 | extracted |
+| -3 dB frequency against 50.57 kHz | | +0.004 | +0.017 | +0.017 | % | within 3 | extracted |
+| Attenuation at 200 kHz | | 39.96 | 39.96 | 40.01 | dB | at least 30 | extracted |
+| Output offset | whole-filter transient, nominal devices | 0.49 | 0.49 | 0.62 | mV | within 20 | extracted |
+| Output offset at 3 sigma | tt, 30 mismatch samples, 5 mV injection share on each side | -13.2 | | 14.5 | mV | within 20 | schematic |
+| Supply current | clocked, input at `vcm` | 341.2 | 490.9 | 732.2 | uA | at most 800 at tt | extracted |
+| Output noise, 0 to 40 kHz | estimate from .noise and kT/C | 97.2 | 110.7 | 130.8 | uVrms | at most 200 | schematic |
+| Phase margin, OTA 1 / 2 / 3 in its integrator | worse phase | 79.1 / 92.1 / 69.8 | 79.5 / 92.3 / 70.0 | 79.7 / 92.7 / 70.2 | deg | at least 60 | schematic |
+| Phase margin, OTA 1 / 2 / 3 in the non-overlap gap | every switch open | 71.1 / 69.9 / 69.8 | 71.9 / 70.5 / 70.0 | 72.4 / 70.9 / 70.2 | deg | at least 60 (own) | schematic |
+| The same at -40 C, 1.98 V | every switch open | 69.7 / 68.0 / 67.5 | 70.5 / 69.0 / 68.5 | 71.3 / 69.9 / 69.4 | deg | at least 60 (own) | schematic |
+| Integrator 3 error at 470 ns into phase 1 | OTA 2 driving C23 | 0.0007 | 0.0007 | 0.0469 | % | at most 0.1 (own) | extracted |
+| The same at 125 C, 1.62 V | OTA 2 driving C23 | 0.0093 | 0.0093 | 0.0525 | % | at most 0.1 (own) | extracted |
+| Passband change, bottom-plate estimates 5% to 20% | tt | | 0.0007 | | dB | at most 0.05 (own) | extracted |
 | Bias start-up ratio, ib1, ib2 and ib3 | 100 us supply ramp, -40 and 125 C | 1.00 | 1.00 | 1.00 | | 0.95 to 1.05 | schematic |
-| Output offset after power-up from zero | 20 us ramp of vdd, vcm and clock, read after 100 periods | -0.10 | -0.10 | 0.20 | mV | within 20 (own) | extracted |
-| Output drift over the last ten periods of the power-up | | -75.2 | -23.2 | -6.5 | uV | within 1000 (own) | extracted |
+| Output offset after power-up from zero | 20 us ramp of vdd, vcm and clock, read after 100 periods | 0.18 | 0.18 | 0.62 | mV | within 20 (own) | extracted |
+| Output drift over the last ten periods of the power-up | | -79.1 | -49.9 | -38.2 | uV | within 1000 (own) | extracted |
 
 Noise is an estimate because ngspice has no periodic noise analysis. The OTA noise from .noise
 in each integrator (flicker in band, white noise folded into the band) is added to the kT/C of
@@ -123,14 +125,17 @@ The block testbenches of the same run give these figures, all from the schematic
 
 | Block figure | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|
-| OTA gain over vcm ± 0.35 V, worst of OTA 1 on ib1, OTA 2 on ib2 and OTA 3 on ib3, each into its larger phase load | 70.22 | 71.01 | 71.01 | dB | at least 70 (own) |
-| The same at 125 C, 1.62 V | 53.28 | 57.51 | 60.18 | dB | at least 70 (own), not met |
-| Least vds - vdsat of the main devices of the three OTAs on their own currents, outputs at vcm and vcm ± 0.35 V, also at 125 C, 1.62 V | 20.2 | 46.0 | 56.2 | mV | at least 0 (own) |
-| Error 470 ns after each OTA's own largest step in its charging-phase feedback, worst of the three, also at 125 C, 1.62 V | 0.000045 | 0.00022 | 0.0010 | % | at most 0.1 (own) |
-| OTA unity-gain frequency, on ib2 into 8.73 pF, also at 125 C, 1.62 V | 7.37 | 9.79 | 12.63 | MHz | at least 6 (own) |
-| OTA 1 unity-gain frequency, on ib1 into 4.84 pF, also at 125 C, 1.62 V | 7.04 | 9.38 | 12.19 | MHz | at least 6 (own) |
-| OTA slew rate, on ib3 into 8.73 pF, also at 125 C, 1.62 V | 5.28 | 8.27 | 13.12 | V/us | at least 5 (own) |
-| OTA phase margin in unity feedback, ib2 / ib1, also at -40 C, 1.98 V | 75.4 / 65.3 | 77.4 / 68.6 | 78.2 / 69.6 | deg | at least 60 (own) |
+| OTA gain over vcm ± 0.35 V, worst of OTA 1 on ib1, OTA 2 on ib2 and OTA 3 on ib3, each into its larger phase load | 102.92 | 105.25 | 105.25 | dB | at least 70 (own) |
+| The same at 125 C, 1.62 V | 89.05 | 93.31 | 95.70 | dB | at least 70 (own) |
+| Least vds - vdsat of the main devices of the three OTAs on their own currents, outputs at vcm and vcm ± 0.35 V, also at 125 C, 1.62 V | 32.6 | 46.0 | 64.4 | mV | at least 0 (own) |
+| Error 470 ns after each OTA's own largest step in its charging-phase feedback, worst of the three, also at 125 C, 1.62 V | 0.000020 | 0.00014 | 0.00089 | % | at most 0.1 (own) |
+| Least gain-booster loop margin, loop broken at its output, standing and slewing, on OTA 3 and OTA 1, also at 125 C, 1.62 V and at -40 C, 1.98 V | 61.3 | 65.4 | 69.6 | deg | at least 60 (own) |
+| OTA unity-gain frequency, on ib2 into 8.73 pF, also at 125 C, 1.62 V | 7.67 | 10.16 | 13.08 | MHz | at least 6 (own) |
+| OTA 1 unity-gain frequency, on ib1 into 4.84 pF, also at 125 C, 1.62 V | 7.49 | 9.92 | 12.85 | MHz | at least 6 (own) |
+| OTA slew rate, on ib3 into 8.73 pF, also at 125 C, 1.62 V | 5.60 | 8.92 | 14.02 | V/us | at least 5 (own) |
+| OTA phase margin in unity feedback, ib2 / ib1, also at -40 C, 1.98 V | 79.1 / 71.0 | 80.8 / 74.0 | 81.0 / 74.0 | deg | at least 60 (own) |
+| OTA input offset, one sigma, ib2 / ib1, 30 mismatch samples at tt | | 0.84 / 1.00 | | mV | at most 1.5 (own) |
+| OTA input noise, 1 Hz to 40 kHz, on ib2 | 15.94 | 16.25 | 17.32 | uVrms | at most 20 (own) |
 | Switch on-resistance over vcm ± 0.35 V | | | 1.10 | kohm | at most 4 (own) |
 | Non-overlap of p1 and p2 | 10.1 | | 17.3 | ns | 5 to 25 (own) |
 | Bias outputs ib1 / ib2 / ib3 at tt | | 5.03 / 10.05 / 15.08 | | uA | 4.5 to 5.5 / 9 to 11 / 13.5 to 16.5 (own) |
@@ -145,9 +150,40 @@ bench's bias block.
 
 ![Passband error at three corners](passband.png)
 
-Both plots come from the `response` bench of the CI run above (commit 7adc741, extracted view,
+Both plots come from the `response` bench of the CI run above (commit 30e97e5, extracted view,
 100 idle periods and 100 periods of record, `doc/plots.py datasheet` on its run folder). The
-passband error stays within 0.015 dB, so the 0.3 dB limit is off the scale of the second plot.
+passband error stays within 0.01 dB, so the 0.3 dB limit is off the scale of the second plot.
+
+## OTA
+
+Each integrator has the same OTA (`spice/lecsa_ota.sp`), a folded cascode with an NMOS input
+pair, run on its own bias current: ib1 (5 uA at tt) for OTA 1, ib2 (10 uA) for OTA 2 and ib3
+(15 uA) for OTA 3. The tail is 5.6 times the reference, set by 5 V/us into OTA 3's phase-1 load
+at ss_cold. Each cascode gate comes from a replica of its stack, whose triode bottom units
+follow the saturation voltage of the device below the cascode over process and temperature.
+The cascodes are short (l=0.4), so that their gate-source capacitance keeps the folding node's
+pole well above the light phases' crossover: unboosted (booster outputs tied to the replica
+gates in a scratch copy, `signoff sim signoff/lecsa.toml stability` at the three corners and at
+-40 C, 1.98 V, 2026-12-24), every OTA kept at least 70.6 degrees in phase 2 and in every
+non-overlap gap.
+
+The output-side cascodes are gain-boosted. Each booster is a small folded cascode that holds
+its cascode's source at the replica's middle node and is compensated by a gate capacitor at
+its output (about 0.33 pF on the PMOS side, 0.1 pF on the NMOS side). The PMOS cascode's
+booster has an NMOS pair and pulls down through one long NMOS, so that its output reaches the
+low gate voltage that the cascode needs when cold and slewing; the NMOS cascode's booster has a
+PMOS pair in its own n-well. The two boosters draw 1.2 ib an OTA (36 uA for the three OTAs at
+tt) and add 20 transistors to each OTA.
+
+In the CI run above, at the three corners and at both ends of the supply and temperature
+range: the OTA gain over the output range is at least 89.05 dB (it was 53.28 dB at 125 C, 1.62
+V before the boosters, CI run on commit 7adc741); each booster loop keeps at least 74.7 degrees
+at its standing current and 61.3 degrees while the OTA slews (ss_cold); the boosters of OTA 3
+cross over at 15.3 to 24.0 MHz, above OTA 3's phase-1 loop crossover (9.3 to 15.7 MHz in the
+`stability` bench of the same run); every booster device keeps at
+least 31.4 mV of vds - vdsat over vcm ± 0.35 V, and each booster output stays at least 0.250 V
+from its rail there and 0.218 V during the large steps. The booster rows fail when the PMOS-side
+compensation is left out (planted fault, -16.98 to -21.80 degrees).
 
 ## Model figures
 
@@ -160,17 +196,20 @@ compared with a whole-filter transistor impulse response at the same corner.
 
 | Figure | tt | ss_cold | ff_hot | Unit | Limit | View |
 |---|---|---|---|---|---|---|
-| THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | -102.4 | -103.4 | -97.8 | dBc | at most -60 (stretch -66) | model |
-| -3 dB frequency, model against transistors | +0.001 | +0.000 | -0.393 | % | within 2 | model and extracted |
+| THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | -132.2 | -131.3 | -128.9 | dBc | at most -60 (stretch -66) | model |
+| -3 dB frequency, model against transistors | -0.036 | -0.004 | -0.032 | % | within 2 | model and extracted |
 | THD at 0.5 Vpp and 5 kHz, transistors, earlier design | -104.0 | not run | not run | dBc | none | extracted |
 
 The model figures come from the `model` bench of the same CI run. The model carries the OTAs
 alone. The switches' on-resistance and charge injection, the clock generator and the bias
 block's own behaviour are left out, so its THD is that of the OTAs. The stretch limit of -66
 dBc is printed and gates nothing. With the planted fault of the CI run (the leg that feeds the
-NMOS cascode's replica stack of every OTA drawn at l=16), the model read -18.6, -19.3 and
--13.5 dBc at tt, ss_cold and ff_hot, so the row failed at all three, and it followed that run's
-transistors within -0.04, +0.23 and +1.24% in f-3dB.
+NMOS cascode's replica stack of every OTA drawn at l=16), the model read -35.3, -104.5 and
+-19.5 dBc at tt, ss_cold and ff_hot, so the row failed at tt and ff_hot and held at ss_cold,
+and it followed that run's transistors within +0.045, +0.043 and -0.97% in f-3dB. With the
+boosters the model's THD fell from -97.8 dBc or less (CI run on commit 7adc741) to -128.9 dBc
+or less. The transistor THD of the boosted design has not been run, and setting it against the
+solver's floor is pending (`thd_transistor_floor`).
 
 The transistor THD at tt comes from `make thd-transistors` (`signoff sim
 benches/lecsa_thd.toml thd_transistors --corner tt`, commit bbd0cc1, 2026-12-23), outside CI,
@@ -185,7 +224,7 @@ not measured.
 
 ![Impulse response at tt, model and transistors](impulse.png)
 
-Both plots come from the CI run on commit 7adc741 (`doc/plots.py datasheet` on its run folder):
+Both plots come from the CI run on commit 30e97e5 (`doc/plots.py datasheet` on its run folder):
 the spectrum from its model bench at tt, and the impulse plot from that bench's model and
 transistor impulses with the tt record of its `response` bench.
 
@@ -320,9 +359,10 @@ The bias block has no capacitor.
 
 Integrator 3 alone is drawn (`make layout-png`). Its 194 units sit in a 14 by 14 common-centroid
 array inside a ring of dummies, and each OTA's replica stacks sit beside the cascodes and the
-mirror that they copy, the PMOS replica in its own n-well. The cell is 74,200 um² with 3,071 fF
-of extracted wiring capacitance (`signoff run signoff/lecsa_int3.toml` in the CI run on commit
-7adc741, DRC clean in KLayout and Magic, LVS matched). Integrators 1 and 2, the bias, the clock
+mirror that they copy, the PMOS replica in its own n-well. Each gain booster sits beside the
+cascode that it drives, with its compensation device between them. The cell is 78,357 um² with
+3,263 fF of extracted wiring capacitance (`signoff run signoff/lecsa_int3.toml` in the CI run on
+commit 30e97e5, DRC clean in KLayout and Magic, LVS matched 298 devices and 19 ports). Integrators 1 and 2, the bias, the clock
 generator and the boost cells are not drawn, so no area is given for the whole filter.
 
 ## Not met
@@ -332,7 +372,7 @@ Every item below stands in the pending list (`signoff/pending`), and no release 
 | Item | Figure or state | Reason |
 |---|---|---|
 | Capacitance total (`capacitance_total`) | 47.18 pF against the 40 pF design budget | the arrays and OTA loads alone add up to 43.64 pF |
-| Supply current against its 400 uA design budget (`supply_budget`) | 451.9 uA at tt (CI run on commit 7adc741, 2026-12-24) | the slew rate at ss_cold sets each OTA's tail, a class-A folded cascode draws a little more than twice its tail, and the replica-biased OTAs draw 20.1 uA more than the self-cascode ones did (431.8 uA on commit 62ab03c); the specification's 800 uA is met |
+| Supply current against its 400 uA design budget (`supply_budget`) | 490.9 uA at tt (CI run on commit 30e97e5, 2026-12-25) | the slew rate at ss_cold sets each OTA's tail, a class-A folded cascode draws a little more than twice its tail, the replica-biased OTAs drew 20.1 uA more than the self-cascode ones did (451.9 against 431.8 uA), and the gain boosters add 1.2 ib an OTA (39.0 uA more than commit 7adc741); the specification's 800 uA is met |
 | Drawing of integrators 1 and 2 (`layout_int1`, `layout_int2`) | not drawn | their locked rows are judged by no configuration yet |
 | Model of the OTA cascade (`model_cascade`) | not built | the model settles each OTA alone on its phase load |
 | Strays at the floating node (`strays_floating_node`) | not built | the strays testbench steps the bottom-plate estimates of integrators 1 and 2 only |
