@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
-from lecsa_post import Refused, read_log_figures, report  # noqa: E402
+from lecsa_post import Refused, read_log_figures, report, work_dir  # noqa: E402
 from model_bench import run_ngspice  # noqa: E402
 from stability_post import phase_margin, read_complex, tian_loop_gain  # noqa: E402
 
@@ -276,9 +276,7 @@ def measure(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return report("booster", lambda: measure(folder))
+    return report("booster", lambda: measure(work_dir()))
 
 
 if __name__ == "__main__":

@@ -41,6 +41,14 @@ def run_dir():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
+def work_dir():
+    """The run folder as an absolute path, made if it is missing, for a bench that writes and
+    runs its own decks there."""
+    folder = run_dir().resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def read_log(folder):
     path = Path(folder) / "run.log"
     if not path.is_file():

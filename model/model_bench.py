@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from lecsa_post import DESIGN_FILE, Refused, load_table, read_log_figures, report  # noqa: E402
+from lecsa_post import DESIGN_FILE, Refused, load_table, read_log_figures, report, work_dir  # noqa: E402
 from response_post import f3db, frequency_response, read_params, read_wrdata, sample_output  # noqa: E402
 
 MODEL_SOURCES = [ROOT / "model" / "lecsa_model.sv", ROOT / "model" / "lecsa_model_tb.sv"]
@@ -407,9 +407,7 @@ def measure(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return report("model", lambda: measure(folder))
+    return report("model", lambda: measure(work_dir()))
 
 
 if __name__ == "__main__":

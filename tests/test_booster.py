@@ -300,3 +300,11 @@ def test_command_without_its_files_prints_no_figure(tmp_path, monkeypatch, capsy
     assert bench.main() == 2
     out = capsys.readouterr().out
     assert "booster refused" in out and "=" not in out
+
+
+def test_work_dir_is_absolute_and_made(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", "runs/booster")
+    folder = bench.work_dir()
+    assert folder == tmp_path / "runs" / "booster"
+    assert folder.is_absolute() and folder.is_dir()
