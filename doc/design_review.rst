@@ -399,11 +399,13 @@ the test or run that now covers it. No limit was eased.
      - Budgets are not restated for boosters, which would add about 60 to 90 uA and 50 to 90
        transistors to the whole filter.
      - minor
-     - Each booster's current follows ib and its gm: the PMOS-side booster draws 0.70 ib
-       (folding sources of 0.35 ib over a 0.26 ib tail), the NMOS-side one 0.52 ib, 1.2 ib an
-       OTA and 36 uA for the three OTAs at tt. Each OTA has 20 more transistors.
+     - Each booster's current follows ib and its gm: the PMOS-side booster draws 0.61 to 0.67
+       ib (two folding sources of 0.31 to 0.34 ib over a 0.28 to 0.31 ib tail), the NMOS-side
+       one 0.54 to 0.59 ib, 1.2 ib an OTA and about 36 uA for the three OTAs at tt (operating
+       points of one OTA on an ideal 15 uA reference at the corners and both range ends,
+       2026-12-25). Each OTA has 20 more transistors.
      - ``response`` supply at tt, and the CI time on two cores, in the README's results: 490.9
        uA at tt (451.9 before the boosters, on commit 7adc741), against the specification's 800
        uA, with the project's 400 uA budget listed as ``supply_budget``; the whole CI 64.4
        minutes on two cores and 113.5 CPU minutes (CI run on commit 30e97e5, from 44.6 and
-       79.1).
+       79.1); one ``response`` at tt on an idle core 12.2 minutes (2026-12-25).

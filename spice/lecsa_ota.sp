@@ -67,16 +67,20 @@ xmpt1 rp1 vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=14.5 l=2 ad=4.205 as=4.205 pd=2
 * light phases' folding-node pole. Its current is tied to that gm: 1.2 ib an OTA for both
 * boosters. The loops keep 76 degrees or more at the standing current and 62 while the OTA
 * slews, where the starved cascode's source pole comes down.
+* The currents beside the booster devices are from an operating point of one OTA on an ideal
+* 15 uA reference at tt, ss_cold, ff_hot and both ends of the supply and temperature range.
+* A booster whose pair is fully steered can leave its folded branch without current at ss,
+* -40 C; the error after each OTA's largest step (ota bench) shows that it recovers in the phase.
 * The compensation devices are gate capacitors, so that the boosters add no MIM to the filter's
 * budget. The PMOS one is tied to vdd, where the folding source's gate is referred.
 
 * PMOS cascode booster on fold2
 * Its pair is NMOS, because fold2 sits about 0.3 V under vdd. Its output must reach 0.15 V
 * when cold and slewing, so it pulls down through one long NMOS and not a cascode.
-xmbpt bpt ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.26 ib
+xmbpt bpt ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.28 to 0.31 ib at the corners and both range ends
 xmbpi1 bpf1 rp1 bpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbpi2 bpf2 fold2 bpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID near 17, inverting
-xmbps1 bpf1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=2 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ 0.35 ib, above the whole tail so a steered pair never starves its branch
+xmbps1 bpf1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=2 ad=3.016 as=3.016 pd=21.38 ps=21.38 $ 0.31 to 0.34 ib, above the tail but at ss, -40 C (0.305 against 0.308 ib), where a fully steered pair starves its branch
 xmbps2 bpf2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=2 ad=3.016 as=3.016 pd=21.38 ps=21.38
 xmbpc1 bpd vbpc bpf1 bpf1 sky130_fd_pr__pfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near xmpc's density, so bpf sits near rp1
 xmbpc2 gbp vbpc bpf2 bpf2 sky130_fd_pr__pfet_01v8 w=2 l=0.4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -85,10 +89,10 @@ xmbpm2 gbp bpd vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 xmbpcc vdd gbp vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58 $ about 0.33 pF in inversion over the gate's range
 * NMOS cascode booster on sn2
 * Its pair is PMOS, because sn2 sits about 0.3 V above vss, in its own n-well tied to its source.
-xmbnt bnt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=2 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 0.18 ib
+xmbnt bnt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=2 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ 0.18 to 0.19 ib
 xmbni1 bnf1 rn1 bnt bnt sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmbni2 bnf2 sn2 bnt bnt sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ inverting
-xmbns1 bnf1 ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.26 ib, above the whole tail
+xmbns1 bnf1 ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.27 to 0.30 ib, above the whole tail
 xmbns2 bnf2 ib vss vss sky130_fd_pr__nfet_01v8 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmbnc1 bnd vbnc bnf1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the replica unit's density, so bnf sits above rn1
 xmbnc2 gbn vbnc bnf2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.4 ad=1.45 as=1.45 pd=10.58 ps=10.58

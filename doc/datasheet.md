@@ -373,6 +373,7 @@ Every item below stands in the pending list (`signoff/pending`), and no release 
 |---|---|---|
 | Capacitance total (`capacitance_total`) | 47.18 pF against the 40 pF design budget | the arrays and OTA loads alone add up to 43.64 pF |
 | Supply current against its 400 uA design budget (`supply_budget`) | 490.9 uA at tt (CI run on commit 30e97e5, 2026-12-25) | the slew rate at ss_cold sets each OTA's tail, a class-A folded cascode draws a little more than twice its tail, the replica-biased OTAs drew 20.1 uA more than the self-cascode ones did (451.9 against 431.8 uA), and the gain boosters add 1.2 ib an OTA (39.0 uA more than commit 7adc741); the specification's 800 uA is met |
+| Current of the PMOS-side booster's folding sources (`booster_fold_current`) | 0.305 ib against the booster tail's 0.308 ib at ss, -40 C, 1.62 V (operating point of one OTA on an ideal 15 uA reference, 2026-12-25) | a fully steered booster pair can empty its branch at that corner; no row fails, and the error after each OTA's largest step stays at 0.00089% at ss_cold |
 | Drawing of integrators 1 and 2 (`layout_int1`, `layout_int2`) | not drawn | their locked rows are judged by no configuration yet |
 | Model of the OTA cascade (`model_cascade`) | not built | the model settles each OTA alone on its phase load |
 | Strays at the floating node (`strays_floating_node`) | not built | the strays testbench steps the bottom-plate estimates of integrators 1 and 2 only |

@@ -28,6 +28,15 @@ than its tail (7/4 on ib, 0.26 ib, since the long tail carries more than its W/L
 pair would empty one branch. The folding sources went to 10.4/2 (0.35 ib). The loop margin
 rose from 64.2 to 75.3 degrees at tt, and the loop gain fell from 54 to 41 dB.
 
+The 0.35 ib was not measured at every corner. An operating point of one OTA on an ideal 15 uA
+reference (2026-12-25, tt, ss_cold, ff_hot and both ends of the supply and temperature range)
+gives the folding sources 0.31 to 0.34 ib and the tail 0.28 to 0.31 ib: at ss, -40 C, 1.62 V a
+source carries 0.305 ib against the tail's 0.308 ib, so a fully steered pair can still empty
+its branch there. No row fails for it (the error after each OTA's largest step is 0.00089% at
+ss_cold in the CI run on commit 30e97e5), but the sizing rule is not met at that corner. It is
+listed as `booster_fold_current` in `signoff/pending`; widening the sources would change the
+drawn integrator and every booster figure, so it was left for the redraw of the integrators.
+
 ## PMOS cascode out of saturation at 125 C and 1.62 V
 
 With the cascodes shortened to l=0.5 and the replica's cascode unit to match, OTA 3's xmcp2
