@@ -79,8 +79,9 @@ the test or run that now covers it. No limit was eased.
      - major
      - Transient time measured and recorded in the README; the model bench keeps its own
        transistor impulse to 70 periods at reltol 3e-4.
-     - The whole ``.ci/run`` on two cores, timed and recorded in the README: 64.4 minutes on
-       commit 30e97e5 (gain-boosted OTAs) and 44.6 minutes on commit 7adc741, each with no
+     - The whole ``.ci/run`` on two cores, timed and recorded in the README: 48.6 minutes on
+       commit d1c38e7 and 64.4 minutes on commit 30e97e5 (gain-boosted OTAs, the same work and
+       figures on a slower machine state) and 44.6 minutes on commit 7adc741, each with no
        other run on the machine; 102.0 minutes on commit 62ab03c while
        a six-core run shared it, after KLU and a shorter ``strays`` record took it down from
        116.4 (``doc/failures/ci-time-two-cores.md``).
@@ -408,4 +409,5 @@ the test or run that now covers it. No limit was eased.
        uA at tt (451.9 before the boosters, on commit 7adc741), against the specification's 800
        uA, with the project's 400 uA budget listed as ``supply_budget``; the whole CI 64.4
        minutes on two cores and 113.5 CPU minutes (CI run on commit 30e97e5, from 44.6 and
-       79.1); one ``response`` at tt on an idle core 12.2 minutes (2026-12-25).
+       79.1), 48.6 and 86.2 in the CI run on commit d1c38e7 with the same figures; one
+       ``response`` at tt on an idle core 10.0 minutes (2026-12-25).

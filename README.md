@@ -101,10 +101,12 @@ the drawing are in `doc/failures/int3-layout-settling.md`.
 
 ## Results
 
-The figures below come from a whole run of CI: `.ci/run` on a clean clone of commit 30e97e5
-on 2026-12-25, with HOME empty, on two cores of the 8-core machine (`taskset -c 0,1`, 64.4
-minutes of wall time), with no other run on the machine. Both configurations ended SIGNOFF
-PASS: `signoff run signoff/lecsa.toml` (68 of 68 rows and 3 of 3 planted faults) and `signoff
+The figures below come from a whole run of CI: `.ci/run` on a clean clone of commit d1c38e7
+on 2026-12-25, with HOME empty, on two cores of the 8-core machine (`taskset -c 0,1`, 48.6
+minutes of wall time), with no other run on the machine. Every figure in its `values.csv` was
+the same as in the earlier CI run on commit 30e97e5 (the commits between change comments, a
+helper of the bench scripts and documents), which the datasheet and the review table name.
+Both configurations ended SIGNOFF PASS: `signoff run signoff/lecsa.toml` (68 of 68 rows and 3 of 3 planted faults) and `signoff
 run signoff/lecsa_int3.toml`. Only a run whose last line is SIGNOFF PASS is signed off, and
 these two sign off what they judge. They do not judge everything that the specification asks
 for: integrators 1 and 2 are not drawn, so their locked rows have no configuration yet, and
@@ -232,31 +234,35 @@ While working, one bench at one corner is run with `signoff sim signoff/lecsa.to
 ## Benchmark
 
 The whole CI run above (both configurations, pytest and the layout), on a fresh clone of
-commit 30e97e5 with HOME empty and with no other run on the machine, took 64.4 minutes of wall
-time on two cores (`taskset -c 0,1`, so two signoff jobs) and 113.5 CPU minutes in all (6,750 s
-user and 59 s system, from `/usr/bin/time -v` on `.ci/run`), against the 120 minutes allowed on
-a two-core machine. The gain boosters took it up from 44.6 minutes and 79.1 CPU minutes on
-commit 7adc741: each OTA has 20 more transistors, and the `booster` bench and its planted fault
-are new.
+commit d1c38e7 with HOME empty and with no other run on the machine, took 48.6 minutes of wall
+time on two cores (`taskset -c 0,1`, so two signoff jobs) and 86.2 CPU minutes in all (5,127 s
+user and 46 s system, from `/usr/bin/time -v` on `.ci/run`), against the 120 minutes allowed on
+a two-core machine. The CI run on commit 30e97e5, the same work with the same figures, started
+one minute after the machine booted and took 64.4 minutes and 113.5 CPU minutes (6,750 s user,
+59 s system); the machine ran the same work 1.3 times slower in CPU seconds then, for a reason
+that was not found, so 64.4 minutes is the figure to hold against the limit. The gain boosters
+took it up from 44.6 minutes and 79.1 CPU minutes on commit 7adc741: each OTA has 20 more
+transistors, and the `booster` bench and its planted fault are new.
 
-In that run, each on one ngspice thread and two at a time, `response` took 11.0 to 11.6 minutes
-a corner (659 to 695 s), `strays` at tt 13.2 minutes, the `model` bench 3.2 to 4.0 minutes a
-corner, `powerup` 1.7 to 2.3 minutes a corner and the two mismatch samples of `offset_filter`
-3.8 and 3.9 minutes. The planted fault that `thd` catches took 14.3 minutes for its three
-corners, because it runs the whole `model` bench again with its transistor impulse; the one
-that `booster_pm` catches took 75 s (times from the files of each run folder). The `faults`
-check of `signoff/lecsa.toml` took 858 s and its `spec` check 2,837 s; `signoff/lecsa_int3.toml`
-took under 2 minutes in all.
+In the run on d1c38e7, each on one ngspice thread and two at a time, `response` took 8.2 to 9.0
+minutes a corner (490 to 539 s), `strays` at tt 10.2 minutes, the `model` bench 2.5 to 3.1
+minutes a corner, `powerup` 1.4 to 1.7 minutes a corner and the two mismatch samples of
+`offset_filter` 2.7 minutes each. The planted fault that `thd` catches took 10.2 minutes for
+its three corners, because it runs the whole `model` bench again with its transistor impulse;
+the one that `booster_pm` catches took 69 s (times from the files of each run folder). The
+`spec` check of `signoff/lecsa.toml` took 2,187 s and its `faults` check 614 s;
+`signoff/lecsa_int3.toml` took 87 s.
 
 One `response` run at tt alone, on an idle core of the same machine with nothing else running
-(`taskset -c 2 signoff sim signoff/lecsa.toml response --corner tt` in the same clone after
-CI, 2026-12-25), took 12.2 minutes of wall time and 731.6 CPU seconds, netlisting and the
-extraction of integrator 3 included, and printed the same figures as CI.
+(`taskset -c 2 signoff sim signoff/lecsa.toml response --corner tt` in the clone of d1c38e7
+after its CI run, 2026-12-25), took 10.0 minutes of wall time and 602 CPU seconds, netlisting
+and the extraction of integrator 3 included, and printed the same figures as CI. The same
+command after the run on 30e97e5 took 12.2 minutes and 732 CPU seconds.
 
 Earlier two-core runs took longer: commit 62ab03c 102.0 minutes while a six-core CI run shared
 the machine, and commit 13a9bad 116.4; `doc/failures/ci-time-two-cores.md` has how the solver
-and the `strays` record were changed to bring the time down. Nothing was shortened for this
-run, because it stays inside the 120 minutes.
+and the `strays` record were changed to bring the time down. Nothing was shortened for the
+boosted OTA, because its runs stay inside the 120 minutes.
 
 ## Files
 

@@ -85,8 +85,8 @@ The filter inverts: at DC, vout - vcm is -1.106 times vin - vcm.
 ## Electrical characteristics
 
 We take min, typical and max over the corners tt, ss_cold and ff_hot, and typical is tt. The
-figures in this table come from the last whole CI run, `.ci/run` on a clean clone of commit
-30e97e5 on 2026-12-25. In it `signoff run signoff/lecsa.toml` and `signoff run
+figures in this table come from the whole CI run, `.ci/run` on a clean clone of commit
+30e97e5 on 2026-12-25; the later CI run on commit d1c38e7 printed the same figures. In it `signoff run signoff/lecsa.toml` and `signoff run
 signoff/lecsa_int3.toml` both ended SIGNOFF PASS. Integrators 1 and 2 are not drawn and their
 locked rows have no configuration yet, so the filter as specified is not signed off as a
 whole (see Not met). Limits are the specification's, and those marked (own) are the project's
