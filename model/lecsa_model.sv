@@ -115,6 +115,8 @@ module lecsa_model (
           $fatal(1, "lecsa_model: OTA %0d phase %0d needs fc and cload above 0 and pm between 0 and 90", k, p);
       end
     end
+    if (cload[2][1] <= C23 || cload[1][2] <= C12)
+      $fatal(1, "lecsa_model: the loads of OTA 2 in phase 1 and OTA 1 in phase 2 must hold C23 and C12");
     phase_time = value_of("phase_time");
     if (phase_time <= 0) $fatal(1, "lecsa_model: phase_time must be positive");
   endtask
@@ -193,15 +195,24 @@ module lecsa_model (
 
   // ONE INTEGRATOR THROUGH ONE PHASE
   // Ctot*g - Cfb*v = R holds on the virtual ground g, with R the charge carried over and
-  // brought by the branches, and the OTA sets g = -G(v). The output then moves from its
-  // previous value towards that static one, and g follows from the charge, so an unsettled
-  // output carries its error into the next phase.
-  task automatic integrate(input integer k, input integer p, input real ctot, input real cfb, input real r);
+  // brought by the branches, and the OTA sets g = -G(v). The output then moves from v0
+  // towards that static one, and g follows from the charge, so an unsettled output carries
+  // its error into the next phase.
+  task automatic integrate(input integer k, input integer p, input real ctot, input real cfb,
+                           input real r, input real v0);
     real target;
     target = static_output(k, ctot, cfb, r, vo[k]);
-    vo[k] = settle(k, p, vo[k], target);
+    vo[k] = settle(k, p, v0, target);
     vg[k] = (r + cfb * vo[k]) / ctot;
   endtask
+
+  // CHARGE STEP OF A DRIVING OTA
+  // When a holding OTA's branch c closes onto the next virtual ground g, the charge c*(v - g)
+  // comes out of its whole phase load at once, with g taken where it was. The OTA settles back
+  // from there, and the driven integrator takes c times the output reached at the end.
+  function automatic real stepped(input integer k, input integer p, input real c, input real g);
+    stepped = vo[k] - c * (vo[k] - g) / cload[k][p];
+  endfunction
 
   initial begin
     integer k;
@@ -220,15 +231,15 @@ module lecsa_model (
 
   // END OF PHASE 1
   // Voltages are about vcm, and phase 1 runs while clk is high. Integrators 1 and 3 take
-  // charge and integrator 2 holds. vin is read here alone, and C0's floating plate keeps the
-  // charge left on it for the next phase 1.
+  // charge, and integrator 2 holds while OTA 2 drives C23 into integrator 3. vin is read here
+  // alone, and C0's floating plate keeps the charge left on it for the next phase 1.
   always @(negedge clk) begin
     real u;
     u = vin - vcm;
-    integrate(2, 1, CA2, CA2, CA2 * (vg[2] - vo[2]));
-    integrate(1, 1, CA1 + C1 + C21, CA1, CA1 * (vg[1] - vo[1]) + C1 * u - C21 * s21);
+    integrate(2, 1, CA2, CA2, CA2 * (vg[2] - vo[2]), stepped(2, 1, C23, vg[3]));
+    integrate(1, 1, CA1 + C1 + C21, CA1, CA1 * (vg[1] - vo[1]) + C1 * u - C21 * s21, vo[1]);
     integrate(3, 1, CA3 + C3 + C0 + C23 + Ca, CA3 + Ca,
-              CA3 * (vg[3] - vo[3]) - q0 + (C3 + C0) * u + C23 * vo[2]);
+              CA3 * (vg[3] - vo[3]) - q0 + (C3 + C0) * u + C23 * vo[2], vo[3]);
     s2 = u;
     s32 = vo[3];
     q0 = C0 * (u - vg[3]);
@@ -236,10 +247,12 @@ module lecsa_model (
   end
 
   // END OF PHASE 2
+  // Integrators 1 and 3 hold, and OTA 1 drives C12 into integrator 2 while OTA 2 settles.
   always @(posedge clk) begin
-    integrate(1, 2, CA1, CA1, CA1 * (vg[1] - vo[1]));
-    integrate(3, 2, CA3, CA3, CA3 * (vg[3] - vo[3]));
-    integrate(2, 2, CA2 + C2 + C12 + C32, CA2, CA2 * (vg[2] - vo[2]) - C2 * s2 - C32 * s32 + C12 * vo[1]);
+    integrate(1, 2, CA1, CA1, CA1 * (vg[1] - vo[1]), stepped(1, 2, C12, vg[2]));
+    integrate(3, 2, CA3, CA3, CA3 * (vg[3] - vo[3]), vo[3]);
+    integrate(2, 2, CA2 + C2 + C12 + C32, CA2,
+              CA2 * (vg[2] - vo[2]) - C2 * s2 - C32 * s32 + C12 * vo[1], vo[2]);
     s21 = vo[2];
     vout = vcm + vo[3];
   end

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -39,7 +40,7 @@ MIM_PF_PER_UM2 = 2e-3          # cap_mim_m3_1 area capacitance, for the load squ
 IMPULSE_PERIODS = 200
 IMPULSE_AMP = 0.3
 SINE_FREQ = 5e3
-SINE_AMP = 0.25                # 0.5 Vpp
+SINE_AMP = 0.25                # V, 0.5 Vpp, unless SIGNOFF_AMP gives another
 SINE_SETTLE = 1000             # periods, over 100 time constants of the slowest pole
 SINE_RECORD = 2000             # ten periods of the sine, so every harmonic falls on a bin
 HARMONICS = range(2, 11)
@@ -301,12 +302,16 @@ def model_f3db(h, fs):
 
 # TRANSISTOR IMPULSE
 # The filter starts at vcm and is still settling to its offset when the impulse comes. Its
-# free response is a constant and the modes of its three poles, so these are fitted over the
-# idle periods and their extension is taken off the record.
+# free response is a constant and the modes of its three poles, one real and one complex pair.
+# The poles are fitted to the record from the fourth period after the impulse, where the
+# numerator has passed, and the same modes are fitted over the idle periods and their
+# extension taken off the record. The tail beyond the record is carried on from those modes.
 
 FIT_FROM = 3                   # first idle period of the fit
 FIT_RESIDUAL_LIMIT = 50e-6     # V rms; beyond it the idle output is not the filter's own settling
-TAIL_FROM = 25                 # first recorded period of the tail fit
+MODES_FROM = 4                 # first recorded period that is the poles' modes alone
+MODES_LEAST = 24               # periods that the pole fit needs at the least
+MODES_RESIDUAL_LIMIT = 0.01    # share of the record's rms that the three modes may leave
 
 
 def free_response_basis(poles, count):
@@ -318,6 +323,48 @@ def free_response_basis(poles, count):
         elif pole.imag == 0:
             columns.append(pole.real ** n)
     return np.column_stack(columns)
+
+
+def fit_poles(record):
+    """One real pole and one complex pair, with a constant, fitted by least squares to a
+    record of the filter's free response; returns the real pole and the pair's upper pole."""
+    record = np.asarray(record, float)
+    if len(record) < MODES_LEAST or not np.all(np.isfinite(record)):
+        raise Refused(f"record of {len(record)} periods is too short or garbled for the pole fit")
+
+    # first guess by linear prediction on the differences, which drop the constant
+    step = np.diff(record)
+    rows = np.column_stack([step[2:-1], step[1:-2], step[:-3]])
+    prediction, *_ = np.linalg.lstsq(rows, step[3:], rcond=None)
+    roots = np.roots(np.concatenate([[1.0], -prediction]))
+    real = roots[np.abs(roots.imag) < 1e-9].real
+    pair = roots[roots.imag >= 1e-9]
+    if len(real) != 1 or len(pair) != 1:
+        raise Refused("record does not hold one real pole and one complex pair")
+
+    def residual(x):
+        basis = free_response_basis([complex(x[0], 0.0), complex(x[1], abs(x[2]))], len(record))
+        coefficients, *_ = np.linalg.lstsq(basis, record, rcond=None)
+        return basis @ coefficients - record
+
+    solution = least_squares(residual, [real[0], pair[0].real, pair[0].imag], x_scale=1e-3,
+                             xtol=1e-12, ftol=1e-12)
+    poles = [complex(solution.x[0], 0.0), complex(solution.x[1], abs(solution.x[2]))]
+    if any(abs(pole) >= 1 for pole in poles) or poles[1].imag <= 0:
+        raise Refused("fitted poles are not those of a stable filter")
+
+    # a record of fewer modes fits as well with one of them at no amplitude
+    basis = free_response_basis(poles, len(record))
+    coefficients, *_ = np.linalg.lstsq(basis, record, rcond=None)
+    spread = np.sqrt(np.mean((record - record.mean()) ** 2))
+    left = np.sqrt(np.mean((basis @ coefficients - record) ** 2))
+    real_mode = np.sqrt(np.mean((basis[:, 1] * coefficients[1]) ** 2))
+    pair_mode = np.sqrt(np.mean((basis[:, 2:] @ coefficients[2:]) ** 2))
+    if not solution.success or spread <= 0 or left > MODES_RESIDUAL_LIMIT * spread:
+        raise Refused("record is not the modes of three poles")
+    if min(real_mode, pair_mode) < MODES_RESIDUAL_LIMIT * spread:
+        raise Refused("record does not hold both a real mode and a complex pair")
+    return poles
 
 
 def impulse_from_samples(samples, idle, amp, poles):
@@ -334,15 +381,15 @@ def impulse_from_samples(samples, idle, amp, poles):
 
 def extend_tail(h, poles, length):
     """After the numerator has passed, the response is the poles' modes alone, so the record
-    is carried on from a fit of them over its last periods."""
-    if len(h) - TAIL_FROM < 3 * len(poles):
+    is carried on from a fit of their amplitudes."""
+    if len(h) - MODES_FROM < 3 * len(poles):
         raise Refused("transistor record too short for its tail fit")
     basis = free_response_basis(poles, length)[:, 1:]
-    coefficients, *_ = np.linalg.lstsq(basis[TAIL_FROM:len(h)], h[TAIL_FROM:], rcond=None)
+    coefficients, *_ = np.linalg.lstsq(basis[MODES_FROM:len(h)], h[MODES_FROM:], rcond=None)
     return np.concatenate([h, (basis @ coefficients)[len(h):]])
 
 
-def transistor_impulse(folder, header, netlist, design):
+def transistor_impulse(folder, header, netlist):
     text = IMPULSE_DECK.read_text()
     text = text.replace("SIGNOFF_HEADER", header).replace("SIGNOFF_NETLIST", netlist)
     text = text.replace("$ROOT", str(ROOT))
@@ -352,9 +399,42 @@ def transistor_impulse(folder, header, netlist, design):
     idle, record = int(round(params["lecsa_idle"])), int(round(params["lecsa_record"]))
     time, (vout, vcm) = read_wrdata(folder / "impulse.dat", 2)
     samples = sample_output(time, vout, vcm, period, idle + record)
-    poles = [complex(*pole) for pole in design["poles"]]
+    poles = fit_poles(samples[idle + MODES_FROM:])
     h = impulse_from_samples(samples, idle, params["lecsa_amp"], poles)
-    return h, extend_tail(h, poles, IMPULSE_PERIODS)
+    return h, extend_tail(h, poles, IMPULSE_PERIODS), poles
+
+
+# The row on this figure is set at 0.3%. signoff sim of this bench gave 0.178%, 0.146% and
+# 0.200% at tt, ss_cold and ff_hot (2026-12-25), most of it a first sample 1.1% short in the
+# transistors that the model does not explain. The transistor deck at reltol 1e-4 stays within
+# 0.009% of the peak of the same deck at reltol 1e-5 (0.0088% at tt, 0.0029% at ff_hot).
+def impulse_difference_pct(model, transistors):
+    """Largest difference of the model's impulse response from the transistors' over the
+    recorded periods, sample by sample, in percent of the transistors' peak."""
+    model, transistors = np.asarray(model, float), np.asarray(transistors, float)
+    if len(transistors) < MODES_LEAST or len(model) < len(transistors):
+        raise Refused("impulse records too short to compare")
+    model = model[:len(transistors)]
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise Refused("impulse records hold non-finite values")
+    peak = np.max(np.abs(transistors))
+    if peak <= 0:
+        raise Refused("transistor impulse response is empty")
+    return 100.0 * float(np.max(np.abs(model - transistors))) / peak
+
+
+def sine_amplitude(environ):
+    """Sine amplitude from SIGNOFF_AMP in volts, or the default when it is not set."""
+    text = environ.get("SIGNOFF_AMP")
+    if text is None:
+        return SINE_AMP
+    try:
+        value = float(text)
+    except ValueError:
+        raise Refused(f"SIGNOFF_AMP={text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise Refused(f"SIGNOFF_AMP={text!r} must be a positive amplitude in volts")
+    return value
 
 
 def measure(folder):
@@ -365,6 +445,7 @@ def measure(folder):
     vcm = os.environ.get("SIGNOFF_VCM")
     if vcm is None:
         raise Refused("SIGNOFF_VCM is not set")
+    amplitude = sine_amplitude(os.environ)
     design = json.loads(DESIGN_FILE.read_text())
     fs = design["fs_hz"]
     capacitors = design_capacitors(design)
@@ -382,19 +463,24 @@ def measure(folder):
     h_model = (record[10:] - record[:10].mean()) / IMPULSE_AMP
     np.savetxt(folder / "model_impulse.txt", h_model)
     sine = run_model(image, params, folder / "model_sine.txt", "+stim=sine",
-                     f"+periods={SINE_RECORD}", f"+amp={SINE_AMP}", f"+freq={SINE_FREQ}",
+                     f"+periods={SINE_RECORD}", f"+amp={amplitude}", f"+freq={SINE_FREQ}",
                      f"+vcm={vcm}", f"+start={SINE_SETTLE}", f"+period={1.0 / fs}")
 
-    recorded, h_transistor = transistor_impulse(folder, header, netlist, design)
+    recorded, h_transistor, poles = transistor_impulse(folder, header, netlist)
     np.savetxt(folder / "transistor_impulse.txt", recorded)
     f_model = model_f3db(h_model, fs)
     f_transistor = model_f3db(h_transistor, fs)
 
     figures = {
         "thd_dbc": thd_dbc(sine, fs, SINE_FREQ),
+        "sine_amp_v": amplitude,
         "f3db_vs_transistors_pct": 100.0 * (f_model - f_transistor) / f_transistor,
         "f3db_model_khz": f_model / 1e3,
         "f3db_transistors_khz": f_transistor / 1e3,
+        "impulse_difference_pct": impulse_difference_pct(h_model, recorded),
+        "transistor_pole_real": poles[0].real,
+        "transistor_pole_pair_abs": abs(poles[1]),
+        "transistor_pole_pair_deg": math.degrees(math.atan2(poles[1].imag, poles[1].real)),
     }
     for k in (1, 2, 3):
         figures[f"ota{k}_gain_db"] = fit[k]["gain_db"]

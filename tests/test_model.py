@@ -98,11 +98,11 @@ def test_finite_gain_shifts_f3db_as_the_hand_calculation(image, tmp_path):
 # SLEW, SETTLING AND NONLINEARITY
 
 def test_slew_limit_below_the_needed_rate_shows_in_thd(image, tmp_path):
-    # At 0.5 Vpp and 5 kHz the largest step of an output within a phase is about 11 mV. 1 uA
-    # carries it in under 100 ns into every phase load, while 0.1 uA into OTA 3's 8.7 pF moves
-    # 5.4 mV in the 470 ns of a phase.
-    fast = model_bench.thd_dbc(sine(image, write(tmp_path, ota(fc=20e6, pm=70, islew=1e-6)), tmp_path), FS, 5e3)
-    slow = model_bench.thd_dbc(sine(image, write(tmp_path, ota(fc=20e6, pm=70, islew=1e-7)), tmp_path), FS, 5e3)
+    # At 0.5 Vpp and 5 kHz the largest step within a phase is OTA 2's when C23 takes its
+    # charge, up to 150 mV (0.61 of its 0.25 V peak). 10 uA carries it in 130 ns into OTA 2's
+    # 8.35 pF, while 1 uA moves it 56 mV in the 470 ns of a phase.
+    fast = model_bench.thd_dbc(sine(image, write(tmp_path, ota(fc=20e6, pm=70, islew=1e-5)), tmp_path), FS, 5e3)
+    slow = model_bench.thd_dbc(sine(image, write(tmp_path, ota(fc=20e6, pm=70, islew=1e-6)), tmp_path), FS, 5e3)
     assert fast < -100
     assert slow > -60
 
@@ -119,6 +119,102 @@ def test_phase_two_input_is_not_read(image, tmp_path):
     plain = impulse(image, params, tmp_path)
     garbage = impulse(image, params, tmp_path, "+phase2_vin=1.7")
     assert np.array_equal(plain, garbage)
+
+
+# CASCADE
+# OTA 2 drives C23 into integrator 3 in phase 1 and OTA 1 drives C12 into integrator 2 in
+# phase 2, each while it holds. A driver slow enough to be still slewing at the end of the
+# phase must leave the driven integrator short by the charge that the branch did not get.
+
+CAPS = model_bench.design_capacitors(DESIGN)
+SLOW = 3e-8                    # A, slew current of the slow driver
+PHASE = model_bench.PHASE_TIME
+
+
+def traced(image, params, tmp_path, periods=12):
+    path = tmp_path / "trace.txt"
+    model_bench.run_model(image, params, tmp_path / "h.txt", "+stim=impulse", f"+periods={periods}",
+                          "+amp=1", f"+vcm={VCM}", f"+trace={path}")
+    rows = np.loadtxt(path)
+    return {(int(row[0]), int(row[1])): (row[2:5], row[5:8]) for row in rows}
+
+
+def slow_driver(k):
+    params = ota()
+    params[f"ota{k}_islew_up"] = SLOW
+    params[f"ota{k}_islew_down"] = SLOW
+    return params
+
+
+def slewed(held, own_ground, far_ground, branch, load):
+    """Where a holding driver settles to, and where it ends after its branch's charge step and
+    a phase of slewing, with whether it is still slewing then. A driver that did not settle
+    in the phase before has its virtual ground off, and goes on moving by as much."""
+    target = held - own_ground
+    start = held - branch * (held - far_ground) / load
+    travel = SLOW / load * PHASE
+    still = abs(target - start) > travel
+    return target, (start + np.sign(target - start) * travel if still else target), still
+
+
+def test_slewing_ota2_leaves_integrator3_short_by_the_c23_charge(image, tmp_path):
+    trace = traced(image, write(tmp_path, slow_driver(2)), tmp_path)
+    load = DESIGN["phases"]["ota2_phase1"]["load_pf"] * 1e-12
+    cfb = CAPS["CA3"] + CAPS["Ca"]
+    short = []
+    for n in range(2, 12):
+        (vo_held, vg_held), (vo_end, vg_end) = trace[n - 1, 2], trace[n, 1]
+        target, expected, still = slewed(vo_held[1], vg_held[1], vg_held[2], CAPS["C23"], load)
+        assert vo_end[1] == pytest.approx(expected, abs=1e-9)
+        # integrator 3 with an ideal OTA, no input after period 0 and C0's plate at zero
+        q0 = -CAPS["C0"] * trace[n - 1, 1][1][2]
+        carried = CAPS["CA3"] * (vg_held[2] - vo_held[2]) - q0
+        assert vo_end[2] == pytest.approx(-(carried + CAPS["C23"] * vo_end[1]) / cfb, abs=1e-9)
+        settled = -(carried + CAPS["C23"] * target) / cfb
+        missing = CAPS["C23"] * (target - vo_end[1]) / cfb
+        assert vo_end[2] - settled == pytest.approx(missing, abs=1e-9)
+        if still:
+            short.append(abs(missing))
+    assert len(short) >= 3 and max(short) > 3e-4
+
+
+def test_slewing_ota1_leaves_integrator2_short_by_the_c12_charge(image, tmp_path):
+    trace = traced(image, write(tmp_path, slow_driver(1)), tmp_path)
+    load = DESIGN["phases"]["ota1_phase2"]["load_pf"] * 1e-12
+    short = []
+    for n in range(1, 12):
+        (vo_held, vg_held), (vo_end, vg_end) = trace[n, 1], trace[n, 2]
+        target, expected, still = slewed(vo_held[0], vg_held[0], vg_held[1], CAPS["C12"], load)
+        assert vo_end[0] == pytest.approx(expected, abs=1e-9)
+        # integrator 2 with an ideal OTA; C2 saw no input after period 0, C32 took v3 in phase 1
+        carried = CAPS["CA2"] * (vg_held[1] - vo_held[1]) - CAPS["C32"] * vo_held[2]
+        assert vo_end[1] == pytest.approx(-(carried + CAPS["C12"] * vo_end[0]) / CAPS["CA2"], abs=1e-9)
+        settled = -(carried + CAPS["C12"] * target) / CAPS["CA2"]
+        missing = CAPS["C12"] * (target - vo_end[0]) / CAPS["CA2"]
+        assert vo_end[1] - settled == pytest.approx(missing, abs=1e-9)
+        if still:
+            short.append(abs(missing))
+    assert len(short) >= 3 and max(short) > 3e-4
+
+
+@pytest.mark.parametrize("k", [1, 2])
+def test_fast_driver_leaves_the_response_on_the_fitted_h(image, tmp_path, k):
+    params = ota()
+    params[f"ota{k}_islew_up"] = params[f"ota{k}_islew_down"] = 20e-6
+    for p in (1, 2):
+        params[f"ota{k}_fc_p{p}"] = 20e6
+        params[f"ota{k}_pm_p{p}"] = 70.0
+    h = impulse(image, write(tmp_path, params), tmp_path)
+    band = np.linspace(0.0, 40e3, 161)
+    error = 20 * np.log10(np.abs(frequency_response(h, band, FS)) / np.abs(fitted(band)))
+    assert np.max(np.abs(error)) < 0.001
+
+
+def test_driver_load_without_its_branch_stops_the_model(image, tmp_path):
+    params = ota()
+    params["ota2_cload_p1"] = 0.9 * CAPS["C23"]
+    result = vvp(image, write(tmp_path, params), tmp_path)
+    assert result.returncode != 0
 
 
 # PARAMETER FILE
@@ -302,10 +398,10 @@ def test_impulse_from_samples_refuses_a_drift_of_another_kind():
 def test_transistor_impulse_refuses_missing_waveform(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "run_ngspice", lambda folder, name, text: "")
     with pytest.raises(Refused):
-        model_bench.transistor_impulse(tmp_path, "header.spice", "cells.spice", DESIGN)
+        model_bench.transistor_impulse(tmp_path, "header.spice", "cells.spice")
     (tmp_path / "impulse.dat").write_text("0 0.9 0 0.9\n1e-6 garbled 1e-6 0.9\n" * 20)
     with pytest.raises(Refused):
-        model_bench.transistor_impulse(tmp_path, "header.spice", "cells.spice", DESIGN)
+        model_bench.transistor_impulse(tmp_path, "header.spice", "cells.spice")
 
 
 def test_output_range_below_the_swing_shows_in_thd(image, tmp_path):
@@ -321,4 +417,97 @@ def test_extend_tail_known_answer():
     extended = model_bench.extend_tail(h[:50], poles, 200)
     assert np.max(np.abs(extended - h)) < 1e-9
     with pytest.raises(Refused):
-        model_bench.extend_tail(h[:30], poles, 200)
+        model_bench.extend_tail(h[:10], poles, 200)
+
+
+# POLE FIT, IMPULSE DIFFERENCE AND AMPLITUDE
+
+def modes(poles, amplitudes, count, constant=0.0):
+    n = np.arange(count)
+    real, pair = poles
+    return constant + amplitudes[0] * real ** n + (amplitudes[1] * pair ** n).real
+
+
+@pytest.mark.parametrize("poles", [(0.80, 0.87 + 0.23j), (0.90, 0.75 + 0.35j)])
+def test_fit_poles_gives_back_known_modes(poles):
+    rng = np.random.default_rng(3)
+    record = modes(poles, (0.02, -0.05 + 0.03j), 46, constant=1.2e-3) + rng.normal(0.0, 2e-6, 46)
+    real, pair = model_bench.fit_poles(record)
+    assert abs(real - poles[0]) < 1e-3
+    assert abs(pair - poles[1]) < 1e-3
+    assert pair.imag > 0
+
+
+def test_fit_poles_on_the_design_impulse():
+    h = filter_impulse(50)
+    real, pair = model_bench.fit_poles(h[model_bench.MODES_FROM:])
+    poles = [complex(*p) for p in DESIGN["poles"]]
+    assert abs(real - poles[0]) < 1e-6
+    assert abs(pair - poles[2]) < 1e-6
+
+
+@pytest.mark.parametrize("record", ["short", "zero", "noise", "one_mode", "nan"])
+def test_fit_poles_refuses_a_record_without_modes(record):
+    rng = np.random.default_rng(5)
+    data = {
+        "short": modes((0.8, 0.87 + 0.23j), (0.02, -0.05j), 20),
+        "zero": np.zeros(46),
+        "noise": rng.normal(0.0, 1e-3, 46),
+        "one_mode": 0.05 * 0.8 ** np.arange(46),
+        "nan": np.where(np.arange(46) == 9, np.nan, modes((0.8, 0.87 + 0.23j), (0.02, -0.05j), 46)),
+    }[record]
+    with pytest.raises(Refused):
+        model_bench.fit_poles(data)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_impulse_difference_known_answer(sign):
+    transistors = filter_impulse(50)
+    peak = np.max(np.abs(transistors))
+    model = np.concatenate([transistors, np.zeros(150)])
+    model[7] += sign * 0.002
+    model[30] -= sign * 0.001
+    assert model_bench.impulse_difference_pct(model, transistors) == pytest.approx(100 * 0.002 / peak)
+    # the larger miss later in the record
+    model[7] -= sign * 0.0015
+    assert model_bench.impulse_difference_pct(model, transistors) == pytest.approx(100 * 0.001 / peak)
+    # samples beyond the record are not compared
+    model[60] += 1.0
+    assert model_bench.impulse_difference_pct(model, transistors) == pytest.approx(100 * 0.001 / peak)
+
+
+def test_impulse_difference_scales_with_the_transistors_peak():
+    transistors = filter_impulse(50)
+    model = transistors.copy()
+    model[3] += 0.001
+    single = model_bench.impulse_difference_pct(model, transistors)
+    double = model_bench.impulse_difference_pct(2 * transistors + (model - transistors), 2 * transistors)
+    assert double == pytest.approx(single / 2)
+
+
+@pytest.mark.parametrize("damage", ["short_model", "short_record", "nan", "empty"])
+def test_impulse_difference_refuses_bad_records(damage):
+    transistors = filter_impulse(50)
+    model = transistors.copy()
+    if damage == "short_model":
+        model = model[:40]
+    elif damage == "short_record":
+        transistors = transistors[:20]
+    elif damage == "nan":
+        model[12] = np.nan
+    elif damage == "empty":
+        transistors = np.zeros(50)
+    with pytest.raises(Refused):
+        model_bench.impulse_difference_pct(model, transistors)
+
+
+def test_sine_amplitude_from_the_environment():
+    assert model_bench.sine_amplitude({}) == 0.25
+    assert model_bench.sine_amplitude({"SIGNOFF_AMP": "0.3"}) == 0.3
+    assert model_bench.sine_amplitude({"SIGNOFF_AMP": "4e-1"}) == 0.4
+
+
+@pytest.mark.parametrize("text", ["", "0.3V", "zero", "0", "-0.25", "nan", "inf"])
+def test_sine_amplitude_refuses_a_garbled_or_non_positive_value(text):
+    with pytest.raises(Refused):
+        model_bench.sine_amplitude({"SIGNOFF_AMP": text})
