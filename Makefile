@@ -58,9 +58,15 @@ main: venv
 	@echo "plot written to build/response_tt.png"
 
 # TRANSISTOR THD
-# the whole filter on a 5 kHz, 0.5 Vpp sine at tt, outside CI, to set beside the model's THD
+# The whole filter on a 5 kHz sine beside its solver floor, outside CI, to set beside the
+# model's THD. THD_AT takes signoff's parameters with commas between them, each one value
+# (make thd-transistors THD_AT=temp=125,vdd=1.62,vcm=0.81,amp=0.46,reltol=1e-4); amp defaults
+# to 0.25 V and reltol to 1e-5.
+THD_CORNER := tt
+THD_AT :=
+thd_comma := ,
 thd-transistors: venv layout
-	signoff sim benches/lecsa_thd.toml thd_transistors --corner tt
+	signoff sim benches/lecsa_thd.toml thd_transistors --corner $(THD_CORNER) $(foreach item,$(subst $(thd_comma), ,$(THD_AT)),--at $(item))
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
