@@ -157,8 +157,8 @@ the test or run that now covers it. No limit was eased.
      - blocking for layout
      - The cells that the layout replaces hold no plain capacitor. Integrators 1 and 2 add the
        estimates of the cells they contain by hierarchical name, and the split benches add
-       those of the three OTAs and of integrator 3's network. ``strays`` moves the estimates of
-       integrators 1 and 2.
+       those of the three OTAs and of integrator 3's network. ``strays`` puts bench capacitors
+       on the bottom-plate nodes by name (row U3).
      - ``tests/test_drawn_cells.py``; ``stability`` at tt gave the same margins as before the
        move (75.6, 87.6 and 68.5 degrees); LVS of integrator 3.
    * - T3
@@ -268,20 +268,51 @@ the test or run that now covers it. No limit was eased.
        drives through C23 into integrator 3 or OTA 1 through C12, and its one tie to the
        transistors (the -3 dB frequency) hardly moves with an OTA fault.
      - serious
-     - Not built yet.
-     - Listed in ``signoff/pending`` (``model_cascade``).
+     - The model takes OTA 2's charge step into C23 at the start of phase 1 out of its phase
+       load, lets OTA 2 slew and settle back, and gives integrator 3 C23 times where OTA 2
+       ended; OTA 1 and C12 in phase 2 likewise. The transistor record's start-up settling and
+       tail come from one real pole and one pair fitted to the record itself. The transistor
+       deck runs at reltol 1e-4 with the pulse held through the period. Because the OTAs settle
+       within the phase, the cascade moves the model's impulse by under 0.001% of its peak at
+       every corner.
+     - Own row ``model_impulse`` (largest sample difference, at most 0.3% of the peak): 0.178%,
+       0.146% and 0.200% at tt, ss_cold and ff_hot (``signoff sim signoff/lecsa.toml model``,
+       2026-12-25), against 0.009% between the transistor deck at reltol 1e-4 and 1e-5. The
+       planted model fault ``model_c23_charge_at_step`` fails it at the three corners (54.1%);
+       ``ota_cascode_bias_current`` fails it at ss_cold (0.334%) and ff_hot (17.3%, where the
+       model follows the fault's OTAs poorly) and not at tt (0.179%). Leaving the C23 step out
+       moved nothing and is not planted. ``doc/failures/model-impulse-difference.md``;
+       ``tests/test_model.py``.
    * - U3
      - ``strays`` raises the bottom-plate estimates of integrators 1 and 2 alone, so the
        floating node of C0 in the drawn integrator 3 keeps its drawn stray at every step.
      - serious
-     - Not built yet.
-     - Listed in ``signoff/pending`` (``strays_floating_node``).
+     - ``strays`` puts a plain bench capacitor to ground, behind a 0 V source, on every
+       bottom-plate node that a switch drives, by its name in the extracted integrator 3 and
+       in the schematic integrators 1 and 2. One run has none, one has C0's value (0.2 pF) on
+       C0's floating node alone, and one has the larger of that and 15% of its array on all
+       nine nodes. The charge that each stray took is integrated, so a stray on a missing or
+       still node is refused (a misspelt node ran to the end in ngspice and carried nothing).
+     - Own rows ``strays_floating_node`` and ``strays_insensitive`` (at most 0.05 dB at tt) and
+       ``strays_charge`` (at least 1 fC): 0.0020 dB, 0.0025 dB and 9.12 fC (``signoff sim
+       signoff/lecsa.toml strays --corner tt``, 2026-12-25); C0's floating node took 60.3 fC
+       from vin in the impulse's phase 1 (0.2 pF times 0.3 V) and gave back 1.4 fC in phase 2;
+       ``tests/test_strays_post.py``.
    * - U5
      - The transistor THD of -104 dBc at reltol 3e-4 is harmonics of about 1.6 uV, which may be
        the solver's own error.
      - serious
-     - Not built yet.
-     - Listed in ``signoff/pending`` (``thd_transistor_floor``).
+     - ``benches/thd_transistors.py`` runs the deck on the tone and on a tone a tenth as large
+       at once and prints the floor (the small tone's THD less 20 dB) and the margin; the
+       amplitude and reltol are signoff parameters. The tolerance went to 1e-5.
+     - ``make thd-transistors`` (``signoff sim benches/lecsa_thd.toml thd_transistors``,
+       2026-12-25): -106.6 dBc at tt, 22.6 dB above a floor of -129.1 dBc, all of it a second
+       harmonic of 1.29 uV that falls 47 dB at the small tone; -106.6 dBc at 125 C and 1.62 V
+       (floor -135.1 dBc), where the model reads -105.7 dBc; -78.3 dBc at 0.46 V there (floor
+       -127.2 dBc), beyond the model's OTA fit. The model reads 25 dB better than the
+       transistors at tt, and the large-amplitude comparison is listed
+       (``model_thd_second_harmonic``, ``model_thd_large_amplitude``);
+       ``doc/failures/thd-solver-floor.md``; ``tests/test_thd_post.py``.
    * - V1
      - The OTA gain rows ran an OTA on ib2 into OTA 3's 8.73 pF phase-1 load, while OTA 3 runs
        on ib3, 1.5 times as much, and at the edges of the range gain falls as the current

@@ -49,6 +49,13 @@ bottom-plate estimate of 5% of each array, added by hierarchical name, so the ce
 integrator 3 is drawn from hold no plain capacitor. Every designed capacitor is a cap_mim_m3_1
 and every resistor a res_high_po.
 
+The `strays` testbench puts a plain capacitor to ground on every bottom-plate node that a switch
+drives: C0's floating node (`xnet_l0`), C3, C23 and Ca in the extracted integrator 3, C1 and C21
+in integrator 1, and C2, C12 and C32 in integrator 2. It steps C0's floating node alone by C0's
+value (0.2 pF), then every node at once by the larger of that and 15% of its array, and
+integrates the charge that each stray takes, so a stray on a node that is missing or does not
+move is refused.
+
 ## Views
 
 | Block | Schematic | Layout | Extracted | Model |
@@ -67,22 +74,32 @@ integrator 3's schematic with its estimates added in the deck.
 clock edge every branch moves its charge into its virtual ground as in the circuit, and each
 OTA output settles towards the output that its fitted DC transfer needs, first slewing at its
 current over the phase's load and then as a two-pole loop with that phase's crossover and
-phase margin within 470 ns. vin is read at the end of phase 1 only, and C0's floating plate
-keeps its charge through phase 2. It runs in Icarus (`iverilog -g2012`) with
-`model/lecsa_model_tb.sv`, and reads its parameters from a file that `model/model_bench.py`
-writes.
+phase margin within 470 ns. An OTA that drives the next integrator (OTA 2 into C23 in phase 1,
+OTA 1 into C12 in phase 2) first gives that branch its charge out of its own phase load and
+settles back, and the driven integrator takes the charge at the output reached. vin is read at
+the end of phase 1 only, and C0's floating plate keeps its charge through phase 2. It runs in
+Icarus (`iverilog -g2012`) with `model/lecsa_model_tb.sv`, and reads its parameters from a file
+that `model/model_bench.py` writes.
 
 The `model` bench is a command bench: at each corner it runs the OTAs fed by their own bias
 block into the design file's phase loads (AC loop crossover and phase margin in each phase,
 the DC transfer over vcm +- 0.5 V fitted by a degree-7 polynomial, the slew currents), then the
-model on an impulse over 200 periods and on a coherent 5 kHz, 0.5 Vpp sine (1000 periods to
-settle and 2000 recorded, harmonics 2 to 10), and its own whole-filter transistor impulse of
-70 periods at reltol 3e-4 (`benches/model_impulse.sp`), whose start-up settling and tail are
-taken from fits of the poles' modes (`doc/failures/model-impulse-tolerance.md`). The model
-carries the OTAs alone, so its THD leaves out the switches and the clock generator. `tests/test_model.py` holds the
-model's tests (ideal OTAs against the fitted H(z), finite gain against a hand calculation of
-the network, slew and range limits in THD, bad parameter files) and the tests of the bench's
-measurements.
+model on an impulse over 200 periods and on a coherent 5 kHz sine (0.5 Vpp unless signoff's
+parameter `amp` sets its amplitude; 1000 periods to settle and 2000 recorded, harmonics 2 to
+10), and its own whole-filter transistor impulse (`benches/model_impulse.sp`: 20 idle and 35
+recorded periods at reltol 1e-4, the pulse held through its period). The record's start-up
+settling and tail are taken from one real pole and one complex pair fitted to the record itself
+(`doc/failures/model-impulse-difference.md`). The bench prints the largest difference of an
+impulse sample between model and transistors, as a share of the peak. The model carries the
+OTAs alone, so its THD leaves out the switches and the clock generator. `tests/test_model.py`
+holds the model's tests (ideal OTAs against the fitted H(z), finite gain against a hand
+calculation of the network, the cascade against the charge that a slewing driver leaves out,
+slew and range limits in THD, bad parameter files) and the tests of the bench's measurements.
+
+`make thd-transistors` runs the whole filter on a 5 kHz sine at reltol 1e-5 (0.5 Vpp at tt
+unless `THD_AT` sets signoff's parameters, e.g. `THD_AT=temp=125,vdd=1.62,vcm=0.81,amp=0.46`),
+outside CI, and the same deck at a tenth of the amplitude at once, and prints the THD beside
+that floor (`doc/failures/thd-solver-floor.md`).
 
 ## Layout
 
@@ -138,7 +155,9 @@ cap (signoff's `at`). The OTA and booster rows take their currents from the bias
 | Start-up ratio of ib1, ib2 and ib3 after a 100 us supply ramp, at -40 and 125 C | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic | met |
 | THD at 0.5 Vpp and 5 kHz, model (stretch -66 dBc) | at most -60 dBc | -132.2 | -131.3 | -128.9 | model | met, stretch met |
 | Model against transistors, -3 dB frequency | within 2% | -0.036 | -0.004 | -0.032 | model and extracted | met |
-| Passband change, bottom-plate estimates 5% to 20% (own row) | at most 0.05 dB | 0.0007 | | | extracted | met |
+| Passband change, C0's value on C0's floating node (own row) | at most 0.05 dB | 0.0020 | | | extracted | met |
+| Passband change, a stray on every bottom-plate node (own row) | at most 0.05 dB | 0.0025 | | | extracted | met |
+| Least charge taken by a bench stray (own row) | at least 1 fC | 9.12 | | | extracted | met |
 | Integrator 3 error at 470 ns into phase 1 (own row) | at most 0.1% | 0.0007 | 0.0169 | 0.0469 | extracted | met |
 | The same, hot_low / cold_high (own rows) | at most 0.1% | 0.0093 / 0.0007 | 0.0525 / 0.0014 | 0.0391 / 0.0007 | extracted | met |
 | The same, `signoff/lecsa_int3.toml` (locked row of the drawn integrator) | at most 0.1% | 0.0007 | 0.0169 | 0.0469 | extracted | met |
@@ -227,7 +246,7 @@ On a fresh machine, from a clone:
 | `make layout` | draws integrator 3 into `build/gds/lecsa_int3.gds`; `make layout-png` writes `doc/layout_int3.png` |
 | `make cap-mismatch` | the spread of the response over the kit's MIM mismatch, from the charge model |
 | `make crossings` | each block's shortest bench at the five crossings, outside CI (`doc/crossings.md`) |
-| `make thd-transistors` | the whole filter on a 5 kHz, 0.5 Vpp sine at tt, outside CI, to set beside the model's THD |
+| `make thd-transistors` | the whole filter on a 5 kHz sine (0.5 Vpp at tt unless `THD_AT` says otherwise) beside its solver floor from the same deck at a tenth of the amplitude, outside CI |
 
 While working, one bench at one corner is run with `signoff sim signoff/lecsa.toml BENCH --corner tt`.
 

@@ -112,7 +112,9 @@ split each OTA from its network, so they simulate integrator 3's schematic.
 | The same at -40 C, 1.98 V | every switch open | 69.7 / 68.0 / 67.5 | 70.5 / 69.0 / 68.5 | 71.3 / 69.9 / 69.4 | deg | at least 60 (own) | schematic |
 | Integrator 3 error at 470 ns into phase 1 | OTA 2 driving C23 | 0.0007 | 0.0007 | 0.0469 | % | at most 0.1 (own) | extracted |
 | The same at 125 C, 1.62 V | OTA 2 driving C23 | 0.0093 | 0.0093 | 0.0525 | % | at most 0.1 (own) | extracted |
-| Passband change, bottom-plate estimates 5% to 20% | tt | | 0.0007 | | dB | at most 0.05 (own) | extracted |
+| Passband change, C0's value on C0's floating node | tt | | 0.0020 | | dB | at most 0.05 (own) | extracted |
+| Passband change, a stray on every bottom-plate node | tt | | 0.0025 | | dB | at most 0.05 (own) | extracted |
+| Least charge taken by a bench stray | tt | | 9.12 | | fC | at least 1 (own) | extracted |
 | Bias start-up ratio, ib1, ib2 and ib3 | 100 us supply ramp, -40 and 125 C | 1.00 | 1.00 | 1.00 | | 0.95 to 1.05 | schematic |
 | Output offset after power-up from zero | 20 us ramp of vdd, vcm and clock, read after 100 periods | 0.18 | 0.18 | 0.62 | mV | within 20 (own) | extracted |
 | Output drift over the last ten periods of the power-up | | -79.1 | -49.9 | -38.2 | uV | within 1000 (own) | extracted |
@@ -189,36 +191,59 @@ compensation is left out (planted fault, -16.98 to -21.80 degrees).
 
 THD is taken from a real-number SystemVerilog model (`model/lecsa_model.sv`, run in Icarus)
 because a coherent 5 kHz record is too long for a transistor transient in CI. The model moves
-charge through the same branches as the circuit in each phase. Its OTA parameters (DC transfer,
-slew current, crossover and phase margin in each phase) are fitted at each corner from the OTA
-testbenches, fed by the bias block and loaded as the design file gives. The model's f-3dB is
-compared with a whole-filter transistor impulse response at the same corner.
+charge through the same branches as the circuit in each phase, and an OTA that drives the next
+integrator (OTA 2 into C23 in phase 1, OTA 1 into C12 in phase 2) takes that branch's charge
+step out of its phase load and settles back before the driven integrator takes its charge. Its
+OTA parameters (DC transfer, slew current, crossover and phase margin in each phase) are fitted
+at each corner from the OTA testbenches, fed by the bias block and loaded as the design file
+gives. The model's impulse response is compared sample by sample with a whole-filter transistor
+impulse response at the same corner.
 
 | Figure | tt | ss_cold | ff_hot | Unit | Limit | View |
 |---|---|---|---|---|---|---|
 | THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | -132.2 | -131.3 | -128.9 | dBc | at most -60 (stretch -66) | model |
+| THD at 0.5 Vpp, 125 C, 1.62 V | -105.7 | | | dBc | at most -60 | model |
+| THD at 0.8 Vpp, 125 C, 1.62 V | -101.3 | | | dBc | stretch, at most -60 | model |
+| Impulse response, largest sample difference | 0.178 | 0.146 | 0.200 | % of peak | at most 0.3 | model and extracted |
 | -3 dB frequency, model against transistors | -0.036 | -0.004 | -0.032 | % | within 2 | model and extracted |
-| THD at 0.5 Vpp and 5 kHz, transistors, earlier design | -104.0 | not run | not run | dBc | none | extracted |
 
-The model figures come from the `model` bench of the same CI run. The model carries the OTAs
-alone. The switches' on-resistance and charge injection, the clock generator and the bias
-block's own behaviour are left out, so its THD is that of the OTAs. The stretch limit of -66
-dBc is printed and gates nothing. With the planted fault of the CI run (the leg that feeds the
-NMOS cascode's replica stack of every OTA drawn at l=16), the model read -35.3, -104.5 and
--19.5 dBc at tt, ss_cold and ff_hot, so the row failed at tt and ff_hot and held at ss_cold,
-and it followed that run's transistors within +0.045, +0.043 and -0.97% in f-3dB. With the
-boosters the model's THD fell from -97.8 dBc or less (CI run on commit 7adc741) to -128.9 dBc
-or less. The transistor THD of the boosted design has not been run, and setting it against the
-solver's floor is pending (`thd_transistor_floor`).
+The model figures come from the `model` bench (`signoff sim signoff/lecsa.toml model`,
+2026-12-25). The model carries the OTAs alone. The switches' on-resistance and charge
+injection, the clock generator and the bias block's own behaviour are left out, so its THD is
+that of the OTAs. The stretch limits are printed and gate nothing. The transistor deck of the
+impulse comparison runs at reltol 1e-4 and moves by 0.009% of the peak against the same deck at
+1e-5, so the 0.15 to 0.20% left is the model's, most of it a first sample 1.1% short in the
+transistors (`doc/failures/model-impulse-difference.md`). The planted model fault (integrator 3
+takes C23's charge at OTA 2's output just after the step) reads 54.1% there at the three
+corners. With the planted OTA fault (the leg that feeds the NMOS cascode's replica stack of
+every OTA drawn at l=16) the model read -35.3, -103.4 and -19.5 dBc at tt, ss_cold and ff_hot
+and differed from that run's transistors by 0.179, 0.334 and 17.3% in the impulse, so the THD
+row fails at tt and ff_hot and the impulse row at ss_cold and ff_hot.
 
-The transistor THD at tt comes from `make thd-transistors` (`signoff sim
-benches/lecsa_thd.toml thd_transistors --corner tt`, commit bbd0cc1, 2026-12-23), outside CI,
-as a check on the model. It was run on the design before the constant-gm bias and has not been
-run again since, so it is set beside that design's model figures below. It runs 150 periods to
-settle and records 400 (two cycles of 5 kHz) at reltol 3e-4, in 1400 CPU seconds. Its
-harmonics 2 to 5 read -110.2, -109.0, -119.7 and -113.2 dBc, against -109.4, -110.8, -130.7 and -138.7 dBc in the model, so the model reads
-3.0 dB better in all. How much of the transistor figure is solver error at that tolerance was
-not measured.
+### Transistor THD
+
+The transistor THD comes from `make thd-transistors` (`signoff sim benches/lecsa_thd.toml
+thd_transistors`, outside CI, on the circuits of commit 0bb3b3b with integrator 3 extracted,
+2026-12-25). It runs 150 periods to settle and records 400, two cycles of 5 kHz, and runs the
+same deck at a tenth of the amplitude at once. The floor is the small tone's THD less 20 dB, so
+a harmonic of the filter stands 40 dB (second) to 60 dB (third) above it and a solver error
+does not (`doc/failures/thd-solver-floor.md`).
+
+| Point | Amplitude | reltol | Transistors | Floor | Model | CPU s a thread |
+|---|---|---|---|---|---|---|
+| tt | 0.25 V | 1e-5 | -106.6 dBc | -129.1 dBc | -132.2 dBc | 3118 |
+| tt, 125 C, 1.62 V, vcm 0.81 V | 0.25 V | 1e-5 | -106.6 dBc | -135.1 dBc | -105.7 dBc | 2554 |
+| tt, 125 C, 1.62 V, vcm 0.81 V | 0.40 V | 1e-4 | -96.2 dBc (tone only) | not run | -101.3 dBc | 755 |
+| tt, 125 C, 1.62 V, vcm 0.81 V | 0.46 V | 1e-4 | -78.3 dBc | -127.2 dBc | beyond the fit | 1427 |
+
+The 0.40 V transistor figure comes from a shorter run of the same deck (100 periods to settle,
+one cycle recorded, plain ngspice). At 0.5 Vpp the transistor THD is a second harmonic of 1.29
+uV at both points, whose source has not been found. The model meets it within 0.9 dB at 125 C
+and 1.62 V from its OTAs alone, and reads 25 dB better at tt, so the model does not yet carry
+what sets the transistor figure (`model_thd_second_harmonic`). The transistors reach -80 dBc only
+from 0.46 V, where OTAs 2 and 3 swing 0.56 and 0.54 V about vcm, beyond the model's DC sweep of
+vcm ± 0.5 V. Inside it, at 0.40 V, the model reads 5.1 dB better than the transistors
+(`model_thd_large_amplitude`).
 
 ![Model output spectrum at tt](model_spectrum.png)
 
@@ -375,6 +400,6 @@ Every item below stands in the pending list (`signoff/pending`), and no release 
 | Supply current against its 400 uA design budget (`supply_budget`) | 490.9 uA at tt (CI run on commit 30e97e5, 2026-12-25) | the slew rate at ss_cold sets each OTA's tail, a class-A folded cascode draws a little more than twice its tail, the replica-biased OTAs drew 20.1 uA more than the self-cascode ones did (451.9 against 431.8 uA), and the gain boosters add 1.2 ib an OTA (39.0 uA more than commit 7adc741); the specification's 800 uA is met |
 | Current of the PMOS-side booster's folding sources (`booster_fold_current`) | 0.305 ib against the booster tail's 0.308 ib at ss, -40 C, 1.62 V (operating point of one OTA on an ideal 15 uA reference, 2026-12-25) | a fully steered booster pair can empty its branch at that corner; no row fails, and the error after each OTA's largest step stays at 0.00089% at ss_cold |
 | Drawing of integrators 1 and 2 (`layout_int1`, `layout_int2`) | not drawn | their locked rows are judged by no configuration yet |
-| Model of the OTA cascade (`model_cascade`) | not built | the model settles each OTA alone on its phase load |
-| Strays at the floating node (`strays_floating_node`) | not built | the strays testbench steps the bottom-plate estimates of integrators 1 and 2 only |
-| Transistor THD against the solver's floor (`thd_transistor_floor`) | not run | the transistor THD has not been set against the same deck's floor |
+| Phase-2 coupling of C0's floating plate (`int3_floating_node_coupling`) | 3.5 fF from vin in the drawn integrator 3, about 1.3% of C0's direct term | no row bounds a read of vin in phase 2 |
+| Model THD at large amplitude (`model_thd_large_amplitude`) | the transistors reach -80 dBc at 0.46 V, beyond the model's OTA fit; 5.1 dB apart at 0.40 V | the fit is a degree-7 polynomial over vcm ± 0.5 V |
+| Model THD at 0.5 Vpp (`model_thd_second_harmonic`) | -132.2 dBc in the model against -106.6 dBc on transistors at tt | the transistors' second harmonic of 1.29 uV is not in the model |
