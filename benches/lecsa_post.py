@@ -1,3 +1,4 @@
+import math
 import os
 import re
 from pathlib import Path
@@ -35,6 +36,35 @@ def read_log_figures(text):
     for match in re.finditer(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M):
         figures[match.group(1)] = float(match.group(2))
     return figures
+
+
+NGSPICE_ERROR = re.compile(r"^\s*(Error|error):|simulation\(s\) aborted|Timestep too small", re.M)
+
+
+def check_ngspice_log(path):
+    """The text of an ngspice log; a missing or empty log, or one that reports an error, fails."""
+    path = Path(path)
+    text = path.read_text(errors="replace") if path.is_file() else ""
+    if not text:
+        raise Refused(f"no log {path.name}")
+    if NGSPICE_ERROR.search(text):
+        raise Refused(f"ngspice reported an error in {path.name}")
+    return text
+
+
+def run_parameter(environ, name, default, low, high):
+    """A number that signoff sets for the run from a row's at (SIGNOFF_<NAME>), strictly
+    between low and high, or the default when the run does not set it."""
+    text = environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise Refused(f"{name} = {text!r} is not a number") from None
+    if not (math.isfinite(value) and low < value < high):
+        raise Refused(f"{name} = {text!r} is outside {low:g} to {high:g}")
+    return value
 
 
 def run_dir():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from lecsa_post import Refused, report, work_dir  # noqa: E402
+from lecsa_post import Refused, check_ngspice_log, report, run_parameter, work_dir  # noqa: E402
 from thd_post import FILES, FLOOR_SCALE, FREQUENCY, PERIOD, RECORD, SETTLE, measure  # noqa: E402
 
 DEFAULT_AMPLITUDE = 0.25       # V, 0.5 Vpp
@@ -60,36 +60,17 @@ wrdata {data} v(vout) v(vcm)
 """
 
 
-# AMPLITUDE
+# AMPLITUDE AND TOLERANCE
 def amplitude_from(environment, header_text):
-    """The tone's amplitude: SIGNOFF_AMP when the run sets amp, else the bench's default."""
-    text = environment.get("SIGNOFF_AMP")
-    if text is None:
-        if re.search(r"^\.param\s+amp\s*=", header_text, re.M | re.I):
-            raise Refused("the corner's header sets amp but SIGNOFF_AMP is not set")
-        return DEFAULT_AMPLITUDE
-    try:
-        amplitude = float(text)
-    except ValueError:
-        raise Refused(f"amp = {text!r} is not a number") from None
+    """The tone's amplitude, 0.25 V unless the run sets amp, and under vcm."""
+    if "SIGNOFF_AMP" not in environment and re.search(r"^\.param\s+amp\s*=", header_text, re.M | re.I):
+        raise Refused("the corner's header sets amp but SIGNOFF_AMP is not set")
     vcm = float(environment.get("SIGNOFF_VCM", "nan"))
-    if not 0 < amplitude < vcm:
-        raise Refused(f"amp = {amplitude:g} V is outside 0 to vcm ({vcm:g} V)")
-    return amplitude
+    return run_parameter(environment, "amp", DEFAULT_AMPLITUDE, 0.0, vcm)
 
 
 def reltol_from(environment):
-    """The solver's reltol: SIGNOFF_RELTOL when the run sets reltol, else the bench's default."""
-    text = environment.get("SIGNOFF_RELTOL")
-    if text is None:
-        return DEFAULT_RELTOL
-    try:
-        reltol = float(text)
-    except ValueError:
-        raise Refused(f"reltol = {text!r} is not a number") from None
-    if not 1e-8 <= reltol <= 1e-3:
-        raise Refused(f"reltol = {reltol:g} is outside 1e-8 to 1e-3")
-    return reltol
+    return run_parameter(environment, "reltol", DEFAULT_RELTOL, 1e-8, 1e-3)
 
 
 # DECKS
@@ -106,14 +87,6 @@ def deck_text(role, amplitude, header, netlist, reltol=DEFAULT_RELTOL, settle=SE
     return DECK.format(role=role, amplitude=amplitude, header=header, netlist=netlist, root=ROOT,
                        period=PERIOD, frequency=FREQUENCY, reltol=reltol,
                        stop=(settle + record) * PERIOD, data=FILES[role])
-
-
-def check_log(path):
-    text = path.read_text(errors="replace") if path.is_file() else ""
-    if not text:
-        raise Refused(f"no log {path.name}")
-    if re.search(r"^\s*(Error|error):|simulation\(s\) aborted|Timestep too small", text, re.M):
-        raise Refused(f"ngspice reported an error in {path.name}")
 
 
 def run_both(folder, decks):
@@ -134,7 +107,7 @@ def run_both(folder, decks):
     if failed:
         raise Refused("ngspice failed on " + ", ".join(failed))
     for role in decks:
-        check_log(folder / f"thd_{role}.log")
+        check_ngspice_log(folder / f"thd_{role}.log")
     return seconds
 
 

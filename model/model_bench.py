@@ -2,7 +2,6 @@
 import json
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,8 @@ from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-from lecsa_post import DESIGN_FILE, Refused, load_table, read_log_figures, report, work_dir  # noqa: E402
+from lecsa_post import (DESIGN_FILE, Refused, check_ngspice_log, load_table, read_log_figures,  # noqa: E402
+                        report, run_parameter, work_dir)
 from response_post import f3db, frequency_response, read_params, read_wrdata, sample_output  # noqa: E402
 
 MODEL_SOURCES = [ROOT / "model" / "lecsa_model.sv", ROOT / "model" / "lecsa_model_tb.sv"]
@@ -160,10 +160,7 @@ def run_ngspice(folder, deck_name, text):
                             stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise Refused(f"ngspice failed on {deck_name} (exit {result.returncode})")
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    if re.search(r"^\s*(Error|error):|simulation\(s\) aborted|Timestep too small", text, re.M):
-        raise Refused(f"ngspice reported an error in {log.name}")
-    return text
+    return check_ngspice_log(log)
 
 
 # FITS
@@ -424,17 +421,7 @@ def impulse_difference_pct(model, transistors):
 
 
 def sine_amplitude(environ):
-    """Sine amplitude from SIGNOFF_AMP in volts, or the default when it is not set."""
-    text = environ.get("SIGNOFF_AMP")
-    if text is None:
-        return SINE_AMP
-    try:
-        value = float(text)
-    except ValueError:
-        raise Refused(f"SIGNOFF_AMP={text!r} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise Refused(f"SIGNOFF_AMP={text!r} must be a positive amplitude in volts")
-    return value
+    return run_parameter(environ, "amp", SINE_AMP, 0.0, math.inf)
 
 
 def measure(folder):
