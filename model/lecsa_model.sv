@@ -8,8 +8,8 @@ module lecsa_model (
 );
   localparam real PI = 3.14159265358979;
   localparam integer NCAP = 12;
-  localparam integer NPOLY = 8;        // DC transfer polynomial, powers 0 to 7
-  localparam integer NOTA = NPOLY + 3 + 3 * 2;
+  localparam integer NTABLE = 1501;    // most points of a DC transfer table
+  localparam integer NOTA = 3 + 3 * 2;
   localparam integer NPAR = NCAP + 3 * NOTA + 1;
   localparam integer NEWTON_STEPS = 8;
 
@@ -19,9 +19,10 @@ module lecsa_model (
 
   // capacitor counts
   real CA1, C1, C21, CA2, C2, C12, C32, CA3, C3, C0, C23, Ca;
-  // OTA k (1 to 3): G(v) = sum of gpoly[k][j] v^j over |v| <= vmax[k]
-  real gpoly [1:3][0:NPOLY-1];
-  real vmax [1:3];
+  // OTA k (1 to 3): input difference tvd[k][i] for output tv[k][i], with the slopes tslope
+  integer tcount [1:3];
+  real tv [1:3][0:NTABLE-1], tvd [1:3][0:NTABLE-1], tslope [1:3][0:NTABLE-1];
+  bit  tv_given [1:3][0:NTABLE-1], tvd_given [1:3][0:NTABLE-1];
   real islew_up [1:3], islew_down [1:3];     // A, output current at full input drive
   // OTA k in phase p (1 or 2): loop crossover, phase margin, load
   real fc [1:3][1:2], pm [1:3][1:2], cload [1:3][1:2];
@@ -35,7 +36,7 @@ module lecsa_model (
 
   // PARAMETER FILE
   // +lecsa_params=FILE holds one name and value a line, in SI units. A missing, unknown,
-  // repeated or garbled entry stops the simulation.
+  // repeated or garbled entry stops the simulation, and so does a table that is not monotone.
   function automatic integer index_of(input string name);
     integer i;
     index_of = -1;
@@ -52,11 +53,7 @@ module lecsa_model (
     for (i = 0; i < NCAP; i = i + 1) names[i] = cap_names[i];
     n = NCAP;
     for (k = 1; k <= 3; k = k + 1) begin
-      for (j = 0; j < NPOLY; j = j + 1) begin
-        names[n] = $sformatf("ota%0d_g%0d", k, j);
-        n = n + 1;
-      end
-      names[n] = $sformatf("ota%0d_vmax", k);
+      names[n] = $sformatf("ota%0d_n", k);
       names[n + 1] = $sformatf("ota%0d_islew_up", k);
       names[n + 2] = $sformatf("ota%0d_islew_down", k);
       n = n + 3;
@@ -72,10 +69,84 @@ module lecsa_model (
     value_of = par[index_of(name)];
   endfunction
 
+  // table entries otaK_vI and otaK_dI, in exactly that spelling; the width on K keeps %d
+  // from taking the underscore after it as part of the number
+  task automatic table_entry(input string name, output bit found, output integer k,
+                             output bit is_v, output integer i);
+    found = 0;
+    if ($sscanf(name, "ota%1d_v%d", k, i) == 2 && name == $sformatf("ota%0d_v%0d", k, i)) begin
+      found = 1;
+      is_v = 1;
+    end else if ($sscanf(name, "ota%1d_d%d", k, i) == 2 && name == $sformatf("ota%0d_d%0d", k, i)) begin
+      found = 1;
+      is_v = 0;
+    end
+    if (found && (k < 1 || k > 3 || i < 0 || i >= NTABLE))
+      $fatal(1, "lecsa_model: table entry %s is out of bounds", name);
+  endtask
+
+  // DC TRANSFER TABLE
+  // The table is taken as a cubic Hermite curve through its points, because no polynomial
+  // follows the flat middle of a gain-boosted OTA and its edge together. The slope at a point
+  // is that of the parabola through it and its neighbours, so a smooth transfer in 10 mV steps
+  // is followed within nanovolts and the curve adds harmonics below -160 dBc at 0.5 Vpp. Each
+  // slope is held to three times the secants beside it (Fritsch and Carlson), which keeps the
+  // curve monotone and stops it overshooting at a sharp edge.
+  task automatic read_table(input integer k);
+    real count_value, h0, h1, s0, s1, m;
+    integer n, i;
+    count_value = value_of($sformatf("ota%0d_n", k));
+    n = $rtoi(count_value);
+    if (n != count_value || n < 3 || n > NTABLE)
+      $fatal(1, "lecsa_model: ota%0d_n must be a whole count from 3 to %0d", k, NTABLE);
+    for (i = 0; i < NTABLE; i = i + 1) begin
+      if (i < n && !(tv_given[k][i] && tvd_given[k][i]))
+        $fatal(1, "lecsa_model: point %0d of OTA %0d's table missing", i, k);
+      if (i >= n && (tv_given[k][i] || tvd_given[k][i]))
+        $fatal(1, "lecsa_model: point %0d of OTA %0d's table lies beyond its count", i, k);
+    end
+    for (i = 1; i < n; i = i + 1)
+      if (tv[k][i] <= tv[k][i - 1] || tvd[k][i] < tvd[k][i - 1])
+        $fatal(1, "lecsa_model: OTA %0d's table is not monotone at point %0d", k, i);
+    if (tv[k][0] >= 0 || tv[k][n - 1] <= 0)
+      $fatal(1, "lecsa_model: OTA %0d's table must span vcm", k);
+    tcount[k] = n;
+
+    // slopes
+    for (i = 0; i < n; i = i + 1) begin
+      if (i == 0) begin
+        h0 = tv[k][1] - tv[k][0];
+        h1 = tv[k][2] - tv[k][1];
+        s0 = (tvd[k][1] - tvd[k][0]) / h0;
+        s1 = (tvd[k][2] - tvd[k][1]) / h1;
+        m = ((2.0 * h0 + h1) * s0 - h0 * s1) / (h0 + h1);
+        s1 = s0;
+      end else if (i == n - 1) begin
+        h0 = tv[k][i - 1] - tv[k][i - 2];
+        h1 = tv[k][i] - tv[k][i - 1];
+        s0 = (tvd[k][i - 1] - tvd[k][i - 2]) / h0;
+        s1 = (tvd[k][i] - tvd[k][i - 1]) / h1;
+        m = ((2.0 * h1 + h0) * s1 - h1 * s0) / (h0 + h1);
+        s0 = s1;
+      end else begin
+        h0 = tv[k][i] - tv[k][i - 1];
+        h1 = tv[k][i + 1] - tv[k][i];
+        s0 = (tvd[k][i] - tvd[k][i - 1]) / h0;
+        s1 = (tvd[k][i + 1] - tvd[k][i]) / h1;
+        m = (h1 * s0 + h0 * s1) / (h0 + h1);
+      end
+      if (m < 0.0) m = 0.0;
+      if (m > 3.0 * s0) m = 3.0 * s0;
+      if (m > 3.0 * s1) m = 3.0 * s1;
+      tslope[k][i] = m;
+    end
+  endtask
+
   task automatic read_parameters;
     string path, line, name, extra;
     integer fd, count, i, k, j, p;
     real value;
+    bit found, is_v;
     if (!$value$plusargs("lecsa_params=%s", path)) $fatal(1, "lecsa_model: no +lecsa_params=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "lecsa_model: cannot open %s", path);
@@ -83,10 +154,22 @@ module lecsa_model (
       count = $sscanf(line, "%s %f %s", name, value, extra);
       if (count <= 0) continue;
       if (count != 2) $fatal(1, "lecsa_model: garbled line in %s: %s", path, line);
+      if (value != value || value > 1e300 || value < -1e300) $fatal(1, "lecsa_model: %s is not finite", name);
+      table_entry(name, found, k, is_v, j);
+      if (found) begin
+        if (is_v ? tv_given[k][j] : tvd_given[k][j]) $fatal(1, "lecsa_model: %s given twice", name);
+        if (is_v) begin
+          tv[k][j] = value;
+          tv_given[k][j] = 1;
+        end else begin
+          tvd[k][j] = value;
+          tvd_given[k][j] = 1;
+        end
+        continue;
+      end
       i = index_of(name);
       if (i < 0) $fatal(1, "lecsa_model: unknown parameter %s", name);
       if (given[i]) $fatal(1, "lecsa_model: %s given twice", name);
-      if (value != value || value > 1e300 || value < -1e300) $fatal(1, "lecsa_model: %s is not finite", name);
       par[i] = value;
       given[i] = 1;
     end
@@ -101,12 +184,11 @@ module lecsa_model (
     for (i = 0; i < NCAP; i = i + 1)
       if (par[i] <= 0) $fatal(1, "lecsa_model: capacitor %s must be positive", names[i]);
     for (k = 1; k <= 3; k = k + 1) begin
-      for (j = 0; j < NPOLY; j = j + 1) gpoly[k][j] = value_of($sformatf("ota%0d_g%0d", k, j));
-      vmax[k] = value_of($sformatf("ota%0d_vmax", k));
+      read_table(k);
       islew_up[k] = value_of($sformatf("ota%0d_islew_up", k));
       islew_down[k] = value_of($sformatf("ota%0d_islew_down", k));
-      if (vmax[k] <= 0 || islew_up[k] <= 0 || islew_down[k] <= 0)
-        $fatal(1, "lecsa_model: OTA %0d range and slew currents must be positive", k);
+      if (islew_up[k] <= 0 || islew_down[k] <= 0)
+        $fatal(1, "lecsa_model: OTA %0d slew currents must be positive", k);
       for (p = 1; p <= 2; p = p + 1) begin
         fc[k][p] = value_of($sformatf("ota%0d_fc_p%0d", k, p));
         pm[k][p] = value_of($sformatf("ota%0d_pm_p%0d", k, p));
@@ -122,27 +204,51 @@ module lecsa_model (
   endtask
 
   // OTA
-  // input difference that OTA k needs for output v, and its slope; beyond its range the OTA
+  // input difference that OTA k needs for output v, and its slope; beyond its table the OTA
   // has no gain left, so the output moves no further than its input difference
+  function automatic integer interval(input integer k, input real v);
+    integer low, high, middle;
+    low = 0;
+    high = tcount[k] - 1;
+    while (high - low > 1) begin
+      middle = (low + high) / 2;
+      if (v < tv[k][middle]) high = middle;
+      else low = middle;
+    end
+    interval = low;
+  endfunction
+
   function automatic real need(input integer k, input real v);
-    real x, sum;
-    integer j;
-    x = (v > vmax[k]) ? vmax[k] : ((v < -vmax[k]) ? -vmax[k] : v);
-    sum = 0.0;
-    for (j = NPOLY - 1; j >= 0; j = j - 1) sum = sum * x + gpoly[k][j];
-    need = sum + (v - x);
+    real h, t;
+    integer i, last;
+    last = tcount[k] - 1;
+    if (v <= tv[k][0]) begin
+      need = tvd[k][0] + (v - tv[k][0]);
+      return need;
+    end
+    if (v >= tv[k][last]) begin
+      need = tvd[k][last] + (v - tv[k][last]);
+      return need;
+    end
+    i = interval(k, v);
+    h = tv[k][i + 1] - tv[k][i];
+    t = (v - tv[k][i]) / h;
+    need = (2.0 * t * t * t - 3.0 * t * t + 1.0) * tvd[k][i] + (t * t * t - 2.0 * t * t + t) * h * tslope[k][i]
+           + (-2.0 * t * t * t + 3.0 * t * t) * tvd[k][i + 1] + (t * t * t - t * t) * h * tslope[k][i + 1];
   endfunction
 
   function automatic real need_slope(input integer k, input real v);
-    real slope;
-    integer j;
-    if (v > vmax[k] || v < -vmax[k]) begin
+    real h, t;
+    integer i;
+    if (v <= tv[k][0] || v >= tv[k][tcount[k] - 1]) begin
       need_slope = 1.0;
       return need_slope;
     end
-    slope = 0.0;
-    for (j = NPOLY - 1; j >= 1; j = j - 1) slope = slope * v + j * gpoly[k][j];
-    need_slope = slope;
+    i = interval(k, v);
+    h = tv[k][i + 1] - tv[k][i];
+    t = (v - tv[k][i]) / h;
+    need_slope = (6.0 * t * t - 6.0 * t) * (tvd[k][i] - tvd[k][i + 1]) / h
+                 + (3.0 * t * t - 4.0 * t + 1.0) * tslope[k][i] + (3.0 * t * t - 2.0 * t) * tslope[k][i + 1];
   endfunction
 
   // static output: Ctot*G(v) + Cfb*v + R = 0, Newton's method from the previous output

@@ -30,10 +30,11 @@ OWNER = {
 BIAS_OUTPUT = {1: "ib1", 2: "ib2", 3: "ib3"}
 
 PHASE_TIME = 470e-9            # settling time within a phase, as the settling row takes it
-POLY_DEGREE = 7
-SWEEP_LIMIT = 0.5              # V about vcm, DC transfer sweep
+SWEEP_LIMIT = 0.7              # V about vcm, DC transfer sweep
 SWEEP_STEP = 0.01
 TRACK_ERROR = 1e-3             # V, output further off its forced value than at vcm: beyond the range
+TABLE_LEAST = 8                # points that a tracked range must hold
+GAIN_SPAN = 0.1                # V about vcm, cubic fit for the gain figure
 SLEW_DRIVE = 0.25              # V on the inverting input for the slew current
 MIM_PF_PER_UM2 = 2e-3          # cap_mim_m3_1 area capacitance, for the load squares
 
@@ -176,8 +177,8 @@ def crossover(figures, tag):
     return fc, pm
 
 
-def transfer_fit(data, forced):
-    """Polynomial for the input difference needed against output, over the tracked range."""
+def transfer_table(data, forced):
+    """Output and input difference over the tracked range, with the gain at vcm."""
     vout, vid = data[:, 1], data[:, 3]
     # the error is taken against the one at vcm, so that the OTA's offset does not read as
     # a loss of range
@@ -190,14 +191,18 @@ def transfer_fit(data, forced):
     high = centre
     while high < len(forced) - 1 and tracked[high + 1]:
         high += 1
-    vmax = min(-vout[low], vout[high])
-    if high - low < POLY_DEGREE + 2 or vmax <= 0:
-        raise Refused(f"OTA output range of {vout[low]:.3f} to {vout[high]:.3f} V about vcm is too narrow to fit")
-    inside = slice(low, high + 1)
-    scaled = np.polynomial.polynomial.polyfit(vout[inside] / vmax, vid[inside], POLY_DEGREE)
-    coefficients = scaled / vmax ** np.arange(POLY_DEGREE + 1)
-    residual = vid[inside] - np.polynomial.polynomial.polyval(vout[inside], coefficients)
-    return coefficients, vmax, float(np.sqrt(np.mean(residual ** 2)))
+    if high - low + 1 < TABLE_LEAST or not vout[low] < 0 < vout[high]:
+        raise Refused(f"OTA output range of {vout[low]:.3f} to {vout[high]:.3f} V about vcm is too narrow for the table")
+    table = np.column_stack([vout[low:high + 1], vid[low:high + 1]])
+    if np.any(np.diff(table[:, 0]) <= 0) or np.any(np.diff(table[:, 1]) < 0):
+        raise Refused("OTA DC transfer is not monotone over its tracked range")
+    near = np.abs(table[:, 0]) <= GAIN_SPAN
+    if np.count_nonzero(near) < 5:
+        raise Refused("too few points about vcm for the OTA gain")
+    slope = np.polynomial.polynomial.polyfit(table[near, 0], table[near, 1], 3)[1]
+    if slope <= 0:
+        raise Refused("OTA DC transfer has no gain at vcm")
+    return table, 1.0 / slope
 
 
 def slew_currents(data):
@@ -233,15 +238,21 @@ def read_ota_results(folder, log, loads):
         forced = np.linspace(-SWEEP_LIMIT, SWEEP_LIMIT, len(data))
         if not np.allclose(data[:, 0], forced, atol=1e-6):
             raise Refused(f"transfer{k}.dat does not hold the sweep")
-        coefficients, vmax, residual = transfer_fit(data, forced)
-        for j, value in enumerate(coefficients):
-            params[f"ota{k}_g{j}"] = value
-        params[f"ota{k}_vmax"] = vmax
+        table, gain = transfer_table(data, forced)
+        params.update(table_parameters(k, table))
         up, down = slew_currents(load_table(folder / f"slew{k}.dat", 2, min_rows=3))
         params[f"ota{k}_islew_up"] = up
         params[f"ota{k}_islew_down"] = down
-        fit[k] = {"gain_db": -20 * math.log10(abs(coefficients[1])), "vmax": vmax, "residual": residual}
+        fit[k] = {"gain_db": 20 * math.log10(gain), "low": table[0, 0], "high": table[-1, 0]}
     return params, fit
+
+
+def table_parameters(k, table):
+    params = {f"ota{k}_n": len(table)}
+    for i, (vout, vid) in enumerate(table):
+        params[f"ota{k}_v{i}"] = vout
+        params[f"ota{k}_d{i}"] = vid
+    return params
 
 
 # MODEL RUNS
@@ -442,7 +453,7 @@ def measure(folder):
     write_parameters(params, capacitors, ota)
     image = compile_model(folder)
 
-    # the model starts at zero, and the fitted OTA offsets settle in the first 200 periods;
+    # the model starts at zero, and the measured OTA offsets settle in the first 200 periods;
     # ten periods ahead of the impulse give the baseline
     record = run_model(image, params, folder / "model_impulse_record.txt", "+stim=impulse",
                        f"+periods={IMPULSE_PERIODS + 10}", f"+amp={IMPULSE_AMP}", f"+vcm={vcm}",
@@ -471,8 +482,9 @@ def measure(folder):
     }
     for k in (1, 2, 3):
         figures[f"ota{k}_gain_db"] = fit[k]["gain_db"]
-        figures[f"ota{k}_range_v"] = fit[k]["vmax"]
-        figures[f"ota{k}_fit_residual_uv"] = fit[k]["residual"] * 1e6
+        figures[f"ota{k}_range_v"] = min(-fit[k]["low"], fit[k]["high"])
+        figures[f"ota{k}_range_low_v"] = fit[k]["low"]
+        figures[f"ota{k}_range_high_v"] = fit[k]["high"]
         figures[f"ota{k}_slew_up_vus"] = ota[f"ota{k}_islew_up"] / ota[f"ota{k}_cload_p1"] / 1e6
         figures[f"ota{k}_pm_p1_deg"] = ota[f"ota{k}_pm_p1"]
         figures[f"ota{k}_fc_p1_mhz"] = ota[f"ota{k}_fc_p1"] / 1e6

@@ -26,12 +26,17 @@ def image(tmp_path_factory):
     return model_bench.compile_model(tmp_path_factory.mktemp("model"))
 
 
-def ota(gain=1e9, fc=1e12, pm=60.0, islew=1.0, cubic=0.0, vmax=10.0):
+def transfer_points(gain, cubic, vmax, step):
+    vout = np.linspace(-vmax, vmax, 2 * int(round(vmax / step)) + 1)
+    return vout, vout / gain + cubic * vout ** 3
+
+
+def ota(gain=1e9, fc=1e12, pm=60.0, islew=1.0, cubic=0.0, vmax=10.0, step=0.02, table=None):
     params = {}
+    if table is None:
+        table = np.column_stack(transfer_points(gain, cubic, vmax, step))
     for k in (1, 2, 3):
-        for j in range(model_bench.POLY_DEGREE + 1):
-            params[f"ota{k}_g{j}"] = {1: 1.0 / gain, 3: cubic}.get(j, 0.0)
-        params[f"ota{k}_vmax"] = vmax
+        params.update(model_bench.table_parameters(k, table))
         params[f"ota{k}_islew_up"] = islew
         params[f"ota{k}_islew_down"] = islew
         for p in (1, 2):
@@ -119,6 +124,137 @@ def test_phase_two_input_is_not_read(image, tmp_path):
     plain = impulse(image, params, tmp_path)
     garbage = impulse(image, params, tmp_path, "+phase2_vin=1.7")
     assert np.array_equal(plain, garbage)
+
+
+# DC TRANSFER TABLE
+
+# THD of the degree-7 polynomial model of commit 284fbee for these OTAs
+POLYNOMIAL_THD = {(3000.0, 0.02): -62.217, (3000.0, 0.005): -74.218, (1e5, 1e-3): -88.171}
+
+
+@pytest.mark.parametrize("gain, cubic", list(POLYNOMIAL_THD))
+def test_cubic_table_gives_the_polynomial_models_thd(image, tmp_path, gain, cubic):
+    params = ota(gain=gain, cubic=cubic, vmax=0.7, step=model_bench.SWEEP_STEP)
+    thd = model_bench.thd_dbc(sine(image, write(tmp_path, params), tmp_path), FS, 5e3)
+    assert thd == pytest.approx(POLYNOMIAL_THD[gain, cubic], abs=0.5)
+
+
+def edge_transfer(vout):
+    """A transfer that is flat to 0.4 V and has no gain beyond, with a seventh-power bend."""
+    return vout / 3e4 + 1e-3 * (vout / 0.6) ** 7 + np.clip(np.abs(vout) - 0.4, 0.0, None) * np.sign(vout)
+
+
+def test_table_step_adds_no_harmonics(image, tmp_path):
+    records = []
+    for step in (model_bench.SWEEP_STEP, 1e-3):
+        vout = np.linspace(-0.6, 0.6, 2 * int(round(0.6 / step)) + 1)
+        params = ota(table=np.column_stack([vout, edge_transfer(vout)]))
+        records.append(sine(image, write(tmp_path, params, f"params_{step}.txt"), tmp_path))
+    coarse, fine = records
+    spectrum = np.abs(np.fft.rfft(coarse - fine))
+    fundamental = np.abs(np.fft.rfft(fine))[10]
+    harmonics = np.sqrt(sum(spectrum[10 * h] ** 2 for h in model_bench.HARMONICS))
+    assert 20 * math.log10(harmonics / fundamental) < -130
+
+
+PROBE = """module need_probe;
+  reg  clk = 0;
+  real vin = 0.0, vcm = 0.0, vout;
+  lecsa_model dut (.clk(clk), .vin(vin), .vcm(vcm), .vout(vout));
+  string path;
+  integer fd, i;
+  real v;
+  initial begin
+    #1;
+    if (!$value$plusargs("probe=%s", path)) $fatal(1, "need_probe: no +probe=FILE");
+    fd = $fopen(path, "w");
+    for (i = 0; i <= 1600; i = i + 1) begin
+      v = -0.8 + 0.001 * i;
+      $fdisplay(fd, "%.15e %.15e %.15e", v, dut.need(1, v), dut.need_slope(1, v));
+    end
+    $fclose(fd);
+    $finish;
+  end
+endmodule
+"""
+
+
+def probed(tmp_path, table):
+    source = tmp_path / "need_probe.sv"
+    source.write_text(PROBE)
+    image = tmp_path / "need_probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(model_bench.MODEL_SOURCES[0]), str(source)],
+                   check=True)
+    path = tmp_path / "need.txt"
+    subprocess.run(["vvp", "-n", str(image), f"+lecsa_params={write(tmp_path, ota(table=table))}",
+                    f"+probe={path}"], check=True, capture_output=True)
+    return np.loadtxt(path).T
+
+
+def test_smooth_table_is_followed_within_nanovolts(tmp_path):
+    vout = np.linspace(-0.6, 0.6, 121)
+    v, need, slope = probed(tmp_path, np.column_stack([vout, vout / 3e4 + 0.02 * vout ** 3]))
+    smooth = np.abs(v) <= 0.6
+    assert np.max(np.abs(need[smooth] - (v[smooth] / 3e4 + 0.02 * v[smooth] ** 3))) < 1e-8
+    assert np.max(np.abs(slope[smooth] - (1 / 3e4 + 0.06 * v[smooth] ** 2))) < 1e-5
+    # beyond the table the input difference takes up all that the output moves
+    beyond = v > 0.6 + 1e-9
+    assert np.allclose(need[beyond], vout[-1] / 3e4 + 0.02 * vout[-1] ** 3 + (v[beyond] - 0.6), atol=1e-12)
+
+
+def test_sharp_edge_is_followed_without_ringing(tmp_path):
+    vout = np.linspace(-0.6, 0.6, 121)
+    edge = np.clip(np.abs(vout) - 0.3, 0.0, None) * np.sign(vout)
+    v, need, slope = probed(tmp_path, np.column_stack([vout, vout / 3e4 + edge]))
+    exact = v / 3e4 + np.clip(np.abs(v) - 0.3, 0.0, None) * np.sign(v)
+    assert np.all(np.diff(need) >= 0) and np.all(slope >= 0)
+    # the bend is held to the intervals beside the edge
+    away = (np.abs(np.abs(v) - 0.3) > 0.0101) & (np.abs(v) < 0.6)
+    assert np.max(np.abs(need[away] - exact[away])) < 1e-12
+    assert np.max(np.abs(need - exact)) < 0.01 * 0.3
+
+
+def set_entry(lines, name, value=None):
+    """The parameter lines with entry name given value, or left out when value is None."""
+    kept = [line for line in lines if line.split()[0] != name]
+    return kept if value is None else kept + [f"{name} {value}"]
+
+
+@pytest.mark.parametrize("damage", ["missing_point", "beyond_count", "repeated_point", "unsorted_output",
+                                    "falling_difference", "fractional_count", "small_count", "one_side",
+                                    "leading_zero", "out_of_bounds"])
+def test_bad_table_stops_the_model(image, tmp_path, damage):
+    vout = np.linspace(-0.5, 0.5, 11)
+    table = np.column_stack([vout, vout / 3000.0])
+    if damage == "one_side":
+        table = table[6:]
+    path = write(tmp_path, ota(table=table))
+    lines = path.read_text().splitlines()
+    if damage == "missing_point":
+        lines = set_entry(lines, "ota2_d4")
+    elif damage == "beyond_count":
+        lines += ["ota2_v11 0.6", "ota2_d11 2e-4"]
+    elif damage == "repeated_point":
+        lines.append("ota2_v3 -0.2")
+    elif damage == "unsorted_output":
+        lines = set_entry(lines, "ota2_v5", -0.35)
+    elif damage == "falling_difference":
+        lines = set_entry(lines, "ota2_d7", 0.0)
+    elif damage == "fractional_count":
+        lines = set_entry(lines, "ota2_n", 10.5)
+    elif damage == "small_count":
+        for i in range(2, 11):
+            lines = set_entry(set_entry(lines, f"ota2_v{i}"), f"ota2_d{i}")
+        lines = set_entry(lines, "ota2_n", 2)
+    elif damage == "leading_zero":
+        lines = [line.replace("ota2_v3 ", "ota2_v03 ") for line in lines]
+    elif damage == "out_of_bounds":
+        lines.append("ota2_v5000 1.0")
+    path.write_text("\n".join(lines) + "\n")
+    assert vvp(image, path, tmp_path).returncode != 0
+    with pytest.raises(Refused):
+        model_bench.run_model(image, path, tmp_path / "h.txt", "+stim=impulse", "+periods=10",
+                              "+amp=1", f"+vcm={VCM}")
 
 
 # CASCADE
@@ -278,7 +414,8 @@ def test_thd_refuses_a_record_that_is_not_coherent():
 
 
 def synthetic_sweep(gain, cubic, low, high, offset=50e-6):
-    forced = np.linspace(-model_bench.SWEEP_LIMIT, model_bench.SWEEP_LIMIT, 101)
+    count = int(round(2 * model_bench.SWEEP_LIMIT / model_bench.SWEEP_STEP)) + 1
+    forced = np.linspace(-model_bench.SWEEP_LIMIT, model_bench.SWEEP_LIMIT, count)
     # the loop holds the output at the forced value less the input difference; outside the
     # range the output stops and the input difference takes up the rest
     vout = np.clip(forced, -low, high)
@@ -289,22 +426,37 @@ def synthetic_sweep(gain, cubic, low, high, offset=50e-6):
 
 
 @pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3])
-def test_transfer_fit_takes_offset_apart_from_range(offset):
+def test_transfer_table_takes_offset_apart_from_range(offset):
     data, forced = synthetic_sweep(5000.0, 0.0, 0.35, 0.45, offset=offset)
-    coefficients, vmax, _ = model_bench.transfer_fit(data, forced)
-    assert vmax == pytest.approx(0.35, abs=0.011)
-    assert coefficients[0] == pytest.approx(offset, rel=1e-3)
+    table, gain = model_bench.transfer_table(data, forced)
+    assert table[0, 0] == pytest.approx(-0.35, abs=0.011)
+    assert table[-1, 0] == pytest.approx(0.45, abs=0.011)
+    assert gain == pytest.approx(5000.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("low, high", [(0.3, 0.4), (0.4, 0.3)])
-def test_transfer_fit_known_answer(low, high):
+@pytest.mark.parametrize("low, high", [(0.3, 0.6), (0.6, 0.3)])
+def test_transfer_table_known_answer(low, high):
     data, forced = synthetic_sweep(5000.0, 1e-3, low, high)
-    coefficients, vmax, residual = model_bench.transfer_fit(data, forced)
-    assert vmax == pytest.approx(0.3, abs=0.011)
-    assert coefficients[0] == pytest.approx(50e-6, rel=1e-3)
-    assert coefficients[1] == pytest.approx(1 / 5000.0, rel=1e-3)
-    assert coefficients[3] == pytest.approx(1e-3, rel=1e-2)
-    assert residual < 1e-9
+    table, gain = model_bench.transfer_table(data, forced)
+    assert table[0, 0] == pytest.approx(-low, abs=0.011)
+    assert table[-1, 0] == pytest.approx(high, abs=0.011)
+    inside = (forced > -low - 1e-9) & (forced < high + 1e-9)
+    assert np.array_equal(table, data[inside][:, [1, 3]])
+    assert gain == pytest.approx(5000.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["narrow", "not_monotone", "no_gain"])
+def test_transfer_table_refuses_what_the_model_cannot_take(damage):
+    if damage == "narrow":
+        data, forced = synthetic_sweep(5000.0, 0.0, 0.02, 0.02)
+    else:
+        data, forced = synthetic_sweep(5000.0, 0.0, 0.4, 0.4)
+    if damage == "not_monotone":
+        data[80, 3] = data[78, 3]
+    elif damage == "no_gain":
+        data[:, 3] = data[:, 3] - 2 * data[:, 1] / 5000.0
+    with pytest.raises(Refused):
+        model_bench.transfer_table(data, forced)
 
 
 def loads():
@@ -331,6 +483,11 @@ def test_ota_results_known_answer(tmp_path):
     assert params["ota1_islew_down"] == pytest.approx(25e-6)
     assert params["ota3_cload_p1"] == pytest.approx(8.733e-12)
     assert fit[1]["gain_db"] == pytest.approx(20 * math.log10(3000.0), abs=0.01)
+    assert fit[2]["low"] == pytest.approx(-0.45, abs=0.011)
+    count = params["ota3_n"]
+    assert params[f"ota3_v{count - 1}"] == pytest.approx(0.45, abs=0.011)
+    assert params["ota3_d0"] == pytest.approx(50e-6 + params["ota3_v0"] / 3000.0, rel=1e-3)
+    assert f"ota3_v{count}" not in params
 
 
 def test_ota_results_refuse_wrong_slew_sign(tmp_path):

@@ -40,3 +40,54 @@ to xmrs, the leg that feeds the NMOS cascode's replica stack, drawn at l=16 in p
 same patch file. The model's THD on a patched copy reads -18.6, -19.3 and -13.5 dBc at tt,
 ss_cold and ff_hot (`signoff sim` of the model bench, 2026-12-24), so the row fails at every
 corner; the patch's first lines give the figures.
+
+## DC transfer as a table
+
+At 125 C, 1.62 V and vcm 0.81 V the whole-filter transistor runs at tt reach -80 dBc of THD
+only at 0.46 V of input amplitude (-78.3 dBc, against -84.2 at 0.45 V and -71.7 at 0.47 V).
+There OTAs 2 and 3 swing about 0.56 and 0.54 V about vcm, beyond the ±0.5 V sweep that the
+degree-7 polynomial was fitted to. Over a ±0.7 V sweep the same polynomial lost the gain at
+vcm (68 to 70 dB, with 43 to 50 uV of residual) and put the model 8.5 dB worse than the
+transistors at 0.46 V. No polynomial of that order follows the flat middle of the gain-boosted
+OTA and its edge together.
+
+The bench now sweeps ±0.7 V and hands the model the measured points of each OTA's tracked
+range as a table (`otaK_n`, `otaK_vI` for the output and `otaK_dI` for the input difference).
+The model takes a cubic Hermite curve through the points, with slopes held to keep it monotone,
+and beyond the table the OTA has no gain left as before. A table that is not monotone, or a
+point that is missing, repeated or beyond the count, stops the model. On a smooth transfer in
+the bench's 10 mV steps the curve differs from the same transfer in 1 mV steps by harmonics
+below -130 dBc at 0.5 Vpp, and for a cubic transfer it gives the polynomial model's THD within
+0.01 dB (`tests/test_model.py`). The gain figure is now the slope at vcm of a cubic fitted over
+±0.1 V.
+
+`signoff sim signoff/lecsa.toml model` on 2026-12-25 gave the following (ranges are the lower
+and upper ends of the table about vcm):
+
+| Corner | THD (dBc) | Impulse difference | f-3dB against transistors | Range of OTA 1, 2, 3 (V) | Gain of OTA 1, 2, 3 (dB) |
+|---|---|---|---|---|---|
+| tt | -132.3 | 0.178% | +0.001% | -0.70/+0.70, -0.70/+0.70, -0.70/+0.69 | 110.2, 109.4, 107.7 |
+| ss_cold | -131.6 | 0.146% | -0.001% | -0.70/+0.69, -0.70/+0.67, -0.68/+0.65 | 107.3, 106.8, 105.1 |
+| ff_hot | -129.1 | 0.200% | +0.019% | -0.70/+0.70, -0.70/+0.70, -0.70/+0.70 | 111.1, 109.4, 107.2 |
+| tt, 125 C, 1.62 V | -121.5 at 0.25 V | 0.165% | +0.011% | -0.64/+0.60, -0.59/+0.57, -0.55/+0.54 | 107.9, 105.6, 102.6 |
+
+The sweep also solves at -40 C and 1.98 V on the ss and ff processes, where every OTA tracks
+the whole ±0.7 V (the transfer deck run by hand with signoff's start-up file, 2026-12-25).
+
+At tt, 125 C, 1.62 V and vcm 0.81 V the model's THD against amplitude is:
+
+| Amplitude (V) | 0.25 | 0.40 | 0.45 | 0.46 | 0.47 | 0.50 |
+|---|---|---|---|---|---|---|
+| Model (dBc) | -121.5 | -102.2 | -87.7 | -83.9 | -77.0 | -48.6 |
+| Transistors (dBc) | -106.6 | -96.2 | -84.2 | -78.3 | -71.7 | -58.9 |
+
+The model figures at 0.25, 0.40 and 0.46 V come from `signoff sim` with `--corner tt` and
+`--at` for temp, vdd, vcm and amp, and those at 0.45, 0.47 and 0.50 V from the model run by hand
+on the parameters of the 0.46 V run. The model now breaks about 10 mV of amplitude later than
+the transistors and reads 5.6 dB better at 0.46 V, so the static transfer alone does not set the
+transistors' THD there. A table of the whole sweep, past the tracked range, gives the same
+figures up to 0.47 V, so the cut at the tracked range is not the cause. The model settles every
+phase with the loop crossover and margin taken at vcm, while near the edge of its range the
+OTA's gain and so its crossover fall. That is the first candidate and was not run. At 0.50 V
+the model is 10 dB worse than the transistors, because beyond the tracked range it takes the
+OTA to have no gain at all.
