@@ -308,9 +308,10 @@ the test or run that now covers it. No limit was eased.
      - ``make thd-transistors`` (``signoff sim benches/lecsa_thd.toml thd_transistors``,
        2026-12-25): -106.6 dBc at tt, 22.6 dB above a floor of -129.1 dBc, all of it a second
        harmonic of 1.29 uV that falls 47 dB at the small tone; -106.6 dBc at 125 C and 1.62 V
-       (floor -135.1 dBc), where the model reads -105.7 dBc; -78.3 dBc at 0.46 V there (floor
-       -127.2 dBc), beyond the model's OTA fit. The model reads 25 dB better than the
-       transistors at tt, and the large-amplitude comparison is listed
+       (floor -135.1 dBc), where the model reads -121.5 dBc; -78.3 dBc at 0.46 V there (floor
+       -127.2 dBc), where the model, with its OTAs' DC transfer now a table, reads -83.9 dBc.
+       The model reads 15 to 26 dB better at 0.5 Vpp and 5.6 dB better at 0.46 V, so both
+       comparisons are listed
        (``model_thd_second_harmonic``, ``model_thd_large_amplitude``);
        ``doc/failures/thd-solver-floor.md``; ``tests/test_thd_post.py``.
    * - V1

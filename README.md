@@ -83,7 +83,8 @@ that `model/model_bench.py` writes.
 
 The `model` bench is a command bench: at each corner it runs the OTAs fed by their own bias
 block into the design file's phase loads (AC loop crossover and phase margin in each phase,
-the DC transfer over vcm +- 0.5 V fitted by a degree-7 polynomial, the slew currents), then the
+the DC transfer over vcm +- 0.7 V, handed to the model as a table of its tracked range, the
+slew currents), then the
 model on an impulse over 200 periods and on a coherent 5 kHz sine (0.5 Vpp unless signoff's
 parameter `amp` sets its amplitude; 1000 periods to settle and 2000 recorded, harmonics 2 to
 10), and its own whole-filter transistor impulse (`benches/model_impulse.sp`: 20 idle and 35

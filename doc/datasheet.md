@@ -194,18 +194,18 @@ because a coherent 5 kHz record is too long for a transistor transient in CI. Th
 charge through the same branches as the circuit in each phase, and an OTA that drives the next
 integrator (OTA 2 into C23 in phase 1, OTA 1 into C12 in phase 2) takes that branch's charge
 step out of its phase load and settles back before the driven integrator takes its charge. Its
-OTA parameters (DC transfer, slew current, crossover and phase margin in each phase) are fitted
+OTA parameters (DC transfer as a table, slew current, crossover and phase margin in each phase) are measured
 at each corner from the OTA testbenches, fed by the bias block and loaded as the design file
 gives. The model's impulse response is compared sample by sample with a whole-filter transistor
 impulse response at the same corner.
 
 | Figure | tt | ss_cold | ff_hot | Unit | Limit | View |
 |---|---|---|---|---|---|---|
-| THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | -132.2 | -131.3 | -128.9 | dBc | at most -60 (stretch -66) | model |
-| THD at 0.5 Vpp, 125 C, 1.62 V | -105.7 | | | dBc | at most -60 | model |
-| THD at 0.8 Vpp, 125 C, 1.62 V | -101.3 | | | dBc | stretch, at most -60 | model |
+| THD at 0.5 Vpp and 5 kHz, harmonics 2 to 10 | -132.3 | -131.6 | -129.1 | dBc | at most -60 (stretch -66) | model |
+| THD at 0.5 Vpp, 125 C, 1.62 V | -121.5 | -123.0 | -119.3 | dBc | at most -60 | model |
+| THD at 0.92 Vpp, 125 C, 1.62 V | -83.9 | | | dBc | stretch, at most -60 | model |
 | Impulse response, largest sample difference | 0.178 | 0.146 | 0.200 | % of peak | at most 0.3 | model and extracted |
-| -3 dB frequency, model against transistors | -0.036 | -0.004 | -0.032 | % | within 2 | model and extracted |
+| -3 dB frequency, model against transistors | +0.002 | -0.001 | +0.019 | % | within 2 | model and extracted |
 
 The model figures come from the `model` bench (`signoff sim signoff/lecsa.toml model`,
 2026-12-25). The model carries the OTAs alone. The switches' on-resistance and charge
@@ -231,19 +231,19 @@ does not (`doc/failures/thd-solver-floor.md`).
 
 | Point | Amplitude | reltol | Transistors | Floor | Model | CPU s a thread |
 |---|---|---|---|---|---|---|
-| tt | 0.25 V | 1e-5 | -106.6 dBc | -129.1 dBc | -132.2 dBc | 3118 |
-| tt, 125 C, 1.62 V, vcm 0.81 V | 0.25 V | 1e-5 | -106.6 dBc | -135.1 dBc | -105.7 dBc | 2554 |
-| tt, 125 C, 1.62 V, vcm 0.81 V | 0.40 V | 1e-4 | -96.2 dBc (tone only) | not run | -101.3 dBc | 755 |
-| tt, 125 C, 1.62 V, vcm 0.81 V | 0.46 V | 1e-4 | -78.3 dBc | -127.2 dBc | beyond the fit | 1427 |
+| tt | 0.25 V | 1e-5 | -106.6 dBc | -129.1 dBc | -132.3 dBc | 3118 |
+| tt, 125 C, 1.62 V, vcm 0.81 V | 0.25 V | 1e-5 | -106.6 dBc | -135.1 dBc | -121.5 dBc | 2554 |
+| tt, 125 C, 1.62 V, vcm 0.81 V | 0.40 V | 1e-4 | -96.2 dBc (tone only) | not run | -102.2 dBc | 755 |
+| tt, 125 C, 1.62 V, vcm 0.81 V | 0.46 V | 1e-4 | -78.3 dBc | -127.2 dBc | -83.9 dBc | 1427 |
 
 The 0.40 V transistor figure comes from a shorter run of the same deck (100 periods to settle,
 one cycle recorded, plain ngspice). At 0.5 Vpp the transistor THD is a second harmonic of 1.29
-uV at both points, whose source has not been found. The model meets it within 0.9 dB at 125 C
-and 1.62 V from its OTAs alone, and reads 25 dB better at tt, so the model does not yet carry
-what sets the transistor figure (`model_thd_second_harmonic`). The transistors reach -80 dBc only
-from 0.46 V, where OTAs 2 and 3 swing 0.56 and 0.54 V about vcm, beyond the model's DC sweep of
-vcm ± 0.5 V. Inside it, at 0.40 V, the model reads 5.1 dB better than the transistors
-(`model_thd_large_amplitude`).
+uV at both points, whose source has not been found, and the model reads 15 to 26 dB better, so
+it does not yet carry what sets the transistor figure (`model_thd_second_harmonic`). The
+transistors reach -80 dBc from 0.46 V, where OTAs 2 and 3 swing 0.56 and 0.54 V about vcm,
+inside the model's table of their DC transfer. There the model reads 5.6 dB better than the
+transistors, and it breaks about 10 mV of amplitude later (`model_thd_large_amplitude`,
+`doc/failures/thd-solver-floor.md`).
 
 ![Model output spectrum at tt](model_spectrum.png)
 
@@ -401,5 +401,5 @@ Every item below stands in the pending list (`signoff/pending`), and no release 
 | Current of the PMOS-side booster's folding sources (`booster_fold_current`) | 0.305 ib against the booster tail's 0.308 ib at ss, -40 C, 1.62 V (operating point of one OTA on an ideal 15 uA reference, 2026-12-25) | a fully steered booster pair can empty its branch at that corner; no row fails, and the error after each OTA's largest step stays at 0.00089% at ss_cold |
 | Drawing of integrators 1 and 2 (`layout_int1`, `layout_int2`) | not drawn | their locked rows are judged by no configuration yet |
 | Phase-2 coupling of C0's floating plate (`int3_floating_node_coupling`) | 3.5 fF from vin in the drawn integrator 3, about 1.3% of C0's direct term | no row bounds a read of vin in phase 2 |
-| Model THD at large amplitude (`model_thd_large_amplitude`) | the transistors reach -80 dBc at 0.46 V, beyond the model's OTA fit; 5.1 dB apart at 0.40 V | the fit is a degree-7 polynomial over vcm ± 0.5 V |
-| Model THD at 0.5 Vpp (`model_thd_second_harmonic`) | -132.2 dBc in the model against -106.6 dBc on transistors at tt | the transistors' second harmonic of 1.29 uV is not in the model |
+| Model THD at large amplitude (`model_thd_large_amplitude`) | -83.9 dBc in the model against -78.3 dBc on transistors at 0.46 V, 125 C, 1.62 V | the model settles with the loop of vcm near the edge of the range, likely cause, not run |
+| Model THD at 0.5 Vpp (`model_thd_second_harmonic`) | -132.3 dBc in the model against -106.6 dBc on transistors at tt | the transistors' second harmonic of 1.29 uV is not in the model |

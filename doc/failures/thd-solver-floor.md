@@ -69,8 +69,8 @@ one ngspice thread each for the tone and the small tone:
 At tt the THD is the second harmonic (1.29 uV). At the small tone it falls to 5.4 nV, 47 dB
 lower in volts, so it is distortion of the filter and not the solver's. Harmonics 4 to 10 read
 17 to 40 nV in both runs, fixed in volts, and these and part of the third harmonic make the
-floor. The bins between the harmonics hold about 7 nV. The model's THD at tt read -132.2 dBc in the CI run on
-commit 30e97e5, so the model reads about 25 dB better than the transistors, where the run at
+floor. The bins between the harmonics hold about 7 nV. The model's THD at tt reads -132.3 dBc (model bench with the
+table transfer, 2026-12-25), so the model reads about 26 dB better than the transistors, where the run at
 reltol 3e-4 on the earlier design had it 3 dB better. The model leaves out the switches and the
 clock generator.
 
@@ -93,21 +93,27 @@ header with that temperature and supply, 2026-12-25):
 The OTA peaks scale from the design file's 0.254, 0.303 and 0.292 V at 0.25 V. From 0.25 to
 0.40 V the THD rises by about 10 dB, and between 0.45 and 0.50 V it breaks as the third and
 higher odd harmonics grow, so 0.46 V is the smallest amplitude tried that reaches -80
-dBc. At 0.46 V OTA 2 swings 0.56 V about vcm and OTA 3 0.54 V, beyond the model's OTA fit,
-whose DC sweep stops at vcm +- 0.5 V (the three OTAs tracked the whole sweep at this corner, model
-bench at tt, 125 C, 1.62 V, 2026-12-25). That fit covers amplitudes up to about 0.41 V, where the
-transistors read about -96 dBc (-96.2 dBc at 0.40 V), and the model read -101.3 dBc at 0.40 V
-on the same run's parameters, 5.1 dB better.
+dBc. At 0.46 V OTA 2 swings 0.56 V about vcm and OTA 3 0.54 V, beyond the DC sweep of vcm ±
+0.5 V that the model's degree-7 polynomial was then fitted to. Widening the sweep to ± 0.7 V lost
+the polynomial's gain at vcm and put the model 8.5 dB worse than the transistors at 0.46 V, so
+the model now takes each OTA's measured transfer as a table (`doc/failures/model-ota-range.md`).
+The table at this point covers -0.59 to +0.57 V for OTA 2 and -0.55 to +0.54 V for OTA 3.
 
-The model bench was also run with its sweep widened to vcm +- 0.7 V (a scratch copy, `signoff
-sim signoff/lecsa.toml model --corner tt` at 125 C, 1.62 V, vcm 0.81 V and amp 0.46 V,
-2026-12-25). The OTAs then tracked 0.60, 0.57 and 0.54 V, but the degree-7 polynomial over the
-wider sweep read 68 to 70 dB of gain at vcm against the 89.0 to 95.7 dB that the `ota` bench gave at
-125 C and 1.62 V at the three corners (CI run on commit d1c38e7), with 43 to 50 uV of fit residual. The model read -69.8 dBc at 0.46 V, 8.5 dB worse than
-the transistors, and its impulse difference rose from 0.167% to 0.290%. A polynomial cannot
-follow the flat transfer of the boosted OTA and its edge together, so the model needs the
-measured transfer as a table before it can be set against the transistors there. This stays
-open (`model_thd_large_amplitude` in `signoff/pending`).
+Model and transistors at tt, 125 C, 1.62 V, vcm 0.81 V (the model from `signoff sim
+signoff/lecsa.toml model` and its parameter file, 2026-12-25):
+
+| Amplitude | 0.25 V | 0.40 V | 0.45 V | 0.46 V | 0.47 V | 0.50 V |
+|---|---|---|---|---|---|---|
+| Transistors | -106.6 dBc | -96.2 dBc | -84.2 dBc | -78.3 dBc | -71.7 dBc | -58.9 dBc |
+| Model | -121.5 dBc | -102.2 dBc | -87.7 dBc | -83.9 dBc | -77.0 dBc | -48.6 dBc |
+
+The model breaks about 10 mV of amplitude later than the transistors and reads about 6 dB
+better from 0.40 V up, so it misses the 3 dB we seek at 0.46 V. A table of the whole sweep,
+past the tracked range, gave the same figures up to 0.47 V, so the cut at the range is not the
+cause. The model settles every phase with the loop crossover and margin measured at vcm, while
+the real OTA loses both as its gain falls near the edge of its range, and this is the likely
+cause. It was not run, and the gap stays open (`model_thd_large_amplitude`). At 0.50 V the model
+reads worse than the transistors, because beyond its table an OTA has no gain left.
 
 The run at 0.46 V with its floor (table above) reads -78.3 dBc, 49 dB over a floor of -127.2
 dBc at reltol 1e-4, and its shorter search run gave the same figure within 0.01 dB.
