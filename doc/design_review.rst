@@ -279,8 +279,10 @@ the test or run that now covers it. No limit was eased.
        0.146% and 0.200% at tt, ss_cold and ff_hot (``signoff sim signoff/lecsa.toml model``,
        2026-12-25), against 0.009% between the transistor deck at reltol 1e-4 and 1e-5. The
        planted model fault ``model_c23_charge_at_step`` fails it at the three corners (54.1%);
-       ``ota_cascode_bias_current`` fails it at ss_cold (0.334%) and ff_hot (17.3%, where the
-       model follows the fault's OTAs poorly) and not at tt (0.179%). Leaving the C23 step out
+       ``ota_cascode_bias_current`` fails it at ss_cold (0.334%) and ff_hot (0.352%) and not at
+       tt (0.179%) in the CI run on commit ca7857c. With the OTAs' DC transfer as a table
+       the same fault no longer fails the THD row (-104.9 to -101.6 dBc), and that miss is
+       listed. Leaving the C23 step out
        moved nothing and is not planted. ``doc/failures/model-impulse-difference.md``;
        ``tests/test_model.py``.
    * - U3

@@ -205,7 +205,7 @@ impulse response at the same corner.
 | THD at 0.5 Vpp, 125 C, 1.62 V | -121.5 | -123.0 | -119.3 | dBc | at most -60 | model |
 | THD at 0.92 Vpp, 125 C, 1.62 V | -83.9 | | | dBc | stretch, at most -60 | model |
 | Impulse response, largest sample difference | 0.178 | 0.146 | 0.200 | % of peak | at most 0.3 | model and extracted |
-| -3 dB frequency, model against transistors | +0.002 | -0.001 | +0.019 | % | within 2 | model and extracted |
+| -3 dB frequency, model against transistors | +0.001 | -0.001 | +0.019 | % | within 2 | model and extracted |
 
 The model figures come from the `model` bench (`signoff sim signoff/lecsa.toml model`,
 2026-12-25). The model carries the OTAs alone. The switches' on-resistance and charge
@@ -216,9 +216,11 @@ impulse comparison runs at reltol 1e-4 and moves by 0.009% of the peak against t
 transistors (`doc/failures/model-impulse-difference.md`). The planted model fault (integrator 3
 takes C23's charge at OTA 2's output just after the step) reads 54.1% there at the three
 corners. With the planted OTA fault (the leg that feeds the NMOS cascode's replica stack of
-every OTA drawn at l=16) the model read -35.3, -103.4 and -19.5 dBc at tt, ss_cold and ff_hot
-and differed from that run's transistors by 0.179, 0.334 and 17.3% in the impulse, so the THD
-row fails at tt and ff_hot and the impulse row at ss_cold and ff_hot.
+every OTA drawn at l=16) the model read -104.9, -103.3 and -101.6 dBc at tt, ss_cold and ff_hot
+and differed from that run's transistors by 0.179, 0.334 and 0.352% in the impulse, so the
+impulse row fails at ss_cold and ff_hot and the THD row no longer fails. Its earlier catch by
+the THD row (-35.3 and -19.5 dBc) came from the polynomial fit of the faulted OTAs' transfer,
+and the miss is listed (`lecsa:faults:ota_cascode_bias_current_thd`).
 
 ### Transistor THD
 
@@ -403,3 +405,4 @@ Every item below stands in the pending list (`signoff/pending`), and no release 
 | Phase-2 coupling of C0's floating plate (`int3_floating_node_coupling`) | 3.5 fF from vin in the drawn integrator 3, about 1.3% of C0's direct term | no row bounds a read of vin in phase 2 |
 | Model THD at large amplitude (`model_thd_large_amplitude`) | -83.9 dBc in the model against -78.3 dBc on transistors at 0.46 V, 125 C, 1.62 V | the model settles with the loop of vcm near the edge of the range, likely cause, not run |
 | Model THD at 0.5 Vpp (`model_thd_second_harmonic`) | -132.3 dBc in the model against -106.6 dBc on transistors at tt | the transistors' second harmonic of 1.29 uV is not in the model |
+| Planted fault of the THD row (`lecsa:faults:ota_cascode_bias_current_thd`) | THD -104.9 to -101.6 dBc with the fault, against -60 | the fault's OTAs keep 88 to 92 dB of gain, so a faithful model no longer shows it in THD; the impulse row still catches it |

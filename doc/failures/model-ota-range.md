@@ -91,3 +91,10 @@ phase with the loop crossover and margin taken at vcm, while near the edge of it
 OTA's gain and so its crossover fall. That is the first candidate and was not run. At 0.50 V
 the model is 10 dB worse than the transistors, because beyond the tracked range it takes the
 OTA to have no gain at all.
+
+The planted cascode-bias fault had been caught by the THD row because the polynomial, fitted
+across the faulted OTAs' 45 mV of output offset, read -35.3 and -19.5 dBc at tt and ff_hot. With
+the table the faulted OTAs keep 88 to 92 dB of gain at vcm and track -0.73 to +0.64 V, and the
+model reads -104.9, -103.3 and -101.6 dBc at tt, ss_cold and ff_hot (CI run on commit ca7857c,
+2026-12-25), so the THD row no longer sees the fault. The impulse row still does (0.334% at
+ss_cold and 0.352% at ff_hot), and the THD row's miss stays in `signoff/pending`.
