@@ -119,17 +119,20 @@ the drawing are in `doc/failures/int3-layout-settling.md`.
 
 ## Results
 
-The figures below come from a whole run of CI: `.ci/run` on a clean clone of commit d1c38e7
-on 2026-12-25, with HOME empty, on two cores of the 8-core machine (`taskset -c 0,1`, 48.6
-minutes of wall time), with no other run on the machine. Every figure in its `values.csv` was
-the same as in the earlier CI run on commit 30e97e5 (the commits between change comments, a
-helper of the bench scripts and documents), which the datasheet and the review table name.
-Both configurations ended SIGNOFF PASS: `signoff run signoff/lecsa.toml` (68 of 68 rows and 3 of 3 planted faults) and `signoff
-run signoff/lecsa_int3.toml`. Only a run whose last line is SIGNOFF PASS is signed off, and
-these two sign off what they judge. They do not judge everything that the specification asks
-for: integrators 1 and 2 are not drawn, so their locked rows have no configuration yet, and
-`signoff/pending` still lists the project's own budgets and the findings of the design review
-that are not built (it holds no failed row of either configuration).
+The figures below come from a whole run of CI: `.ci/run` on a clean clone of commit ca7857c
+on 2026-12-25, with HOME empty, on two cores of the 8-core machine (`taskset -c 0,1`, 66.1
+minutes of wall time), with no other run on the machine. All 72 rows of `signoff/lecsa.toml`
+were met, and its figures outside the strays and model rows were the same as in the CI run on
+commit d1c38e7. It ended SIGNOFF FAIL on one planted fault: with the OTAs' DC transfer as a
+table, the model no longer fails the THD row under the cascode-bias fault (row
+`lecsa:faults:ota_cascode_bias_current_thd` of `signoff/pending`). Commit 60d8e04 lists that miss
+and otherwise changes documents, and `.ci/run` on a clean clone of it (HOME empty, all 8 cores,
+36.2 minutes of wall time, 142.0 CPU minutes) passed: `signoff run
+signoff/lecsa.toml` ended SIGNOFF OPEN (72 of 72 rows met, 4 of 5 planted faults caught, the fifth the listed miss; exit 0), and `signoff run signoff/lecsa_int3.toml` ended
+SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. Neither run judges
+everything that the specification asks for: integrators 1 and 2 are not drawn, so their locked
+rows have no configuration yet, and `signoff/pending` still lists the project's own budgets,
+the findings that are not closed and the fault that the THD row misses.
 
 View: *extracted* means that the deck holds integrator 3 as extracted from its layout, with its
 OTA, switches and arrays, inside the schematic filter (signoff's table still names such rows
@@ -154,8 +157,11 @@ cap (signoff's `at`). The OTA and booster rows take their currents from the bias
 | Output noise 0 to 40 kHz, estimate from .noise and kT/C | at most 200 uVrms | 110.7 | 97.2 | 130.8 | schematic | met |
 | Phase margin, OTA 1 / 2 / 3 in its integrator, worse phase | at least 60 deg | 79.5 / 92.3 / 70.0 | 79.1 / 92.1 / 69.8 | 79.7 / 92.7 / 70.2 | schematic | met |
 | Start-up ratio of ib1, ib2 and ib3 after a 100 us supply ramp, at -40 and 125 C | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic | met |
-| THD at 0.5 Vpp and 5 kHz, model (stretch -66 dBc) | at most -60 dBc | -132.2 | -131.3 | -128.9 | model | met, stretch met |
-| Model against transistors, -3 dB frequency | within 2% | -0.036 | -0.004 | -0.032 | model and extracted | met |
+| THD at 0.5 Vpp and 5 kHz, model (stretch -66 dBc) | at most -60 dBc | -132.3 | -131.6 | -129.1 | model | met, stretch met |
+| The same at 125 C, 1.62 V (own row `thd_hot_low`) | at most -60 dBc | -121.5 | -123.0 | -119.3 | model | met |
+| THD at 0.92 Vpp, 125 C, 1.62 V, model (stretch row `thd_hot_low_large`) | at most -60 dBc | -83.9 | | | model | stretch met |
+| Model against transistors, -3 dB frequency | within 2% | +0.001 | -0.001 | +0.019 | model and extracted | met |
+| Model against transistors, largest impulse-sample difference (own row `model_impulse`) | at most 0.3% of the peak | 0.178 | 0.146 | 0.200 | model and extracted | met |
 | Passband change, C0's value on C0's floating node (own row) | at most 0.05 dB | 0.0020 | | | extracted | met |
 | Passband change, a stray on every bottom-plate node (own row) | at most 0.05 dB | 0.0025 | | | extracted | met |
 | Least charge taken by a bench stray (own row) | at least 1 fC | 9.12 | | | extracted | met |
@@ -253,25 +259,22 @@ While working, one bench at one corner is run with `signoff sim signoff/lecsa.to
 
 ## Benchmark
 
-The whole CI run above (both configurations, pytest and the layout), on a fresh clone of
-commit d1c38e7 with HOME empty and with no other run on the machine, took 48.6 minutes of wall
-time on two cores (`taskset -c 0,1`, so two signoff jobs) and 86.2 CPU minutes in all (5,127 s
-user and 46 s system, from `/usr/bin/time -v` on `.ci/run`), against the 120 minutes allowed on
-a two-core machine. The CI run on commit 30e97e5, the same work with the same figures, started
-one minute after the machine booted and took 64.4 minutes and 113.5 CPU minutes (6,750 s user,
-59 s system); the machine ran the same work 1.3 times slower in CPU seconds then, for a reason
-that was not found, so 64.4 minutes is the figure to hold against the limit. The gain boosters
-took it up from 44.6 minutes and 79.1 CPU minutes on commit 7adc741: each OTA has 20 more
-transistors, and the `booster` bench and its planted fault are new.
+The whole CI run above on commit ca7857c (both configurations, pytest and the layout), on a
+fresh clone with HOME empty and with no other run on the machine, took 66.1 minutes of wall
+time on two cores (`taskset -c 0,1`, so two signoff jobs) and 120.1 CPU minutes in all (7,150
+s user and 56 s system, from `/usr/bin/time -v` on `.ci/run`), against the 120 minutes allowed
+on a two-core machine. It ran to the end and judged every row and fault; only its verdict
+differs from that of the commit after it, which changes the pending list and documents. The
+run on commit d1c38e7 took 48.6 minutes and 86.2 CPU minutes. The increase comes from the
+`model` bench, whose transistor impulse now runs at reltol 1e-4 and which now also runs at 125
+C and 1.62 V for two rows and for two more planted faults, and from the third run of `strays`.
 
-In the run on d1c38e7, each on one ngspice thread and two at a time, `response` took 8.2 to 9.0
-minutes a corner (490 to 539 s), `strays` at tt 10.2 minutes, the `model` bench 2.5 to 3.1
-minutes a corner, `powerup` 1.4 to 1.7 minutes a corner and the two mismatch samples of
-`offset_filter` 2.7 minutes each. The planted fault that `thd` catches took 10.2 minutes for
-its three corners, because it runs the whole `model` bench again with its transistor impulse;
-the one that `booster_pm` catches took 69 s (times from the files of each run folder). The
-`spec` check of `signoff/lecsa.toml` took 2,187 s and its `faults` check 614 s;
-`signoff/lecsa_int3.toml` took 87 s.
+In the run on ca7857c, each on one ngspice thread and two at a time, `response` took 7.9 to
+8.5 minutes a corner (471 to 511 s), `strays` at tt 13.6 minutes, the `model` bench 2.7 to 3.7
+minutes a corner and condition, `powerup` 1.2 to 1.5 minutes a corner and the two mismatch
+samples of `offset_filter` 2.6 and 2.7 minutes (times from the files of each run folder). The
+`spec` check of `signoff/lecsa.toml` took 2,614 s and its `faults` check, five planted faults
+of which three rerun the `model` bench at three corners, 1,218 s.
 
 One `response` run at tt alone, on an idle core of the same machine with nothing else running
 (`taskset -c 2 signoff sim signoff/lecsa.toml response --corner tt` in the clone of d1c38e7

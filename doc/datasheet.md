@@ -86,8 +86,10 @@ The filter inverts: at DC, vout - vcm is -1.106 times vin - vcm.
 
 We take min, typical and max over the corners tt, ss_cold and ff_hot, and typical is tt. The
 figures in this table come from the whole CI run, `.ci/run` on a clean clone of commit
-30e97e5 on 2026-12-25; the later CI run on commit d1c38e7 printed the same figures. In it `signoff run signoff/lecsa.toml` and `signoff run
-signoff/lecsa_int3.toml` both ended SIGNOFF PASS. Integrators 1 and 2 are not drawn and their
+30e97e5 on 2026-12-25; the later CI runs on commits d1c38e7 and ca7857c printed the same
+figures, and the strays rows come from the run on ca7857c. The run on ca7857c met every row
+and ended SIGNOFF FAIL on one planted fault that the THD row no longer catches, which is now
+listed (see Not met); `signoff run signoff/lecsa_int3.toml` ended SIGNOFF PASS. Integrators 1 and 2 are not drawn and their
 locked rows have no configuration yet, so the filter as specified is not signed off as a
 whole (see Not met). Limits are the specification's, and those marked (own) are the project's
 own rows.
@@ -207,8 +209,7 @@ impulse response at the same corner.
 | Impulse response, largest sample difference | 0.178 | 0.146 | 0.200 | % of peak | at most 0.3 | model and extracted |
 | -3 dB frequency, model against transistors | +0.001 | -0.001 | +0.019 | % | within 2 | model and extracted |
 
-The model figures come from the `model` bench (`signoff sim signoff/lecsa.toml model`,
-2026-12-25). The model carries the OTAs alone. The switches' on-resistance and charge
+The model figures come from the `model` bench of the CI run on commit ca7857c (2026-12-25). The model carries the OTAs alone. The switches' on-resistance and charge
 injection, the clock generator and the bias block's own behaviour are left out, so its THD is
 that of the OTAs. The stretch limits are printed and gate nothing. The transistor deck of the
 impulse comparison runs at reltol 1e-4 and moves by 0.009% of the peak against the same deck at
