@@ -13,13 +13,13 @@ class Refused(Exception):
     pass
 
 
-def load_table(path, columns, min_rows=10, positive=None):
+def load_table(path, columns, min_rows=10, positive=None, header_lines=0):
     """Numeric columns of an ngspice wrdata file; anything short, garbled or non-finite fails."""
     path = Path(path)
     if not path.is_file():
         raise Refused(f"missing {path.name}")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        data = np.loadtxt(path, ndmin=2, skiprows=header_lines)
     except ValueError:
         raise Refused(f"unreadable {path.name}") from None
     if data.shape[1] != columns or data.shape[0] < min_rows:

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lecsa_post import DESIGN_FILE, Refused, report, run_dir  # noqa: E402
+from lecsa_post import DESIGN_FILE, Refused, load_table, report, run_dir  # noqa: E402
 from response_post import PASS_EDGE, analyse, deck_params, frequency_response  # noqa: E402
 
 RUNS = ("bare", "floating", "every")
@@ -41,14 +41,7 @@ def read_named(path, names):
     missing = [name for name in names if name not in vectors]
     if missing:
         raise Refused(f"{path.name} lacks {', '.join(missing)}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError:
-        raise Refused(f"unreadable {path.name}") from None
-    if data.shape[1] != len(header) or data.shape[0] < 10:
-        raise Refused(f"{path.name} has {data.shape[1]} columns and {data.shape[0]} rows")
-    if not np.all(np.isfinite(data)):
-        raise Refused(f"{path.name} holds non-finite values")
+    data = load_table(path, len(header), header_lines=1)
     time = data[:, 0]
     if np.any(data[:, 0::2] != time[:, None]):
         raise Refused(f"{path.name} holds vectors on different time scales")
