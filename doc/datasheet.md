@@ -52,11 +52,12 @@ vcm --> OTA non-inverting inputs, vcm side of every branch, boost cells
 | Clock duty cycle | | 50 | | % |
 | Clock rise and fall time | | 2 | | ns |
 | Input amplitude (THD condition) | | 0.5 | | Vpp |
-| Load on `vout`, to `vss` | | 2 | | pF |
+| Load on `vout`, to `vss` | 2 | 2 | | pF |
 
 Only the 1 MHz clock has been simulated. The testbenches drive `clk` through 50 ohm, `vin`
 through 100 ohm and `vcm` through 20 ohm, and load `vout` with a 2 pF cap_mim_m3_1 that stays
-connected. The three corners are:
+connected. A smaller load on `vout` lowers OTA 3's phase margin in phase 2 and in the
+non-overlap gap, and at 1 pF it fails the specification's 60 degrees. The three corners are:
 
 | Corner | Process | vdd | Temperature | res and cap | vcm |
 |---|---|---|---|---|---|
