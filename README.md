@@ -129,7 +129,12 @@ table, the model no longer fails the THD row under the cascode-bias fault (row
 and otherwise changes documents, and `.ci/run` on a clean clone of it (HOME empty, all 8 cores,
 36.2 minutes of wall time, 142.0 CPU minutes) passed: `signoff run
 signoff/lecsa.toml` ended SIGNOFF OPEN (72 of 72 rows met, 4 of 5 planted faults caught, the fifth the listed miss; exit 0), and `signoff run signoff/lecsa_int3.toml` ended
-SIGNOFF PASS. Only a run whose last line is SIGNOFF PASS is signed off. Neither run judges
+SIGNOFF PASS. The last run, `.ci/run` on a clean clone of commit 5121e27 (a datasheet change)
+on 2026-12-25, HOME empty, all 8 cores, with no other run on the machine, took 55.5 minutes of
+wall time and 217.5 CPU minutes (from `time`; the cause of the rise over 142.0 was not looked
+into), ended with the same verdicts and exit 0, and every figure of `signoff/lecsa.toml` that
+the table below gives was the same in its values.csv. Only a run whose last line is SIGNOFF
+PASS is signed off. None of these runs judges
 everything that the specification asks for: integrators 1 and 2 are not drawn, so their locked
 rows have no configuration yet, and `signoff/pending` still lists the project's own budgets,
 the findings that are not closed and the fault that the THD row misses.
